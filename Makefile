@@ -1,0 +1,30 @@
+# Pulmira build: netlists, model, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a $HOME/.xschem, and runs started together need the memory undo
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<) >$@.log 2>&1
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/pulmira.toml
+
+clean:
+	rm -rf build
