@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 T {Transmission gate, used for every switch} -160 -200 0 0 0.3 0.3 {}
-T {short channels keep Ron low at mid-rail without a booster} 80 -110 0 0 0.2 0.2 {}
+T {minimum length for low Ron, about 7 k at mid-rail at slow, two fingers each} 80 -110 0 0 0.2 0.2 {}
 T {PMOS twice the NMOS width to even out Ron over the swing} 80 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN
 l=0.13u
-w=0.5u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MP
 l=0.13u
-w=1u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

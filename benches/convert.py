@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""convert bench: decoded DC error, output common mode and power of the whole modulator."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pulmira import measure, spice  # noqa: E402
+
+PERIOD = 390.625e-9
+SETTLE, TAPS = 64, 128
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "clkgen", "preamp", "latch", "srlatch"]
+VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
+           "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)"]
+
+
+def deck(din, clocks):
+    stop = (clocks + 1.25) * PERIOD
+    return "\n".join([
+        f"* convert, din = {din}",
+        spice.header(),
+        spice.netlist(ROOT, CELLS),
+        f'.include "{ROOT / "benches/convert.sp"}"',
+        f".param din={din}",
+        ".control",
+        "save " + " ".join(VECTORS),
+        f"tran 5n {stop:.6g} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata convert.dat " + " ".join(VECTORS),
+        ".endc",
+        ".end", ""])
+
+
+def edges(time, wave, vdd, rising=True):
+    """Times where a phase crosses vdd/2 in one direction, by linear interpolation."""
+    above = wave > vdd / 2
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (vdd / 2 - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def reduce(data, din, vdd, clocks=SETTLE + TAPS):
+    """err_fs, cm_mv and power_uw of one run, from its waveforms."""
+    time = data["time"]
+    strobes = edges(time, data["v(xdut.p1)"], vdd, rising=True)
+    if strobes.size < clocks + 1:
+        raise measure.MeasureError(f"only {strobes.size} strobes in the record, {clocks + 1} needed")
+    strobes = strobes[:clocks + 1]
+
+    # decisions, read in the middle of the next p2
+    at = strobes[:clocks] + 0.75 * PERIOD
+    bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
+    decoded = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
+
+    # common mode 1 ns before each phase ends
+    ends = np.concatenate([edges(time, data["v(xdut.p1)"], vdd, rising=False),
+                           edges(time, data["v(xdut.p2)"], vdd, rising=False)])
+    ends = np.sort(ends[(ends > strobes[0]) & (ends < strobes[-1])]) - 1e-9
+    outputs = [(data[f"v(xdut.o{stage}p)"], data[f"v(xdut.o{stage}n)"]) for stage in (1, 2)]
+    cm = measure.worst_common_mode([measure.sample(time, p, ends) for p, _ in outputs],
+                                   [measure.sample(time, n, ends) for _, n in outputs])
+
+    # power over the decoded window
+    terms = [(data[f"v({node})"], data[f"i({source})"]) for node, source in
+             (("vdd", "vdd"), ("vrps", "vrp"), ("vrns", "vrn"), ("vcms", "vcm"))]
+    power = measure.average_power(time, terms, strobes[SETTLE], strobes[clocks])
+    return {"decoded_fs": decoded, "err_fs": abs(decoded - din), "cm_mv": cm, "power_uw": power * 1e6}
+
+
+def main():
+    din = float(os.environ.get("SIGNOFF_DIN", sys.argv[1] if len(sys.argv) > 1 else "0.3"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/convert"))
+    spice.run(deck(din, SETTLE + TAPS), folder, "convert")
+    data = measure.read_wrdata(folder / "convert.dat", VECTORS)
+    for name, value in reduce(data, din, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"convert: {error}")

@@ -1,0 +1,57 @@
+* Second integrator: amp, CMFB, Cs2 = 1 pF, CI2 = 2.5 pF, common-mode charge path and DAC
+
+
+.subckt integ2 inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
+
+* amplifier and CMFB
+xamp xn xp outp outn cm vdd vss amp
+xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
+
+* Cs2 and CI2, top plates on the summing side
+xcsp tp sp cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcsn tn sn cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcip xp outp cap_cmim w=40.8e-6 l=40.8e-6 m=1
+xcin xn outn cap_cmim w=40.8e-6 l=40.8e-6 m=1
+
+* sampling the first integrator, bottom plates on the delayed phases
+xsip sp inp p1d p1db vdd vss tgate
+xsin sn inn p1d p1db vdd vss tgate
+xtvp tp vcm p1 p1b vdd vss tgate
+xtvn tn vcm p1 p1b vdd vss tgate
+
+* integrating
+xsdp sp dacp p2d p2db vdd vss tgate
+xsdn sn dacn p2d p2db vdd vss tgate
+xtxp tp xp p2 p2b vdd vss tgate
+xtxn tn xn p2 p2b vdd vss tgate
+
+* DAC levels
+xdpp dacp vrefp d db vdd vss tgate
+xdpn dacp vrefn db d vdd vss tgate
+xdnp dacn vrefn d db vdd vss tgate
+xdnn dacn vrefp db d vdd vss tgate
+
+* common-mode charge path, 0.5 pF to each output, so the error shrinks by CI2/(CI2 + 1 pF) a clock
+xcmpp bp ap cap_cmim w=18.2e-6 l=18.2e-6 m=1
+xcmpn bp an cap_cmim w=18.2e-6 l=18.2e-6 m=1
+xcmnp bn ap cap_cmim w=18.2e-6 l=18.2e-6 m=1
+xcmnn bn an cap_cmim w=18.2e-6 l=18.2e-6 m=1
+xcbp bp xp p1 p1b vdd vss tgate
+xcbn bn xn p1 p1b vdd vss tgate
+xcap ap outp p1d p1db vdd vss tgate
+xcan an outn p1d p1db vdd vss tgate
+xrbp bp vcm p2 p2b vdd vss tgate
+xrbn bn vcm p2 p2b vdd vss tgate
+xrap ap vcm p2d p2db vdd vss tgate
+xran an vcm p2d p2db vdd vss tgate
+
+* wire loads, estimate
+xwsp sp vss cparasitic C=20f
+xwsn sn vss cparasitic C=20f
+xwtp tp vss cparasitic C=20f
+xwtn tn vss cparasitic C=20f
+xwxp xp vss cparasitic C=30f
+xwxn xn vss cparasitic C=30f
+xwop outp vss cparasitic C=40f
+xwon outn vss cparasitic C=40f
+.ends integ2

@@ -1,0 +1,106 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Self-biased fully differential inverter amplifier} -400 -380 0 0 0.3 0.3 {}
+T {shared triode PMOS tail: trims the stack current from cm, drops about 35 mV at tt} 180 -330 0 0 0.2 0.2 {}
+T {long PMOS: 24 um2 for flicker noise and gain, matches the NMOS pull-down near 0.6 V} 230 -200 0 0 0.2 0.2 {}
+T {input NMOS 4.3 um2 keeps 3 sigma offset inside the DC budget, L = 3.6 u for gain} 230 -60 0 0 0.2 0.2 {}
+T {shared triode NMOS tail: narrow so cm moves the trip point, drops about 65 mV at tt} 180 110 0 0 0.2 0.2 {}
+T {wire loads, estimate} -400 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MTP
+l=0.5u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l1 lab=cm}
+C {devices/lab_pin.sym} 120 -330 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 120 -300 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l4 lab=top}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -170 0 0 {name=MP1
+l=3u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -170 0 0 {name=l5 lab=inp}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l6 lab=top}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 0 {name=MP2
+l=3u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -170 0 0 {name=l9 lab=inn}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l10 lab=top}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l12 lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MN1
+l=3.6u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -30 0 0 {name=l13 lab=inp}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l14 lab=outn}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l16 lab=bottom}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2
+l=3.6u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -30 0 0 {name=l17 lab=inn}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l18 lab=outp}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l20 lab=bottom}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MTN
+l=0.5u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l21 lab=cm}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l22 lab=bottom}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -380 250 0 0 {name=CWOP model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} -380 220 0 0 {name=l25 lab=outp}
+C {devices/lab_pin.sym} -380 280 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -280 250 0 0 {name=CWON model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} -280 220 0 0 {name=l27 lab=outn}
+C {devices/lab_pin.sym} -280 280 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -180 250 0 0 {name=CWIP model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} -180 220 0 0 {name=l29 lab=inp}
+C {devices/lab_pin.sym} -180 280 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -80 250 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} -80 220 0 0 {name=l31 lab=inn}
+C {devices/lab_pin.sym} -80 280 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 20 250 0 0 {name=CWCM model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=cm}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l34 lab=vss}
+C {devices/ipin.sym} -400 -320 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -400 -300 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -400 -280 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -400 -260 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=cm}
+C {devices/iopin.sym} -400 -220 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=vss}
