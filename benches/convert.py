@@ -2,6 +2,7 @@
 """convert bench: decoded DC error, output common mode and power of the whole modulator."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pulmira import measure, spice  # noqa: E402
+from pulmira import benches, measure, spice  # noqa: E402
 
 PERIOD = 390.625e-9
 SETTLE, TAPS = 64, 128
@@ -19,13 +20,20 @@ VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.o1p)", "v(xdut.o
            "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)"]
 
 
+def _body(path):
+    """A plain deck without its title line, with its includes made absolute."""
+    lines = path.read_text().split("\n")[1:]
+    return "\n".join(re.sub(r'^(\.include\s+)"?([^"\s/][^"\s]*)"?', lambda match: f'{match[1]}"{path.parent / match[2]}"', line)
+                     for line in lines)
+
+
 def deck(din, clocks):
     stop = (clocks + 1.25) * PERIOD
     return "\n".join([
         f"* convert, din = {din}",
         spice.header(),
         spice.netlist(ROOT, CELLS),
-        f'.include "{ROOT / "benches/convert.sp"}"',
+        _body(ROOT / "benches/convert.sp"),
         f".param din={din}",
         ".control",
         "save " + " ".join(VECTORS),
@@ -37,19 +45,10 @@ def deck(din, clocks):
         ".end", ""])
 
 
-def edges(time, wave, vdd, rising=True):
-    """Times where a phase crosses vdd/2 in one direction, by linear interpolation."""
-    above = wave > vdd / 2
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    share = (vdd / 2 - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     """err_fs, cm_mv and power_uw of one run, from its waveforms."""
     time = data["time"]
-    strobes = edges(time, data["v(xdut.p1)"], vdd, rising=True)
+    strobes = benches.edges(time, data["v(xdut.p1)"], vdd, rising=True)
     if strobes.size < clocks + 1:
         raise measure.MeasureError(f"only {strobes.size} strobes in the record, {clocks + 1} needed")
     strobes = strobes[:clocks + 1]
@@ -60,8 +59,8 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     decoded = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
 
     # common mode 1 ns before each phase ends
-    ends = np.concatenate([edges(time, data["v(xdut.p1)"], vdd, rising=False),
-                           edges(time, data["v(xdut.p2)"], vdd, rising=False)])
+    ends = np.concatenate([benches.edges(time, data["v(xdut.p1)"], vdd, rising=False),
+                           benches.edges(time, data["v(xdut.p2)"], vdd, rising=False)])
     ends = np.sort(ends[(ends > strobes[0]) & (ends < strobes[-1])]) - 1e-9
     outputs = [(data[f"v(xdut.o{stage}p)"], data[f"v(xdut.o{stage}n)"]) for stage in (1, 2)]
     cm = measure.worst_common_mode([measure.sample(time, p, ends) for p, _ in outputs],

@@ -1,12 +1,17 @@
 * First integrator: amp, CMFB, Cs1 = 2 pF, CI1 = 10 pF, common-mode charge path and DAC
 
-
 .subckt integ1 inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
+xnet inp inn outp outn xp xn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm vdd vss integ1_network
 
 * amplifier and CMFB
 * The p-side summing node xp drives the inverter whose output is outp, so the stage is non-inverting.
 xamp xn xp outp outn cm vdd vss amp
 xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
+.ends integ1
+
+* Capacitors, switches and DAC around the amplifier, apart so that the loop and noise
+* benches can break the loop at the amplifier inputs
+.subckt integ1_network inp inn outp outn xp xn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm vdd vss
 
 * Cs1, two 1 pF units a side
 xcsp1 tp sp cap_cmim w=25.8e-6 l=25.8e-6 m=1
@@ -79,4 +84,4 @@ xwxp xp vss cparasitic C=40f
 xwxn xn vss cparasitic C=40f
 xwop outp vss cparasitic C=60f
 xwon outn vss cparasitic C=60f
-.ends integ1
+.ends integ1_network

@@ -1,11 +1,16 @@
 * Second integrator: amp, CMFB, Cs2 = 1 pF, CI2 = 2.5 pF, common-mode charge path and DAC
 
-
 .subckt integ2 inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
+xnet inp inn outp outn xp xn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm vdd vss integ2_network
 
 * amplifier and CMFB
 xamp xn xp outp outn cm vdd vss amp
 xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
+.ends integ2
+
+* Capacitors, switches and DAC around the amplifier, apart so that the loop and noise
+* benches can break the loop at the amplifier inputs
+.subckt integ2_network inp inn outp outn xp xn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm vdd vss
 
 * Cs2 and CI2, top plates on the summing side
 xcsp tp sp cap_cmim w=25.8e-6 l=25.8e-6 m=1
@@ -54,4 +59,4 @@ xwxp xp vss cparasitic C=30f
 xwxn xn vss cparasitic C=30f
 xwop outp vss cparasitic C=40f
 xwon outn vss cparasitic C=40f
-.ends integ2
+.ends integ2_network

@@ -1,0 +1,60 @@
+Pulmira switch: Cs1 sampling path at mid-rail, 0.3 V to 0.6 V step
+.include ../spice/switch.spice
+.include ../spice/integ1.spice
+
+.param vdd=1.14 vrefp=0.9 vrefn=0.3 vcm=0.6
+.param tper=390.625n
+.options reltol=1e-5 vntol=1e-8
+
+vdd vdd 0 {vdd}
+vrp vrps 0 {vrefp}
+rrp vrps vrefp 10
+vrn vrns 0 {vrefn}
+rrn vrns vrefn 10
+vcm vcms 0 {vcm}
+rcm vcms vcm 10
+
+* both inputs at mid-rail, through 1 k a side
+vin ins 0 {vcm}
+rip ins inp 1k
+rin ins inn 1k
+
+* bench clock through 100 ohm
+vclk clks 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2 - 1n} {tper})
+rclk clks clk 100
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+
+* d = 0 holds the p-side bottom plate at vrefn and the n side at vrefp in p2
+vd ds 0 0
+vdb dbs 0 {vdd}
+rd ds d 100
+rdb dbs db 100
+
+xbias vcm bias vdd 0 cmbias
+xi1 inp inn o1p o1n d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd 0 integ1
+
+* second integrator's sampling load on the outputs
+xcl2p o1p 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcl2n o1n 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+.ic v(o1p)=0.6 v(o1n)=0.6 v(xi1.xp)=0.6 v(xi1.xn)=0.6 v(xi1.cm)=0.6 v(bias)=0.6
+
+.control
+tran 1n 1.65u uic
+* second full sampling phase, read 3 ns before p1 falls so that the edge has not begun
+let half = v(vdd)[0]/2
+meas tran tend when v(p1)=$&half fall=3
+let tsample = tend - 3e-9
+meas tran sp find v(xi1.xnet.sp) at=$&tsample
+meas tran tp find v(xi1.xnet.tp) at=$&tsample
+meas tran sn find v(xi1.xnet.sn) at=$&tsample
+meas tran tn find v(xi1.xnet.tn) at=$&tsample
+meas tran vsrc find v(ins) at=$&tsample
+meas tran vref find v(vcms) at=$&tsample
+let residual_p = abs((sp - tp) - (vsrc - vref))
+let residual_n = abs((sn - tn) - (vsrc - vref))
+let residual = 0.5*(residual_p + residual_n + abs(residual_p - residual_n))
+let settle_db = 20*log10(residual/0.3)
+print settle_db
+.endc
+.end
