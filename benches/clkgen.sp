@@ -1,4 +1,4 @@
-Pulmira clkgen bench: phase gaps, delays, high times, complement skew and power
+Pulmira clock generator bench with switch loads
 
 .param vdd=1.2
 .param period=390.6n
@@ -127,13 +127,10 @@ Xswitch_p2d_12 bias hold_p2d_12 p2d p2db vdd_load 0 tgate
 Xhold_p2d_12 hold_p2d_12 bias cap_cmim w=18u l=18u
 
 .option method=gear reltol=1e-4
-
-* The clock is low at t = 0, so phase 2 is on, and the operating point converges from there.
-.nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd} v(p2)={vdd} v(p2b)=0 v(p2d)={vdd} v(p2db)=0
 .save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(Vdd)
 .tran 0.1n {6*period+20n}
 
-* crossings in the fifth period
+* crossings after four periods of start-up
 .meas tran gap1_s trig v(p1d) val={vdd/2} td={start} fall=1 targ v(p2) val={vdd/2} td={start} rise=1
 .meas tran gap2_s trig v(p2d) val={vdd/2} td={start} fall=1 targ v(p1) val={vdd/2} td={start} rise=1
 .meas tran delay1_s trig v(p1) val={vdd/2} td={start} fall=1 targ v(p1d) val={vdd/2} td={start} fall=1

@@ -47,7 +47,7 @@ def _waveform(values, time, what):
 
 # ngspice wrdata files
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read the named vectors and 'time' from an ngspice wrdata file.
 
     The file must be written with wr_singlescale and wr_vecnames set, so it
@@ -71,12 +71,12 @@ def read_wrdata(path, names):
     # header
     header_number, header_line = lines[0]
     header = header_line.lower().split()
-    if header[0] != "time":
-        raise MeasureError(f"{path}:{header_number}: first column is {header[0]!r}, not time")
-    if header.count("time") > 1:
-        raise MeasureError(f"{path}: several time columns, so wr_singlescale was not set")
+    if header[0] != scale:
+        raise MeasureError(f"{path}:{header_number}: first column is {header[0]!r}, not {scale}")
+    if header.count(scale) > 1:
+        raise MeasureError(f"{path}: several {scale} columns, so wr_singlescale was not set")
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         key = name.lower()
         if header.count(key) != 1:
             found = "missing" if key not in header else "repeated"
@@ -100,7 +100,7 @@ def read_wrdata(path, names):
 
     if np.any(np.diff(data[:, 0]) <= 0):
         bad = int(np.argmax(np.diff(data[:, 0]) <= 0)) + 1
-        raise MeasureError(f"{path}:{lines[bad + 1][0]}: time is not strictly increasing")
+        raise MeasureError(f"{path}:{lines[bad + 1][0]}: {scale} is not strictly increasing")
     return {name: data[:, index].copy() for name, index in columns.items()}
 
 

@@ -17,4 +17,9 @@ xquant o2p o2n p1 d db vdd vss quant
 
 * one replica bias for both amplifiers
 xbias vcm bias vdd vss cmbias
+
+* reference decoupling, 2 pF each, takes the DAC's charge steps off the reference pins
+xdcp vrefp vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xdcn vrefn vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xdcm vcm vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .ends pulmira

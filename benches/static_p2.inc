@@ -1,0 +1,49 @@
+* Both integrators frozen in p2, each loop broken at its amplifier inputs, for .ac and .noise.
+* The summing nodes s1p..s2n and the tail gates c1 and c2 are held through 1 GH inductors at
+* levels the deck sets from a transient. The inductors are open above a few hertz and make no noise.
+
+* static phases and decision, p2 high
+vsp1 sp1 0 0
+vsp1b sp1b 0 {vdd}
+vsp2 sp2 0 {vdd}
+vsp2b sp2b 0 0
+vsd sd 0 {vdd}
+vsdb sdb 0 0
+vsin sin 0 {vcm}
+
+* first integrator, amplifier input g1p is the inverter that drives o1p
+xs1net sin sin so1p so1n s1p s1n sd sdb sp1 sp1b sp1 sp1b sp2 sp2b sp2 sp2b vrefp vrefn vcm vdd 0 integ1_network
+vinj1p g1p s1p dc 0 ac 0
+vinj1n g1n s1n dc 0 ac 0
+iinj1p 0 g1p dc 0 ac 0
+iinj1n 0 g1n dc 0 ac 0
+xs1amp g1n g1p so1p so1n c1 vdd 0 amp
+xs1cmfb so1p so1n c1 vcm sbias sp1 sp1b sp2 sp2b vdd 0 cmfb
+
+* second integrator, loading the first as in p2
+xs2net so1p so1n so2p so2n s2p s2n sd sdb sp1 sp1b sp1 sp1b sp2 sp2b sp2 sp2b vrefp vrefn vcm vdd 0 integ2_network
+vinj2p g2p s2p dc 0 ac 0
+vinj2n g2n s2n dc 0 ac 0
+iinj2p 0 g2p dc 0 ac 0
+iinj2n 0 g2n dc 0 ac 0
+xs2amp g2n g2p so2p so2n c2 vdd 0 amp
+xs2cmfb so2p so2n c2 vcm sbias sp1 sp1b sp2 sp2b vdd 0 cmfb
+xsquant so2p so2n sp1 sq sqb vdd 0 quant
+xsld sq 0 cap_cmim w=3e-6 l=3e-6 m=1
+xsldb sqb 0 cap_cmim w=3e-6 l=3e-6 m=1
+xsbias vcm sbias vdd 0 cmbias
+
+* holds
+.param hold1p=0.6 hold1n=0.6 hold2p=0.6 hold2n=0.6 holdc1=0.6 holdc2=0.6
+vh1p h1p 0 {hold1p}
+vh1n h1n 0 {hold1n}
+vh2p h2p 0 {hold2p}
+vh2n h2n 0 {hold2n}
+vhc1 hc1 0 {holdc1}
+vhc2 hc2 0 {holdc2}
+lh1p h1p s1p 1g
+lh1n h1n s1n 1g
+lh2p h2p s2p 1g
+lh2n h2n s2n 1g
+lhc1 hc1 c1 1g
+lhc2 hc2 c2 1g

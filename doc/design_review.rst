@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was checked before the circuits were drawn, by working concrete cases through it at the
+worst corner. Each finding below names the case that fails, how the plan changed, and the bench or
+run that now covers it. A later reading of the plan added the two cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A class-A amplifier 1 limited by a 6 uA tail slews for most of the 180 ns phase at the peak
+       Cs1 step, so the decoded DC error passes 0.02 FS at slow while a gain-only model still
+       reads 75 dB.
+     - Blocks
+     - Tails work in triode as near-switches, so the inverters stay class AB. Amplifier 1 is sized
+       at slow.
+     - convert at slow (err_fs). The model's settling term is pending with the model.
+   * - The SNDR budget did not close: 30 dB gains, 17.4 uV of noise and -72 dBc of distortion
+       add to 69.8 dB.
+     - Likely miss
+     - Gain target of 36 dB at slow and a distortion budget of -80 dBc.
+     - model.sndr_db at every corner (pending with the model).
+   * - With the CMFB bias tied to vcm the output common mode lands near vdd/2, 30 mV off at each
+       supply end before process.
+     - Likely miss
+     - A replica (cmbias) makes the CMFB bias, so it follows the tail level that puts the trip
+       point at vcm.
+     - convert.cm_mv at every corner and in mismatch.
+   * - Switched-capacitor nodes have no DC path, so .op biases the amp, loop and noise decks at
+       gmin levels, and a 1 G bias resistor adds 158 uV of noise.
+     - Blocks
+     - Gain is taken in transient as -d(vod)/d(vx) at the end of p2. For .ac and .noise the nodes
+       are held at the transient's levels through 1 GH inductors, with an operating-point check.
+     - amp, loop, noise.
+   * - A start-up figure based on common mode alone passes a latched integrator, a metastable
+       latch and a node that crosses 0.6 V on its way to a rail.
+     - Blocks
+     - din = +0.3, and the figure counts clocks until common modes, abs(v1), abs(v2) and
+       full-swing d and db all hold to the end of 192 clocks.
+     - startup at rail 0 and 1 at every corner.
+   * - CI2 drawn at 0.25 pF leaves every transistor row met while the loop's SQNR falls to 32 dB.
+     - Blocks
+     - The model reads Cs1, CI1, Cs2 and CI2 from the simulated netlist.
+     - A planted CI2 fault against model.sndr_db (pending with the model).
+   * - The offset share of the DC error held only at 1 sigma, and no corner row carries mismatch.
+     - Likely miss
+     - Amplifier 1 input devices of 4.3 um2 and the offset budgeted at 3 sigma.
+     - convert.cm_mv in five mismatch samples. err_fs in mismatch is recorded with the model.
+   * - The delayed phase could stay high into the other phase, so the input switch opens with Cs1
+       already on the summing node.
+     - Risk
+     - Gaps are measured from the delayed phase falling to the other phase rising.
+     - clkgen bench, own rows on gaps and delays at every corner.
+   * - Amplifier current moves by three or more between slow and typical.
+     - Likely miss
+     - Sized at slow, priced at typical. The current at each corner is listed in the datasheet.
+     - convert.power_uw at typical.
+   * - About 25 convert-length runs would take 40 to 60 minutes on a 2-core machine.
+     - Likely miss
+     - The model comparison is folded into convert, and one slow convert run must stay under 3
+       CPU minutes.
+     - CPU times recorded in the README.
+   * - A loop gain read by breaking at the amplifier output reads another loop, and no bench
+       showed the common-mode loops.
+     - Risk
+     - Double injection at the amplifier inputs in p2. The cmfb bench shows the first
+       common-mode loop.
+     - loop (pm1_deg, pm2_deg), cmfb.
+   * - The 0.01 FS agreement limit passes a model without finite gain.
+     - Risk
+     - The model's own tests check its DC error against din/A.
+     - A model test at A = 31.6 (pending with the model).
+   * - Triode tails give the CMFB little control. About 1 V on cm moves the trip point by
+       0.06 V, so a 100 mV common-mode error on CI1 decays by about 1 % a clock, and an input
+       common-mode error of Cs2 rails the second integrator's output common mode.
+     - Blocks
+     - A switched-capacitor common-mode charge path was added to each integrator. In p1 each
+       summing node is tied through equal capacitors to both outputs, and in p2 the capacitors
+       are reset to vcm. Differential charge cancels, and the common-mode error on CI shrinks by
+       CI/(CI + Cx) every clock (Cx = 2 pF for CI1 = 10 pF, 1 pF for CI2 = 2.5 pF). The tail
+       control stays as a trim.
+     - cmfb (err_mv), convert.cm_mv.
+   * - A noise deck that refers the output to a source in series with Cs1 reports about six times
+       the amplifier's in-band noise, because that source reaches the output with a gain of 0.2
+       while the amplifier's own noise reaches it with 1.2.
+     - Likely miss
+     - The noise bench integrates the .noise voltage between the amplifier inputs in p2, which is
+       what Cs1 carries into CI1, and adds the white part above the band folded by sampling.
+     - noise (vn_uv).
