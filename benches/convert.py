@@ -48,7 +48,7 @@ def deck(din, clocks):
 def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     """err_fs, cm_mv and power_uw of one run, from its waveforms."""
     time = data["time"]
-    strobes = benches.edges(time, data["v(xdut.p1)"], vdd, rising=True)
+    strobes = benches.strobes(time, data["v(xdut.p1)"], vdd)
     if strobes.size < clocks + 1:
         raise measure.MeasureError(f"only {strobes.size} strobes in the record, {clocks + 1} needed")
     strobes = strobes[:clocks + 1]
@@ -58,10 +58,11 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
     decoded = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
 
-    # common mode 1 ns before each phase ends
+    # common mode 1 ns before each phase ends, over the decoded window, once the
+    # 64 settling clocks that the startup row allows are over
     ends = np.concatenate([benches.edges(time, data["v(xdut.p1)"], vdd, rising=False),
                            benches.edges(time, data["v(xdut.p2)"], vdd, rising=False)])
-    ends = np.sort(ends[(ends > strobes[0]) & (ends < strobes[-1])]) - 1e-9
+    ends = np.sort(ends[(ends > strobes[SETTLE]) & (ends < strobes[clocks])]) - 1e-9
     outputs = [(data[f"v(xdut.o{stage}p)"], data[f"v(xdut.o{stage}n)"]) for stage in (1, 2)]
     cm = measure.worst_common_mode([measure.sample(time, p, ends) for p, _ in outputs],
                                    [measure.sample(time, n, ends) for _, n in outputs])

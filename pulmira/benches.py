@@ -17,21 +17,27 @@ def edges(time, wave, vdd, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def strobes(time, p1, vdd, shortest=100e-9):
+    """Rising edges of p1 that start a real phase, leaving out glitches shorter than 'shortest'."""
+    rises, falls = edges(time, p1, vdd, rising=True), edges(time, p1, vdd, rising=False)
+    return np.array([rise for rise in rises if falls[falls > rise].size == 0 or falls[falls > rise][0] - rise > shortest])
+
+
 def clocks(data, vdd, count):
     """The first count strobes (p1 rising) and, for each, the end of its p1 and of the p2 after it.
 
     Phase ends are read 1 ns before the phase falls, ahead of the switches' edges.
     """
     time = data["time"]
-    strobes = edges(time, data["p1"], vdd, rising=True)
+    starts = strobes(time, data["p1"], vdd)
     p1_falls = edges(time, data["p1"], vdd, rising=False)
     p2_falls = edges(time, data["p2"], vdd, rising=False)
-    if strobes.size < count:
-        raise MeasureError(f"only {strobes.size} strobes in the record, {count} needed")
-    strobes = strobes[:count]
-    p1_ends = np.array([_next(p1_falls, t) for t in strobes]) - 1e-9
-    p2_ends = np.array([_next(p2_falls, t) for t in strobes]) - 1e-9
-    return strobes, p1_ends, p2_ends
+    if starts.size < count:
+        raise MeasureError(f"only {starts.size} strobes in the record, {count} needed")
+    starts = starts[:count]
+    p1_ends = np.array([_next(p1_falls, t) for t in starts]) - 1e-9
+    p2_ends = np.array([_next(p2_falls, t) for t in starts]) - 1e-9
+    return starts, p1_ends, p2_ends
 
 
 def _next(times, after):

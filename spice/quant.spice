@@ -1,4 +1,4 @@
-* Quantizer: preamplifier, StrongARM latch and NAND SR latch
+* Preamplifier, StrongARM latch and NAND SR latch
 .subckt quant inp inn clk d db vdd vss
 xpreamp inp inn preampp preampn vdd vss preamp
 xlatch preampp preampn clk latchp latchn vdd vss latch
