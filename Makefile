@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test convert signoff clean
 
 all: netlists
 
@@ -19,6 +19,11 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<) >$@.log 2>&1
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
+
+# the whole modulator at the typical corner, by hand
+convert: netlists
+	SIGNOFF_DIR=build/convert/plus $(PYTHON) benches/convert.py 0.3
+	SIGNOFF_DIR=build/convert/minus $(PYTHON) benches/convert.py -0.3
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -29,12 +29,13 @@ def _body(path):
 
 def deck(din, clocks):
     stop = (clocks + 1.25) * PERIOD
+    # the corner's header goes last, so that its parameters override the deck's defaults
     return "\n".join([
         f"* convert, din = {din}",
-        spice.header(),
         spice.netlist(ROOT, CELLS),
         _body(ROOT / "benches/convert.sp"),
         f".param din={din}",
+        spice.header(),
         ".control",
         "save " + " ".join(VECTORS),
         f"tran 5n {stop:.6g} uic",

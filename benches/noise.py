@@ -62,7 +62,8 @@ def noise_deck():
                 "let op_err1 = 500*(e1p + e1n + abs(e1p - e1n))", "print op_err1",
                 "noise v(g1p,g1n) vsin dec 40 10 1g", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                 "wrdata noise.dat onoise_spectrum"]
-    return "\n".join(["* noise", spice.header(), spice.netlist(ROOT, CELLS), body, ".control", *control, ".endc", ".end", ""])
+    # the corner's header goes last, so that its parameters override the deck's defaults
+    return "\n".join(["* noise", spice.netlist(ROOT, CELLS), body, spice.header(), ".control", *control, ".endc", ".end", ""])
 
 
 def integrate(frequency, density, low, high):

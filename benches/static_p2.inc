@@ -17,7 +17,9 @@ vinj1p g1p s1p dc 0 ac 0
 vinj1n g1n s1n dc 0 ac 0
 iinj1p 0 g1p dc 0 ac 0
 iinj1n 0 g1n dc 0 ac 0
-xs1amp g1n g1p so1p so1n c1 vdd 0 amp
+xs1amp1 g1n g1p so1p so1n c1 vdd 0 amp
+xs1amp2 g1n g1p so1p so1n c1 vdd 0 amp
+xs1amp3 g1n g1p so1p so1n c1 vdd 0 amp
 xs1cmfb so1p so1n c1 vcm sbias sp1 sp1b sp2 sp2b vdd 0 cmfb
 
 * second integrator, loading the first as in p2

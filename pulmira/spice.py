@@ -7,6 +7,9 @@ from pathlib import Path
 
 from .measure import MeasureError
 
+# the options of signoff/pulmira.toml, for runs by hand
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-13"
+
 # Lines that make a run worthless, as ngspice prints them
 _FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"unable to open input file|no such vector|undefined parameter")
@@ -44,7 +47,7 @@ def header(lines=None):
         return f'.include "{given}"'
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
     return "\n".join([f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
-                      f".lib {models}/cornerRES.lib res_typ", ".temp 27", ".param vdd=1.2",
+                      f".lib {models}/cornerRES.lib res_typ", f".option {OPTIONS}", ".temp 27", ".param vdd=1.2",
                       ".param vrefp=0.9 vrefn=0.3 vcm=0.6", *(lines or [])])
 
 

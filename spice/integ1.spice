@@ -3,9 +3,12 @@
 .subckt integ1 inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
 xnet inp inn outp outn xp xn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm vdd vss integ1_network
 
-* amplifier and CMFB
+* amplifier, three units, and CMFB
 * The p-side summing node xp drives the inverter whose output is outp, so the stage is non-inverting.
-xamp xn xp outp outn cm vdd vss amp
+* Three units settle the 2 pF steps within p2 and give 6.5 um2 of input gate for offset.
+xamp1 xn xp outp outn cm vdd vss amp
+xamp2 xn xp outp outn cm vdd vss amp
+xamp3 xn xp outp outn cm vdd vss amp
 xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
 .ends integ1
 

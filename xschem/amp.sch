@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {Self-biased fully differential inverter amplifier} -400 -380 0 0 0.3 0.3 {}
+T {Self-biased fully differential inverter amplifier, one unit} -400 -380 0 0 0.3 0.3 {}
 T {shared triode PMOS tail: trims the stack current from cm, drops about 35 mV at tt} 180 -330 0 0 0.2 0.2 {}
-T {long PMOS: 24 um2 for flicker noise and gain, matches the NMOS pull-down near 0.6 V} 230 -200 0 0 0.2 0.2 {}
-T {input NMOS 4.3 um2 keeps 3 sigma offset inside the DC budget, L = 3.6 u for gain} 230 -60 0 0 0.2 0.2 {}
+T {long PMOS, 12 um2 for flicker noise and gain, balances the NMOS near 0.6 V} 230 -200 0 0 0.2 0.2 {}
+T {input NMOS 2.2 um2, L = 3.6 u for gain. Three units in parallel give 6.5 um2 in the first integrator} 230 -60 0 0 0.2 0.2 {}
 T {shared triode NMOS tail: narrow so cm moves the trip point, drops about 65 mV at tt} 180 110 0 0 0.2 0.2 {}
-T {wire loads, estimate} -400 180 0 0 0.2 0.2 {}
+T {wire loads, estimate. About 2.6 uA a side at tt} -400 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MTP
 l=0.5u
-w=6u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 120 -300 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l4 lab=top}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -170 0 0 {name=MP1
 l=3u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 0 {name=MP2
 l=3u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 220 -140 0 1 {name=l12 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MN1
 l=3.6u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 lab=bottom}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2
 l=3.6u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l20 lab=bottom}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MTN
 l=0.5u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,51 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from runs
+of the schematic at the typical corner unless an entry says otherwise.
+
+The whole modulator had no operating point
+------------------------------------------
+``.op`` of the modulator ended in failed gmin and source stepping, because the switched-capacitor
+nodes have no DC path. Every modulator bench now starts from a transient (``uic``), with the
+amplifier nodes, tail gates and bias set to vcm as after a reset, or to a rail in the startup
+bench.
+
+One slow convert run took six CPU minutes
+-----------------------------------------
+A first whole-modulator run of 40 us took 347 s, with the sampling switches built from eight small
+transmission gates each and a 1 ns maximum step. The transmission gate was made a two-finger
+4 um / 8 um cell so that a sampling path takes two instances, the maximum step was set to 5 ns
+and the charge tolerance to 1e-13 C. A 75 us run then took about 110 s on an idle core.
+
+The switch residual included the clock edge
+-------------------------------------------
+The switch bench first read Cs1's charge 0.5 ns before p1 crossed vdd/2, which already included the
+top-plate switch's charge injection and gave -80.6 dB. The residual is now read 3 ns before p1
+falls. It is -97.3 dB at slow.
+
+A title line read as a device
+-----------------------------
+The convert driver first included benches/convert.sp whole, and ngspice took its title line for an
+instance. The driver now takes the deck without its first line.
+
+A glitch on p1 at the start counted as a strobe
+-----------------------------------------------
+With every node at zero at t = 0, the clock generator gives a sub-nanosecond pulse on p1, which the
+first reduction took as the first strobe, shifting every decision by one clock. Strobes are now
+rising edges of p1 followed by at least 100 ns high.
+
+The common mode read at the start
+---------------------------------
+The first convert runs reported a common-mode error near 480 mV, taken in the first clocks while
+the transient start settled. The figure is now taken over the decoded window, after the 64 clocks
+that the startup row allows. It is under 15 mV there.
+
+The first integrator did not settle in p2
+-----------------------------------------
+With one 10.5 uA amplifier the first integrator's loop crossed unity gain at 4.6 MHz (loop bench,
+typical). Steps of the larger DAC direction left up to 7 mV between the amplifier inputs at the
+end of p2, and in p1 the sampling kick of Cs2 was not recovered by 27 mV. The decoded value at
+din = +0.3 came out at 0.281, an error of 0.019 FS against the 0.02 limit. The amplifier became a
+half-size unit, the first integrator takes three units in parallel and the second one unit, so the
+first loop has 1.5 times the transconductance at the same total current.
