@@ -60,7 +60,7 @@ def noise_deck():
                 "alterparam hold2n = $&x2n", "alterparam holdc1 = $&cm1", "alterparam holdc2 = $&cm2", "reset", "op",
                 "let e1p = abs(v(so1p) - tran1.o1p)", "let e1n = abs(v(so1n) - tran1.o1n)",
                 "let op_err1 = 500*(e1p + e1n + abs(e1p - e1n))", "print op_err1",
-                "noise v(g1p,g1n) vsin dec 40 10 1g", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+                "option itl1=1000 itl2=1000", "noise v(g1p,g1n) vsin dec 40 10 1g", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                 "wrdata noise.dat onoise_spectrum"]
     # the corner's header goes last, so that its parameters override the deck's defaults
     return "\n".join(["* noise", spice.netlist(ROOT, CELLS), body, spice.header(), ".control", *control, ".endc", ".end", ""])
