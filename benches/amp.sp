@@ -19,5 +19,7 @@ save v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdu
 tran 5n 23.7u uic
 set wr_singlescale
 set wr_vecnames
+* steps after the timestep guard's breakpoints can be shorter than 0.1 ps
+set numdgt=15
 wrdata amp.dat v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn)
 .endc

@@ -15,5 +15,7 @@ save v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n)
 tran 5n 34.8u uic
 set wr_singlescale
 set wr_vecnames
+* steps after the timestep guard's breakpoints can be shorter than 0.1 ps
+set numdgt=15
 wrdata cmfb.dat v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n)
 .endc

@@ -41,6 +41,8 @@ def deck(din, clocks):
         f"tran 5n {stop:.6g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
+        # steps after the timestep guard's breakpoints can be shorter than 0.1 ps
+        "set numdgt=15",
         "wrdata convert.dat " + " ".join(VECTORS),
         ".endc",
         ".end", ""])

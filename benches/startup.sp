@@ -19,5 +19,7 @@ save v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut
 tran 5n 75.5u uic
 set wr_singlescale
 set wr_vecnames
+* steps after the timestep guard's breakpoints can be shorter than 0.1 ps
+set numdgt=15
 wrdata startup.dat v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .endc

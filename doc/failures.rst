@@ -48,4 +48,29 @@ typical). Steps of the larger DAC direction left up to 7 mV between the amplifie
 end of p2, and in p1 the sampling kick of Cs2 was not recovered by 27 mV. The decoded value at
 din = +0.3 came out at 0.281, an error of 0.019 FS against the 0.02 limit. The amplifier became a
 half-size unit, the first integrator takes three units in parallel and the second one unit, so the
-first loop has 1.5 times the transconductance at the same total current.
+first loop has 1.5 times the transconductance at the same total current. The error at typical fell
+to 0.015 FS (convert, din = +0.3, schematic).
+
+The common-mode charge path costs DC accuracy
+---------------------------------------------
+Reading Cs1's charge at the end of each phase in a closed-loop run (typical) shows that Cs1 alone
+delivers what a decoded 0.297 needs, while the loop decodes 0.285. The rest of the error comes from
+the common-mode charge path. Its capacitors leave the summing nodes in every clock holding Cx times
+the voltage between the amplifier inputs, so with Cx = Cs1 they double the finite-gain error of
+the first integrator. In p1 they also take up what is left of the Cs2 sampling kick on the first
+integrator's outputs, about 11 mV after a DAC step of the larger direction. Moving the path to p2
+gave no gain (0.280 at clock 155, typical), because it then loads the integrating phase. The
+cure is more amplifier gain and a faster p1 recovery, which is open: see signoff/pending.
+
+Whole-modulator runs ended in "timestep too small"
+--------------------------------------------------
+Long transients of the modulator stopped at random clock edges with "Timestep too small ... trouble
+with node vrefp", at every corner and with several solver settings. The named node is only the
+first free node of the matrix. A debug build of the kit's PSP model showed the cause: ngspice
+applies no Newton limiting to the OSDI model, so a time step that spans a latch decision or a clock
+generator edge can send the iterate to kilovolts and then to NaN, and every shorter retry starts
+from that NaN. Excursions above 20 V happened at most edges and one in a few hundred clocks went to
+NaN. The modulator fixture now has a timestep guard, a source on its own resistor whose corners
+are breakpoints every nanosecond for 21 ns after each clock edge, so the step restarts small
+across every edge. Decks that write waveforms set numdgt to 15, because the guard's steps can be
+shorter than the ten digits that a waveform file keeps.
