@@ -2,6 +2,11 @@ Pulmira loop: loop gain of each integrator in p2 by double injection at the ampl
 .include modulator.inc
 .include static_p2.inc
 
+* The clock stops after 40 pulses, so the last p2 lasts about 1 us and both integrators settle.
+* At the end of a normal p2 the second summing node is still a few millivolts from its final value,
+* which the frozen copy would turn into tens of millivolts at the output.
+.param clocks=40
+
 vip ips 0 {vcm}
 vin ins 0 {vcm}
 
@@ -10,14 +15,18 @@ vin ins 0 {vcm}
 + v(xdut.xint1.cm)=0.6 v(xdut.xint2.cm)=0.6 v(xdut.bias)=0.6
 
 .control
+* At the default reltol the latch can land on the wrong side of a 0.4 V input in a 5 ns step,
+* and the loop then wanders far outside its working swing.
+option reltol=1e-4
 save v(xdut.p2) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn)
 + v(xdut.xint1.cm) v(xdut.xint2.cm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vdd)
-tran 5n 16u uic
+tran 5n 16.65u uic
 
-* levels at the end of the 40th p2
+* levels at the end of the long p2
 let half = v(vdd)[0]/2
-meas tran tp2 when v(xdut.p2)=$&half fall=40
-let tat = tp2 - 1e-9
+let tat = 16.6e-6
+meas tran tp2 when v(xdut.p2)=$&half rise=last
+meas tran p2at find v(xdut.p2) at=$&tat
 meas tran x1p find v(xdut.xint1.xp) at=$&tat
 meas tran x1n find v(xdut.xint1.xn) at=$&tat
 meas tran x2p find v(xdut.xint2.xp) at=$&tat
@@ -28,6 +37,8 @@ meas tran o1p find v(xdut.o1p) at=$&tat
 meas tran o1n find v(xdut.o1n) at=$&tat
 meas tran o2p find v(xdut.o2p) at=$&tat
 meas tran o2n find v(xdut.o2n) at=$&tat
+let held_ns = 1e9*(tat - tp2)
+print held_ns
 alterparam hold1p = $&x1p
 alterparam hold1n = $&x1n
 alterparam hold2p = $&x2p
@@ -36,14 +47,19 @@ alterparam holdc1 = $&cm1
 alterparam holdc2 = $&cm2
 reset
 
-* operating point against the transient
+* operating point against the transient, each output at the same instant
+* The running modulator beside the frozen copy has no DC state of its own: its SR latch sits
+* metastable, so its DAC nodes float, and the solver falls back to a transient operating point
+* that leaves the frozen copy off by 100 mV. 100 Gohm from every node to ground gives those nodes
+* a level and moves the frozen outputs by well under a millivolt.
+option reltol=1e-3 rshunt=1e11
 op
 let e1p = abs(v(so1p) - tran1.o1p)
 let e1n = abs(v(so1n) - tran1.o1n)
-let op_err1 = 500*(e1p + e1n + abs(e1p - e1n))
+let op_err1 = 1000*max(e1p, e1n)
 let e2p = abs(v(so2p) - tran1.o2p)
 let e2n = abs(v(so2n) - tran1.o2n)
-let op_err2 = 500*(e2p + e2n + abs(e2p - e2n))
+let op_err2 = 1000*max(e2p, e2n)
 print op_err1 op_err2
 
 * voltage injection
@@ -81,12 +97,24 @@ meas ac ph1 find t1ph at=fc1
 meas ac ph2 find t2ph at=fc2
 meas ac dc1_db find t1db at=1e3
 meas ac dc2_db find t2db at=1e3
+meas ac ph1_low find t1ph at=1e3
+meas ac ph2_low find t2ph at=1e3
 let pm1_deg = 180 + ph1
 let pm2_deg = 180 + ph2
-if op1.op_err1 > 10
+
+* A run whose clock did not stop, whose held outputs lie outside the working swing, or whose frozen
+* copy sits elsewhere fails. So does a loop gain that does not start near 0 degrees, since
+* 180 + phase then means nothing.
+let swing1 = tran1.o1p - tran1.o1n
+let swing2 = tran1.o2p - tran1.o2n
+if tran1.held_ns < 500 or tran1.p2at < tran1.half or abs(swing1) > 0.44 or abs(swing2) > 0.35
+  let pm1_deg = 0
+  let pm2_deg = 0
+end
+if op1.op_err1 > 10 or abs(ph1_low) > 45
   let pm1_deg = 0
 end
-if op1.op_err2 > 10
+if op1.op_err2 > 10 or abs(ph2_low) > 45
   let pm2_deg = 0
 end
 print pm1_deg pm2_deg

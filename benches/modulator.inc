@@ -4,6 +4,9 @@
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .param tper=390.625n
 
+* clocks = 0 runs the clock to the end, otherwise clk stays low (p2) after that many pulses
+.param clocks=0
+
 * supply, references and vcm through 10 ohm
 vdd vdd 0 {vdd}
 vrp vrps 0 {vrefp}
@@ -18,7 +21,7 @@ rip ips inp 1k
 rin ins inn 1k
 
 * bench clock, 1 ns edges through 100 ohm
-vclk clks 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2 - 1n} {tper})
+vclk clks 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2 - 1n} {tper} {clocks})
 rclk clks clk 100
 
 xdut inp inn clk vrefp vrefn vcm d db vdd 0 pulmira

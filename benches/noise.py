@@ -52,12 +52,14 @@ def noise_deck():
                      for line in body)
     levels = ["x1p xdut.xint1.xp", "x1n xdut.xint1.xn", "x2p xdut.xint2.xp", "x2n xdut.xint2.xn",
               "cm1 xdut.xint1.cm", "cm2 xdut.xint2.cm", "o1p xdut.o1p", "o1n xdut.o1n"]
-    control = ["save v(xdut.p2) v(vdd) " + " ".join(f"v({node})" for node in (level.split()[1] for level in levels)),
-               "tran 5n 16u uic", "let half = v(vdd)[0]/2", "meas tran tp2 when v(xdut.p2)=$&half fall=40",
-               "let tat = tp2 - 1e-9"]
+    # as in the loop deck: the clock stops after 40 pulses, so the last p2 is long and settled
+    control = ["option reltol=1e-4",
+               "save v(xdut.p2) v(vdd) " + " ".join(f"v({node})" for node in (level.split()[1] for level in levels)),
+               "tran 5n 16.65u uic", "let tat = 16.6e-6"]
     control += [f"meas tran {name} find v({node}) at=$&tat" for name, node in (level.split() for level in levels)]
     control += ["alterparam hold1p = $&x1p", "alterparam hold1n = $&x1n", "alterparam hold2p = $&x2p",
-                "alterparam hold2n = $&x2n", "alterparam holdc1 = $&cm1", "alterparam holdc2 = $&cm2", "reset", "op",
+                "alterparam hold2n = $&x2n", "alterparam holdc1 = $&cm1", "alterparam holdc2 = $&cm2", "reset",
+                "option reltol=1e-3 rshunt=1e11", "op",
                 "let e1p = abs(v(so1p) - tran1.o1p)", "let e1n = abs(v(so1n) - tran1.o1n)",
                 "let op_err1 = 500*(e1p + e1n + abs(e1p - e1n))", "print op_err1",
                 "option itl1=1000 itl2=1000", "noise v(g1p,g1n) vsin dec 40 10 1g", "setplot noise1", "set wr_singlescale", "set wr_vecnames",

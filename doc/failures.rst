@@ -73,4 +73,4 @@ from that NaN. Excursions above 20 V happened at most edges and one in a few hun
 NaN. The modulator fixture now has a timestep guard, a source on its own resistor whose corners
 are breakpoints every nanosecond for 21 ns after each clock edge, so the step restarts small
 across every edge. Decks that write waveforms set numdgt to 15, because the guard's steps can be
-shorter than the ten digits that a waveform file keeps.
+shorter than the nine significant digits that a waveform file keeps by default.

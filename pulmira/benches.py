@@ -53,17 +53,48 @@ def decisions(data, strobes, vdd):
     return bits_from_levels(sample(data["time"], data["d"], at), sample(data["time"], data["db"], at), vdd)
 
 
-def amp_gain_db(vod, vx):
-    """Gain of an inverting amplifier as -d(vod)/d(vx), by least squares over the samples, in dB."""
+def amp_gain_db(vod, vx, step=None, spread_db=1.0):
+    """Gain of an inverting amplifier as -d(vod)/d(vx), by least squares over the samples, in dB.
+
+    vx is fitted as a*vod + c, or with step (the output's move in the same phase) as
+    a*vod + b*step + c, and the gain is -1/a. The b*step term takes up what is left of the phase's
+    settling at the summing node, which would otherwise read as a lower gain. A fit whose standard
+    error on the gain exceeds spread_db fails, because then settling, not gain, sets vx.
+    """
     vod, vx = np.asarray(vod, float), np.asarray(vx, float)
     if vod.shape != vx.shape or vod.size < 8:
         raise MeasureError("need at least 8 matching samples of vod and vx")
     if np.ptp(vod) < 0.05:
         raise MeasureError(f"vod spans only {np.ptp(vod) * 1e3:.1f} mV, too little to fit a gain")
-    slope = np.polyfit(vx, vod, 1)[0]
-    if slope >= 0:
-        raise MeasureError(f"vod rises with vx (slope {slope:.3g}), so the loop is not inverting")
-    return 20 * np.log10(-slope)
+    columns = [vod, np.ones_like(vod)]
+    if step is not None:
+        step = np.asarray(step, float)
+        if step.shape != vod.shape:
+            raise MeasureError("step needs one sample for each sample of vod")
+        columns.append(step)
+    design = np.column_stack(columns)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("vod and step move together, so the gain cannot be told from the settling")
+    coefficients, *_ = np.linalg.lstsq(design, vx, rcond=None)
+    inverse = coefficients[0]
+    if inverse >= 0:
+        raise MeasureError(f"vx rises with vod (slope {inverse:.3g}), so the loop is not inverting")
+    residual = vx - design @ coefficients
+    variance = residual @ residual / (vod.size - design.shape[1])
+    spread = 20 / np.log(10) * np.sqrt(variance * np.linalg.inv(design.T @ design)[0, 0]) / -inverse
+    gain = 20 * np.log10(-1 / inverse)
+    if spread > spread_db:
+        raise MeasureError(f"gain {gain:.1f} dB is known only to {spread:.1f} dB, since the summing node "
+                           f"is still settling at the end of the phase ({residual.std() * 1e3:.2f} mV rms unexplained)")
+    return gain
+
+
+def wrong_decisions(v2, bits, margin=0.05):
+    """Clocks whose bit disagrees with the sign of v2 at the strobe, where |v2| exceeds margin."""
+    v2, bits = np.asarray(v2, float), np.asarray(bits)
+    if v2.shape != bits.shape:
+        raise MeasureError("need one v2 sample for each bit")
+    return np.nonzero((np.abs(v2) > margin) & (np.sign(v2) != bits))[0]
 
 
 def settling_error_mv(levels, step, after=20, settled=10):

@@ -16,8 +16,10 @@ from .measure import MeasureError, read_wrdata, sample
 PROBES = {"p1": "v(xdut.p1)", "p2": "v(xdut.p2)", "d": "v(d)", "db": "v(db)",
           "o1p": "v(xdut.o1p)", "o1n": "v(xdut.o1n)", "o2p": "v(xdut.o2p)", "o2n": "v(xdut.o2n)",
           "x1p": "v(xdut.xint1.xp)", "x1n": "v(xdut.xint1.xn)", "x2p": "v(xdut.xint2.xp)", "x2n": "v(xdut.xint2.xn)"}
-CLOCKS = {"amp": 60, "cmfb": 88, "startup": 192}
+CLOCKS = {"amp": 72, "cmfb": 88, "startup": 192}
+AMP_LEAD = 12
 STEP_CLOCK = 24
+STEP_MV = 100
 
 
 def load(path, names):
@@ -26,24 +28,35 @@ def load(path, names):
 
 
 def amp(data, vdd):
-    """gain1_db and gain2_db over the ends of p2, skipping the first 4 clocks of each input level."""
-    _, _, p2_ends = benches.clocks(data, vdd, CLOCKS["amp"])
-    keep = np.array([index % 12 >= 4 for index in range(p2_ends.size)])
-    at = p2_ends[keep]
+    """gain1_db and gain2_db over the ends of p2, after the lead-in and the first 4 clocks of each input level."""
+    strobes, p1_ends, p2_ends = benches.clocks(data, vdd, CLOCKS["amp"])
+    check_decisions(data, strobes, vdd)
+    keep = np.array([index >= AMP_LEAD and (index - AMP_LEAD) % 12 >= 4 for index in range(p2_ends.size)])
     figures = {}
     for stage in (1, 2):
-        vod = sample(data["time"], data[f"o{stage}p"] - data[f"o{stage}n"], at)
-        vx = sample(data["time"], data[f"x{stage}p"] - data[f"x{stage}n"], at)
-        figures[f"gain{stage}_db"] = benches.amp_gain_db(vod, vx)
+        vod = data[f"o{stage}p"] - data[f"o{stage}n"]
+        end = sample(data["time"], vod, p2_ends[keep])
+        step = end - sample(data["time"], vod, p1_ends[keep])
+        vx = sample(data["time"], data[f"x{stage}p"] - data[f"x{stage}n"], p2_ends[keep])
+        figures[f"gain{stage}_db"] = benches.amp_gain_db(end, vx, step)
     return figures
 
 
 def cmfb(data, vdd):
-    """err_mv of the first integrator's output common mode, 20 clocks after the kick."""
-    _, _, p2_ends = benches.clocks(data, vdd, CLOCKS["cmfb"])
+    """err_mv of the first integrator's output common mode 20 clocks after the kick, per 100 mV of kick.
+
+    The kick reaches the output as 100 mV at tt but nearer 70 mV at slow and fast, since the
+    amplifier's own common-mode gain differs. The decay is linear, so the error is scaled to a
+    100 mV step, and step_mv shows the kick as it landed.
+    """
+    strobes, _, p2_ends = benches.clocks(data, vdd, CLOCKS["cmfb"])
+    check_decisions(data, strobes, vdd)
     cm = sample(data["time"], (data["o1p"] + data["o1n"]) / 2, p2_ends)
-    return {"err_mv": benches.settling_error_mv(cm, STEP_CLOCK, after=20, settled=10),
-            "step_mv": abs(cm[STEP_CLOCK] - cm[STEP_CLOCK - 1]) * 1e3}
+    step_mv = abs(cm[STEP_CLOCK] - cm[STEP_CLOCK - 1]) * 1e3
+    if not STEP_MV / 2 <= step_mv <= 2 * STEP_MV:
+        raise MeasureError(f"the kick moved the common mode by {step_mv:.1f} mV, far from {STEP_MV} mV")
+    error_mv = benches.settling_error_mv(cm, STEP_CLOCK, after=20, settled=10)
+    return {"err_mv": error_mv * STEP_MV / step_mv, "step_mv": step_mv}
 
 
 def startup(data, vdd):
@@ -56,14 +69,26 @@ def startup(data, vdd):
 
     at = strobes + 0.75 * benches.PERIOD
     decided = np.abs(sample(time, data["d"], at) - sample(time, data["db"], at)) > 0.8 * vdd
-    return {"clocks": benches.startup_clocks(0.6 + worst((data["o1p"] + data["o1n"]) / 2, 0.6),
-                                            0.6 + worst((data["o2p"] + data["o2n"]) / 2, 0.6),
-                                            worst(data["o1p"] - data["o1n"], 0), worst(data["o2p"] - data["o2n"], 0),
-                                            decided)}
+    clocks = benches.startup_clocks(0.6 + worst((data["o1p"] + data["o1n"]) / 2, 0.6),
+                                    0.6 + worst((data["o2p"] + data["o2n"]) / 2, 0.6),
+                                    worst(data["o1p"] - data["o1n"], 0), worst(data["o2p"] - data["o2n"], 0),
+                                    decided)
+    if clocks <= strobes.size:
+        check_decisions(data, strobes[clocks - 1:], vdd)
+    return {"clocks": clocks}
 
 
-BENCHES = {"amp": (amp, ["p1", "p2", "o1p", "o1n", "o2p", "o2n", "x1p", "x1n", "x2p", "x2n"]),
-           "cmfb": (cmfb, ["p1", "p2", "o1p", "o1n"]),
+def check_decisions(data, strobes, vdd):
+    """Fail when a strobe decides against v2, which a too coarse time step can do to the latch."""
+    v2 = sample(data["time"], data["o2p"] - data["o2n"], strobes - 1e-9)
+    wrong = benches.wrong_decisions(v2, benches.decisions(data, strobes, vdd))
+    if wrong.size:
+        raise MeasureError(f"{wrong.size} of {strobes.size} strobes decide against v2, the first at "
+                           f"{strobes[wrong[0]] * 1e6:.3f} us with v2 = {v2[wrong[0]] * 1e3:+.0f} mV")
+
+
+BENCHES = {"amp": (amp, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n", "x1p", "x1n", "x2p", "x2n"]),
+           "cmfb": (cmfb, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n"]),
            "startup": (startup, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n"])}
 
 

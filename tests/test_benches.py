@@ -1,0 +1,115 @@
+"""Tests for the reductions of the modulator benches."""
+
+import numpy as np
+import pytest
+
+from pulmira import MeasureError, post
+from pulmira.benches import PERIOD, amp_gain_db, wrong_decisions
+
+VDD = 1.2
+
+
+def _record(v2, bits, cm1=None):
+    """A 1 ns record of len(bits) clocks, in which v2[k] and cm1[k] hold through the p2 that ends
+    just before strobe k, and bits[k] is the decision of strobe k on d and db."""
+    count = len(bits)
+    time = np.arange(0, (count + 1) * PERIOD, 1e-9)
+    phase = (time / PERIOD) % 1
+    clock = np.floor(time / PERIOD).astype(int)
+    p1 = np.where((phase > 0.51) & (phase < 0.99), VDD, 0.0)
+    p2 = np.where((phase > 0.01) & (phase < 0.49) & (clock > 0), VDD, 0.0)
+
+    level = np.asarray(v2, float)[np.clip(clock, 0, count)]
+    common = 0.6 if cm1 is None else np.asarray(cm1, float)[np.clip(clock, 0, count)]
+    decided = np.clip(np.floor(time / PERIOD - 0.53).astype(int), -1, count - 1)
+    d = np.where((decided < 0) | (np.asarray(bits)[decided] > 0), VDD, 0.0)
+    return {"time": time, "p1": p1, "p2": p2, "d": d, "db": VDD - d,
+            "o1p": common + 0.0 * time, "o1n": common + 0.0 * time,
+            "o2p": 0.6 + level / 2, "o2n": 0.6 - level / 2}
+
+
+# amp_gain_db
+
+def test_amp_gain_without_settling():
+    rng = np.random.default_rng(30)
+    vod = rng.uniform(-0.3, 0.3, 40)
+    vx = -vod / 60 + 0.4e-3
+
+    assert amp_gain_db(vod, vx) == pytest.approx(20 * np.log10(60), abs=1e-9)
+    assert amp_gain_db(vod, vx, step=rng.uniform(-0.2, 0.2, 40)) == pytest.approx(20 * np.log10(60), abs=1e-9)
+
+
+def test_amp_gain_separates_settling():
+    rng = np.random.default_rng(31)
+    vod = rng.uniform(-0.25, 0.25, 40)
+    step = 0.6 * vod + rng.uniform(-0.15, 0.15, 40)
+    vx = -vod / 80 - 0.02 * step
+
+    # Two percent of the step left at the summing node costs 6 dB without the step term.
+    assert amp_gain_db(vod, vx) < 33
+    assert amp_gain_db(vod, vx, step) == pytest.approx(20 * np.log10(80), abs=1e-9)
+
+
+def test_amp_gain_fails_when_settling_hides_it():
+    rng = np.random.default_rng(33)
+    vod = rng.uniform(-0.25, 0.25, 40)
+    step = 0.6 * vod + rng.uniform(-0.15, 0.15, 40)
+    vx = -vod / 80 - 0.1 * step * np.abs(step) / 0.2 + rng.normal(0, 2e-3, 40)
+
+    with pytest.raises(MeasureError, match="still settling"):
+        amp_gain_db(vod, vx, step)
+
+
+def test_amp_gain_rejects_step_that_follows_vod():
+    vod = np.linspace(-0.2, 0.2, 20)
+    with pytest.raises(MeasureError, match="settling"):
+        amp_gain_db(vod, -vod / 50, step=0.5 * vod)
+    with pytest.raises(MeasureError, match="step"):
+        amp_gain_db(vod, -vod / 50, step=vod[:-1])
+
+
+# decisions
+
+def test_wrong_decisions_beyond_margin():
+    v2 = np.array([0.2, -0.2, 0.01, -0.03, 0.3])
+    bits = np.array([1, 1, -1, 1, -1])
+    assert wrong_decisions(v2, bits).tolist() == [1, 4]
+    assert wrong_decisions(v2, bits, margin=0.02).tolist() == [1, 3, 4]
+
+
+def test_cmfb_fails_on_a_wrong_decision():
+    rng = np.random.default_rng(32)
+    count = post.CLOCKS["cmfb"]
+    v2 = rng.choice([-0.2, -0.1, 0.1, 0.2], count + 1)
+    bits = np.sign(v2[:count]).astype(int)
+    cm1 = np.where(np.arange(count + 1) > post.STEP_CLOCK, 0.7, 0.6)
+
+    assert post.cmfb(_record(v2, bits, cm1), VDD)["err_mv"] == pytest.approx(0, abs=1e-9)
+    bits[40] = -bits[40]
+    with pytest.raises(MeasureError, match="1 of 88 strobes decide against v2"):
+        post.cmfb(_record(v2, bits, cm1), VDD)
+
+
+# cmfb
+
+@pytest.mark.parametrize("kick", [0.1, 0.07])
+def test_cmfb_error_per_100_mv(kick):
+    rng = np.random.default_rng(34)
+    count = post.CLOCKS["cmfb"]
+    v2 = rng.choice([-0.2, 0.2], count + 1)
+    bits = np.sign(v2[:count]).astype(int)
+
+    # p2 of clock k ends before strobe k + 1, so the kick of clock 24 is level 25
+    after = np.arange(count + 1) - (post.STEP_CLOCK + 1)
+    cm1 = 0.601 + np.where(after >= 0, kick * 0.8 ** np.maximum(after, 0), 0.0)
+    figures = post.cmfb(_record(v2, bits, cm1), VDD)
+
+    assert figures["step_mv"] == pytest.approx(kick * 1e3, rel=1e-6)
+    assert figures["err_mv"] == pytest.approx(100 * 0.8**20, rel=1e-3)
+
+
+def test_cmfb_rejects_a_missing_kick():
+    count = post.CLOCKS["cmfb"]
+    v2 = np.resize([0.2, -0.2], count + 1)
+    with pytest.raises(MeasureError, match="far from 100 mV"):
+        post.cmfb(_record(v2, np.sign(v2[:count]).astype(int)), VDD)
