@@ -1,7 +1,5 @@
 Pulmira amp: each amplifier's gain in its running integrator, over five DC inputs
 .include modulator.inc
-
-* At the default reltol the latch can land on the wrong side of a 0.4 V input in a 5 ns step.
 .options reltol=1e-4
 
 * din steps through -0.3, -0.15, 0, 0.15 and 0.3 of full scale, 12 clocks each, changing in p2

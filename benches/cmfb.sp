@@ -1,9 +1,6 @@
 Pulmira cmfb: first integrator's output common mode after a 100 mV kick
 .include modulator.inc
 
-* At the default reltol the latch can land on the wrong side of a 0.4 V input in a 5 ns step.
-.options reltol=1e-4
-
 * One clock of input common mode at vcm + kick, sampled in p1 of clock 24. The input is otherwise at vcm.
 * The CMFB sense capacitors carry the step onto the tail gates, so the summing nodes do not hold
 * their common mode and only about 0.77 of the Cs1/CI1 charge reaches the outputs. A 0.65 V kick

@@ -15,9 +15,6 @@ vin ins 0 {vcm}
 + v(xdut.xint1.cm)=0.6 v(xdut.xint2.cm)=0.6 v(xdut.bias)=0.6
 
 .control
-* At the default reltol the latch can land on the wrong side of a 0.4 V input in a 5 ns step,
-* and the loop then wanders far outside its working swing.
-option reltol=1e-4
 save v(xdut.p2) v(xdut.xint1.xp) v(xdut.xint1.xn) v(xdut.xint2.xp) v(xdut.xint2.xn)
 + v(xdut.xint1.cm) v(xdut.xint2.cm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vdd)
 tran 5n 16.65u uic
@@ -52,7 +49,7 @@ reset
 * metastable, so its DAC nodes float, and the solver falls back to a transient operating point
 * that leaves the frozen copy off by 100 mV. 100 Gohm from every node to ground gives those nodes
 * a level and moves the frozen outputs by well under a millivolt.
-option reltol=1e-3 rshunt=1e11
+option rshunt=1e11
 op
 let e1p = abs(v(so1p) - tran1.o1p)
 let e1n = abs(v(so1n) - tran1.o1n)

@@ -1,9 +1,6 @@
 Pulmira startup: every amplifier node from one rail, din = +0.3
 .include modulator.inc
 
-* At the default reltol the latch can land on the wrong side of a 0.4 V input in a 5 ns step.
-.options reltol=1e-4
-
 .param rail=0
 vip ips 0 {vcm + 0.09}
 vin ins 0 {vcm - 0.09}

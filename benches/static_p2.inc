@@ -9,7 +9,7 @@ vsp2 sp2 0 {vdd}
 vsp2b sp2b 0 0
 vsd sd 0 {vdd}
 vsdb sdb 0 0
-vsin sin 0 {vcm}
+vsin sin 0 dc {vcm} ac 0
 
 * first integrator, amplifier input g1p is the inverter that drives o1p
 xs1net sin sin so1p so1n s1p s1n sd sdb sp1 sp1b sp1 sp1b sp2 sp2b sp2 sp2b vrefp vrefn vcm vdd 0 integ1_network

@@ -113,3 +113,17 @@ def test_cmfb_rejects_a_missing_kick():
     v2 = np.resize([0.2, -0.2], count + 1)
     with pytest.raises(MeasureError, match="far from 100 mV"):
         post.cmfb(_record(v2, np.sign(v2[:count]).astype(int)), VDD)
+
+
+# startup
+
+def test_startup_checks_decisions_once_started():
+    rng = np.random.default_rng(35)
+    count = post.CLOCKS["startup"]
+    v2 = rng.choice([-0.2, 0.2], count + 1)
+    bits = np.sign(v2[:count]).astype(int)
+
+    assert post.startup(_record(v2, bits), VDD) == {"clocks": 1}
+    bits[100] = -bits[100]
+    with pytest.raises(MeasureError, match="decide against v2"):
+        post.startup(_record(v2, bits), VDD)

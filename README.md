@@ -19,7 +19,35 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/pulmira.toml` of the schematic netlists (with
+estimated wire loads) on this machine. Nothing is drawn or extracted yet, and the real-number model
+is not built, so no figure is from the model.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| convert_tt, decoded DC error at +-0.3 FS | 0.02 FS | 0.0119 | | | met |
+| convert, decoded DC error at every corner | 0.02 FS | 0.0119 | 0.0271 | 0.0114 | open (slow) |
+| cm, output common mode through the conversion | 60 mV | 2.3 | 8.2 | 6.6 | met |
+| cm_mismatch, five fixed-seed samples at tt | 60 mV | 16.8 worst | | | met |
+| power, supply and references at tt | 40 uW | 34.8 | (17.3) | (48.2) | met |
+| gain1, first amplifier's DC gain | 30 dB | 38.1 | no figure | 36.9 | open (slow) |
+| gain2, second amplifier's DC gain | 30 dB | 38.4 | no figure | 37.3 | open (slow) |
+| pm1, first integrator's phase margin | 60 deg | 92.7 | 99.0 | 90.9 | met |
+| pm2, second integrator's phase margin | 45 deg | 91.8 | 95.2 | 91.0 | met |
+| cmfb, error 20 clocks after a 100 mV step | 5 mV | 0.86 | 0.25 | 0.41 | met |
+| startup, clocks from rail 0 / rail 1 | 64 | 2 / 13 | 3 / 10 | 5 / 9 | met |
+| switch, Cs1 sampling residual at slow | -80 dB | | -97.3 | | met |
+| noise, in-band input-referred at 85 C | 20 uV | no figure | no figure | no figure | open |
+| sndr and agree | 70 dB, 0.01 FS | | | | open (model not built) |
+
+The decoded DC error at typical was 0.0085 to 0.0144 FS in the five mismatch samples. The
+clock generator's gaps are 5.1 to 5.4 ns and its delays 1.9 to 2.1 ns at every corner, and the
+quantizer decides within 3 ns (own rows in signoff/pulmira.toml). Everything that is not met is
+listed, with its reason, in signoff/pending.
+
+One convert run at slow took 310 s to 334 s of CPU on a loaded machine, against the 3 CPU minutes
+that the plan allows, and is listed as open. The CPU time of the whole CI run is given below
+once measured.
 
 ## Getting started
 
