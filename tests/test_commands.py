@@ -1,0 +1,123 @@
+"""Tests for the reductions inside the convert and noise command benches."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pulmira import MeasureError
+from pulmira.measure import ideal_modulator
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+VDD = 1.2
+PERIOD = 390.625e-9
+
+
+def _load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+convert = _load("convert")
+noise = _load("noise")
+
+
+def _record(bits, cm1=0.6, cm2=0.6, supply_current=-25e-6):
+    """A 1 ns record: strobe k at (k + 0.5) T, bit k on d from 10 ns after it."""
+    count = len(bits)
+    time = np.arange(0, (count + 2) * PERIOD, 1e-9)
+    phase = (time / PERIOD) % 1
+    p1 = np.where((phase > 0.5) & (phase < 0.98), VDD, 0.0)
+    p2 = np.where((phase > 0.01) & (phase < 0.48) & (time > PERIOD), VDD, 0.0)
+    decided = np.clip(np.floor(time / PERIOD - 0.53).astype(int), -1, count - 1)
+    d = np.where((decided >= 0) & (np.asarray(bits)[np.maximum(decided, 0)] > 0), VDD, 0.0)
+    flat = np.ones_like(time)
+    return {"time": time, "v(d)": d, "v(db)": VDD - d, "v(xdut.p1)": p1, "v(xdut.p2)": p2,
+            "v(xdut.o1p)": cm1 * flat + 0.1, "v(xdut.o1n)": cm1 * flat - 0.1,
+            "v(xdut.o2p)": cm2 * flat + 0.05, "v(xdut.o2n)": cm2 * flat - 0.05,
+            "v(vdd)": VDD * flat, "i(vdd)": supply_current * flat,
+            "v(vrps)": 0.9 * flat, "i(vrp)": -1e-6 * flat, "v(vrns)": 0.3 * flat, "i(vrn)": 1e-6 * flat,
+            "v(vcms)": 0.6 * flat, "i(vcm)": 0 * flat}
+
+
+# convert
+
+@pytest.mark.parametrize("din", [0.3, -0.3])
+def test_convert_decodes_both_signs(din):
+    bits = ideal_modulator(np.full(192, din))
+    figures = convert.reduce(_record(bits), din, VDD)
+    assert figures["decoded_fs"] == pytest.approx(din, abs=0.005)
+    assert figures["err_fs"] < 0.005
+
+
+def test_convert_error_and_power_known_answers():
+    bits = ideal_modulator(np.full(192, 0.3))
+    figures = convert.reduce(_record(bits, supply_current=-25e-6), 0.15, VDD)
+    assert figures["err_fs"] == pytest.approx(0.15, abs=0.005)
+    # 1.2 V x 25 uA from vdd, plus 0.9 V x 1 uA delivered by vrefp, less 0.3 V x 1 uA taken by vrefn
+    assert figures["power_uw"] == pytest.approx(30.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels", [(0.64, 0.6), (0.6, 0.64), (0.56, 0.6), (0.6, 0.56)])
+def test_convert_common_mode_finds_the_worst_integrator(levels):
+    bits = ideal_modulator(np.full(192, 0.3))
+    figures = convert.reduce(_record(bits, *levels), 0.3, VDD)
+    assert figures["cm_mv"] == pytest.approx(40, abs=1e-6)
+
+
+def test_convert_fails_on_a_truncated_record():
+    bits = ideal_modulator(np.full(150, 0.3))
+    with pytest.raises(MeasureError, match="strobes"):
+        convert.reduce(_record(bits), 0.3, VDD)
+
+
+def test_convert_fails_on_an_undecided_bit():
+    bits = ideal_modulator(np.full(192, 0.3))
+    record = _record(bits)
+    record["v(db)"] = record["v(d)"].copy()
+    with pytest.raises(MeasureError):
+        convert.reduce(record, 0.3, VDD)
+
+
+# noise
+
+def test_ktc_known_answer():
+    frequency = np.logspace(1, 9, 801)
+    quiet = np.full_like(frequency, 1e-12)
+    total, ktc, inband, folded = noise.estimate(2e-12, 85, frequency, quiet)
+    # 4 k T / (Cs1 OSR) at 358.15 K and 2 pF is 8.78 uV
+    assert ktc == pytest.approx(8.78e-6, rel=2e-3)
+    assert total == pytest.approx(ktc, rel=1e-3)
+
+
+def test_inband_and_folded_known_answers():
+    frequency = np.logspace(1, 9, 8001)
+    white = np.full_like(frequency, 100e-9)
+    total, ktc, inband, folded = noise.estimate(2e-12, 85, frequency, white)
+    assert inband == pytest.approx(100e-9 * np.sqrt(10e3 - 10), rel=1e-3)
+    assert folded == pytest.approx(100e-9 * np.sqrt((1e9 - 10e3) / 128), rel=1e-3)
+    assert total == pytest.approx(np.sqrt(ktc**2 + inband**2 + folded**2), rel=1e-9)
+
+
+def test_noise_fails_on_a_short_spectrum_or_no_capacitor():
+    frequency = np.array([10.0, 100.0, 1e3])
+    with pytest.raises(MeasureError, match="fewer than 4 points"):
+        noise.estimate(2e-12, 85, frequency, np.ones(3) * 1e-8)
+    with pytest.raises(MeasureError, match="Cs1"):
+        noise.estimate(0.0, 85, np.logspace(1, 9, 81), np.ones(81) * 1e-8)
+
+
+def test_sampling_caps_read_from_the_first_integrator():
+    caps = noise.sampling_caps()
+    assert len(caps) == 2
+    assert all("w=25.8e-6" in line for line in caps)
+
+
+def test_sampling_caps_missing_fails(tmp_path):
+    path = tmp_path / "integ1.spice"
+    path.write_text(".subckt integ1_network a b\nxc a b cap_cmim w=1e-6 l=1e-6\n.ends\n")
+    with pytest.raises(MeasureError, match="no Cs1"):
+        noise.sampling_caps(path)
