@@ -2,7 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -20,12 +21,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 		-o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<) >$@.log 2>&1
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
 
+# Python packages, installed once into build/venv
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy pytest
+
 # the whole modulator at the typical corner, by hand
-convert: netlists
+convert: netlists $(PYTHON)
 	SIGNOFF_DIR=build/convert/plus $(PYTHON) benches/convert.py 0.3
 	SIGNOFF_DIR=build/convert/minus $(PYTHON) benches/convert.py -0.3
 
-test: netlists
+test: netlists $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -50,7 +50,8 @@ run that now covers it. A later reading of the plan added the two cases at the e
    * - The offset share of the DC error held only at 1 sigma, and no corner row carries mismatch.
      - Likely miss
      - Amplifier 1 input devices of 4.3 um2 and the offset budgeted at 3 sigma.
-     - convert.cm_mv in five mismatch samples. err_fs in mismatch is recorded with the model.
+     - convert in five mismatch samples at typical: cm_mv is a row, and err_fs is recorded (0.0085
+       to 0.0144 FS, schematic).
    * - The delayed phase could stay high into the other phase, so the input switch opens with Cs1
        already on the summing node.
      - Risk
