@@ -19,8 +19,8 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-All figures below come from one `signoff run signoff/pulmira.toml` of the schematic netlists (with
-estimated wire loads) on this machine. Nothing is drawn or extracted yet, and the real-number model
+All figures below come from the `signoff run signoff/pulmira.toml` that `.ci/run` made on a clean
+clone of this tree, of the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model
 is not built, so no figure is from the model.
 
 | Row | Limit | tt | slow | fast | Status |
@@ -34,10 +34,10 @@ is not built, so no figure is from the model.
 | gain2, second amplifier's DC gain | 30 dB | 38.4 | no figure | 37.3 | open (slow) |
 | pm1, first integrator's phase margin | 60 deg | 92.7 | 99.0 | 90.9 | met |
 | pm2, second integrator's phase margin | 45 deg | 91.8 | 95.2 | 91.0 | met |
-| cmfb, error 20 clocks after a 100 mV step | 5 mV | 0.86 | 0.25 | 0.41 | met |
+| cmfb, error 20 clocks after a 100 mV step | 5 mV | 0.86 | 0.26 | 0.40 | met |
 | startup, clocks from rail 0 / rail 1 | 64 | 2 / 13 | 3 / 10 | 5 / 9 | met |
 | switch, Cs1 sampling residual at slow | -80 dB | | -97.3 | | met |
-| noise, in-band input-referred at 85 C | 20 uV | no figure | no figure | no figure | open |
+| noise, in-band input-referred at 85 C (estimate) | 20 uV | 22.2 | 22.6 | 22.0 | open |
 | sndr and agree | 70 dB, 0.01 FS | | | | open (model not built) |
 
 The decoded DC error at typical was 0.0085 to 0.0144 FS in the five mismatch samples. The
@@ -46,8 +46,8 @@ quantizer decides within 3 ns (own rows in signoff/pulmira.toml). Everything tha
 listed, with its reason, in signoff/pending.
 
 One convert run at slow took 310 s to 334 s of CPU on a loaded machine, against the 3 CPU minutes
-that the plan allows, and is listed as open. The CPU time of the whole CI run is given below
-once measured.
+that the plan allows, and is listed as open. The whole of `.ci/run` took 24 minutes on 8 cores
+(1442 s wall, 9122 s of CPU), so a 2-core machine needs about 80 minutes.
 
 ## Getting started
 
