@@ -55,8 +55,9 @@ schematic, inputs at vcm and the tail gates on the replica's bias):
      - 7.48
      - 2.06
 
-The current moves by a factor of 2.7 between slow and typical. The amplifiers were sized at the
-slow corner for start-up and gain, and priced at typical.
+The current moves by a factor of 2.7 between slow and typical. Power is priced at typical. At slow
+the amplifiers start up and hold their gain, but they do not yet settle within p2, which is the
+main open item (signoff/pending).
 
 Common mode
 -----------
@@ -76,15 +77,15 @@ Switches and clock
 
 Every switch is the transmission gate xschem/tgate.sch (4 um / 8 um, two fingers each). Cs1's
 sampling paths use two in parallel, about 3.4 k at mid-rail at the slow corner, which settles a
-0.3 V step on Cs1 to -97 dB within p1 without a clock booster (switch bench, slow). The clock
+0.3 V step on Cs1 to -97 dB within p1 without a clock booster (switch bench, slow, schematic). The clock
 generator is a cross-coupled NOR pair whose feedback comes from the loaded delayed phases, so a
 phase cannot rise until the other delayed phase has fallen. Top-plate switches open on p1 and p2,
 bottom-plate switches on p1d and p2d, about 2 ns later, and the gap to the other phase is about
-5 ns at every corner (clkgen bench).
+5 ns at every corner (clkgen bench, schematic).
 
 Quantizer
 ---------
 
 The quantizer is a plain NMOS-input preamplifier with diode and cross-coupled PMOS loads (gain
 about 4, 1 uA), a StrongARM latch that is reset while p1 is low, and a NAND SR latch. It decides
-within 3 ns at every corner (quant bench).
+within 3 ns at every corner (quant bench, schematic).

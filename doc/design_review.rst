@@ -17,8 +17,8 @@ run that now covers it. A later reading of the plan added the two cases at the e
        Cs1 step, so the decoded DC error passes 0.02 FS at slow while a gain-only model still
        reads 75 dB.
      - Blocks
-     - Tails work in triode as near-switches, so the inverters stay class AB. Amplifier 1 is sized
-       at slow.
+     - Tails work in triode as near-switches, so the inverters stay class AB. Amplifier 1 is three
+       units in parallel. Its settling at slow is not met yet (signoff/pending).
      - convert at slow (err_fs). The model's settling term is pending with the model.
    * - The SNDR budget did not close: 30 dB gains, 17.4 uV of noise and -72 dBc of distortion
        add to 69.8 dB.
@@ -49,7 +49,7 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - A planted CI2 fault against model.sndr_db (pending with the model).
    * - The offset share of the DC error held only at 1 sigma, and no corner row carries mismatch.
      - Likely miss
-     - Amplifier 1 input devices of 4.3 um2 and the offset budgeted at 3 sigma.
+     - Amplifier 1 input devices of 6.5 um2 (three units) and the offset budgeted at 3 sigma.
      - convert in five mismatch samples at typical: cm_mv is a row, and err_fs is recorded (0.0085
        to 0.0144 FS, schematic).
    * - The delayed phase could stay high into the other phase, so the input switch opens with Cs1
@@ -59,7 +59,8 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - clkgen bench, own rows on gaps and delays at every corner.
    * - Amplifier current moves by three or more between slow and typical.
      - Likely miss
-     - Sized at slow, priced at typical. The current at each corner is listed in the datasheet.
+     - Priced at typical. The current at each corner is listed in the design notes. Sizing for
+       settling at slow is still open (signoff/pending).
      - convert.power_uw at typical.
    * - About 25 convert-length runs would take 40 to 60 minutes on a 2-core machine.
      - Likely miss
