@@ -16,7 +16,7 @@ One slow convert run took six CPU minutes
 A first whole-modulator run of 40 us took 347 s, with the sampling switches built from eight small
 transmission gates each and a 1 ns maximum step. The transmission gate was made a two-finger
 4 um / 8 um cell so that a sampling path takes two instances, the maximum step was set to 5 ns
-and the charge tolerance to 1e-13 C. A 75 us run then took about 110 s on an idle core.
+and the charge tolerance to 1e-13 C. A 75 us run then took about 110 s of CPU, on a machine shared with other runs.
 
 The switch residual included the clock edge
 -------------------------------------------
@@ -49,7 +49,7 @@ end of p2, and in p1 the sampling kick of Cs2 was not recovered by 27 mV. The de
 din = +0.3 came out at 0.281, an error of 0.019 FS against the 0.02 limit. The amplifier became a
 half-size unit, the first integrator takes three units in parallel and the second one unit, so the
 first loop has 1.5 times the transconductance at the same total current. The error at typical fell
-to 0.015 FS (convert, din = +0.3, schematic).
+to 0.015 FS (convert run by hand, din = +0.3, schematic, before the timestep guard below).
 
 The common-mode charge path costs DC accuracy
 ---------------------------------------------
@@ -74,3 +74,26 @@ NaN. The modulator fixture now has a timestep guard, a source on its own resisto
 are breakpoints every nanosecond for 21 ns after each clock edge, so the step restarts small
 across every edge. Decks that write waveforms set numdgt to 15, because the guard's steps can be
 shorter than the nine significant digits that a waveform file keeps by default.
+
+The corner's supply was overridden in the command benches
+---------------------------------------------------------
+The convert driver first put the corner's header ahead of the deck, so the deck's own default
+``.param vdd=1.2`` replaced the corner's 1.14 V in runs by hand at slow. The header now comes after
+the deck in convert and noise, so the corner's parameters win, as they do in the sign-off decks.
+
+The loop bench compared an unsettled state
+------------------------------------------
+The loop bench first held the frozen copy at the levels of a normal end of p2. The second summing
+node was still a few millivolts from its final value there, which the frozen copy turned into an
+82 mV output difference, so the operating-point check failed and both margins printed 0. The bench
+clock now stops after 40 pulses, the levels are read about 960 ns into the last p2, and the frozen
+copy's operating point matches the transient within 0.7 mV at every corner (schematic). Before the
+timestep guard, coarse steps also let the latch decide against inputs of 0.4 V, so the amp, cmfb
+and startup reductions now fail whenever a strobe decides against v2 by more than 50 mV.
+
+The noise figure is over its limit
+----------------------------------
+The noise bench reads 22.0 to 22.6 uV at 85 C (schematic, every corner), of which 15.6 to 15.8 uV is
+the amplifier's in-band noise, mostly the flicker noise of the unit's small input devices. Larger
+input devices would cure it at some cost in input capacitance. This is open and listed in
+signoff/pending.
