@@ -26,12 +26,12 @@ BAND = (10.0, 10e3)
 CELLS = ["amp", "cmfb", "cmbias", "tgate", "clkgen", "preamp", "latch", "srlatch"]
 
 
-def sampling_caps(path=ROOT / "spice/integ1.spice"):
-    """The cap_cmim lines of Cs1 on the p side (top plate tp, bottom plate sp) in integ1_network."""
+def sampling_caps(path=ROOT / "spice/integ1_core.spice"):
+    """The cap_cmim lines of Cs1 on the p side (top plate tp, bottom plate sp) in integ1_core."""
     text = Path(path).read_text()
-    body = re.search(r"(?ms)^\.subckt integ1_network\b.*?^\.ends", text)
+    body = re.search(r"(?ms)^\.subckt integ1_core\b.*?^\.ends", text)
     if not body:
-        raise measure.MeasureError(f"no integ1_network in {path}")
+        raise measure.MeasureError(f"no integ1_core in {path}")
     caps = re.findall(r"(?m)^x\w+\s+tp\s+sp\s+cap_cmim\s+(.*)$", body.group(0))
     if not caps:
         raise measure.MeasureError(f"no Cs1 capacitors between tp and sp in {path}")

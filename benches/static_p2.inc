@@ -12,15 +12,12 @@ vsdb sdb 0 0
 vsin sin 0 dc {vcm} ac 0
 
 * first integrator, amplifier input g1p is the inverter that drives o1p
-xs1net sin sin so1p so1n s1p s1n sd sdb sp1 sp1b sp1 sp1b sp2 sp2b sp2 sp2b vrefp vrefn vcm vdd 0 integ1_network
+xs1 sin sin so1p so1n sd sdb sp1 sp1b sp1 sp1b sp2 sp2b sp2 sp2b vrefp vrefn vcm sbias vdd 0 s1p s1n g1p g1n c1
++ integ1_core
 vinj1p g1p s1p dc 0 ac 0
 vinj1n g1n s1n dc 0 ac 0
 iinj1p 0 g1p dc 0 ac 0
 iinj1n 0 g1n dc 0 ac 0
-xs1amp1 g1n g1p so1p so1n c1 vdd 0 amp
-xs1amp2 g1n g1p so1p so1n c1 vdd 0 amp
-xs1amp3 g1n g1p so1p so1n c1 vdd 0 amp
-xs1cmfb so1p so1n c1 vcm sbias sp1 sp1b sp2 sp2b vdd 0 cmfb
 
 * second integrator, loading the first as in p2
 xs2net so1p so1n so2p so2n s2p s2n sd sdb sp1 sp1b sp1 sp1b sp2 sp2b sp2 sp2b vrefp vrefn vcm vdd 0 integ2_network
@@ -30,6 +27,7 @@ iinj2p 0 g2p dc 0 ac 0
 iinj2n 0 g2n dc 0 ac 0
 xs2amp g2n g2p so2p so2n c2 vdd 0 amp
 xs2cmfb so2p so2n c2 vcm sbias sp1 sp1b sp2 sp2b vdd 0 cmfb
+xs2wcm c2 0 cparasitic C=10f
 xsquant so2p so2n sp1 sq sqb vdd 0 quant
 xsld sq 0 cap_cmim w=3e-6 l=3e-6 m=1
 xsldb sqb 0 cap_cmim w=3e-6 l=3e-6 m=1

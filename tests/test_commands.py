@@ -118,6 +118,6 @@ def test_sampling_caps_read_from_the_first_integrator():
 
 def test_sampling_caps_missing_fails(tmp_path):
     path = tmp_path / "integ1.spice"
-    path.write_text(".subckt integ1_network a b\nxc a b cap_cmim w=1e-6 l=1e-6\n.ends\n")
+    path.write_text(".subckt integ1_core a b\nxc a b cap_cmim w=1e-6 l=1e-6\n.ends\n")
     with pytest.raises(MeasureError, match="no Cs1"):
         noise.sampling_caps(path)

@@ -9,7 +9,6 @@ T {shared triode PMOS tail: trims the stack current from cm, drops about 35 mV a
 T {long PMOS, 12 um2 for flicker noise and gain, balances the NMOS near 0.6 V} 230 -200 0 0 0.2 0.2 {}
 T {input NMOS 2.2 um2, L = 3.6 u for gain. Three units in parallel give 6.5 um2 in the first integrator} 230 -60 0 0 0.2 0.2 {}
 T {shared triode NMOS tail: narrow so cm moves the trip point, drops about 65 mV at tt} 180 110 0 0 0.2 0.2 {}
-T {wire loads, estimate. About 2.6 uA a side at tt} -400 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MTP
 l=0.5u
 w=3u
@@ -82,21 +81,6 @@ C {devices/lab_pin.sym} 80 100 0 0 {name=l21 lab=cm}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l22 lab=bottom}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -380 250 0 0 {name=CWOP model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -380 220 0 0 {name=l25 lab=outp}
-C {devices/lab_pin.sym} -380 280 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -280 250 0 0 {name=CWON model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -280 220 0 0 {name=l27 lab=outn}
-C {devices/lab_pin.sym} -280 280 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -180 250 0 0 {name=CWIP model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -180 220 0 0 {name=l29 lab=inp}
-C {devices/lab_pin.sym} -180 280 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -80 250 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -80 220 0 0 {name=l31 lab=inn}
-C {devices/lab_pin.sym} -80 280 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 20 250 0 0 {name=CWCM model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=cm}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l34 lab=vss}
 C {devices/ipin.sym} -400 -320 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -300 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 -280 0 0 {name=p3 lab=outp}
