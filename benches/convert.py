@@ -15,7 +15,7 @@ from pulmira import benches, measure, spice  # noqa: E402
 
 PERIOD = 390.625e-9
 SETTLE, TAPS = 64, 128
-CELLS = ["amp", "cmfb", "cmbias", "tgate", "clkgen", "preamp", "latch", "srlatch"]
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch"]
 VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
            "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)"]
 

@@ -1,5 +1,4 @@
 Pulmira switch: Cs1 sampling path at mid-rail, 0.3 V to 0.6 V step
-.include ../spice/switch.spice
 .include ../spice/integ1.spice
 
 .param vdd=1.14 vrefp=0.9 vrefn=0.3 vcm=0.6
@@ -45,12 +44,13 @@ tran 1n 1.65u uic
 let half = v(vdd)[0]/2
 meas tran tend when v(p1)=$&half fall=3
 let tsample = tend - 3e-9
-meas tran sp find v(xi1.xnet.sp) at=$&tsample
-meas tran tp find v(xi1.xnet.tp) at=$&tsample
-meas tran sn find v(xi1.xnet.sn) at=$&tsample
-meas tran tn find v(xi1.xnet.tn) at=$&tsample
+meas tran sp find v(xi1.xcore.sp) at=$&tsample
+meas tran tp find v(xi1.xcore.tp) at=$&tsample
+meas tran sn find v(xi1.xcore.sn) at=$&tsample
+meas tran tn find v(xi1.xcore.tn) at=$&tsample
 meas tran vsrc find v(ins) at=$&tsample
-meas tran vref find v(vcms) at=$&tsample
+* the top plates of both sides meet at r in p1
+meas tran vref find v(xi1.xcore.r) at=$&tsample
 let residual_p = abs((sp - tp) - (vsrc - vref))
 let residual_n = abs((sn - tn) - (vsrc - vref))
 let residual = 0.5*(residual_p + residual_n + abs(residual_p - residual_n))

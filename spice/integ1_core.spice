@@ -42,27 +42,18 @@ xcin9 xn outn cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcin10 xn outn cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * sampling, bottom plates on the delayed phase
-* Cs1's paths take two gates each, about 3.4 k at mid-rail at slow, for -80 dB in one phase.
 * The top plates of both sides meet at r instead of going to vcm, so the differential charge
 * is sampled as before while the common mode of r carries the correction below.
-xsipa sp inp p1d p1db vdd vss tgate
-xsipb sp inp p1d p1db vdd vss tgate
-xsina sn inn p1d p1db vdd vss tgate
-xsinb sn inn p1d p1db vdd vss tgate
-xtrpa tp r p1 p1b vdd vss tgate
-xtrpb tp r p1 p1b vdd vss tgate
-xtrna tn r p1 p1b vdd vss tgate
-xtrnb tn r p1 p1b vdd vss tgate
+xsip sp inp p1d p1db vdd vss tgate_wide
+xsin sn inn p1d p1db vdd vss tgate_wide
+xtrp tp r p1 p1b vdd vss tgate_wide
+xtrn tn r p1 p1b vdd vss tgate_wide
 
 * integrating
-xsdpa sp dacp p2d p2db vdd vss tgate
-xsdpb sp dacp p2d p2db vdd vss tgate
-xsdna sn dacn p2d p2db vdd vss tgate
-xsdnb sn dacn p2d p2db vdd vss tgate
-xtxpa tp xp p2 p2b vdd vss tgate
-xtxpb tp xp p2 p2b vdd vss tgate
-xtxna tn xn p2 p2b vdd vss tgate
-xtxnb tn xn p2 p2b vdd vss tgate
+xsdp sp dacp p2d p2db vdd vss tgate_wide
+xsdn sn dacn p2d p2db vdd vss tgate_wide
+xtxp tp xp p2 p2b vdd vss tgate_wide
+xtxn tn xn p2 p2b vdd vss tgate_wide
 
 * DAC levels, d = 1 puts vrefp on the p side
 xdpp dacp vrefp d db vdd vss tgate

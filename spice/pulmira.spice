@@ -1,6 +1,5 @@
 * Pulmira: second-order CIFB sigma-delta modulator
 
-.include switch.spice
 .include integ1.spice
 .include integ2.spice
 .include quant.spice

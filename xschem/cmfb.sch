@@ -6,7 +6,6 @@ S {}
 E {}
 T {Switched-capacitor common-mode feedback} -400 -480 0 0 0.3 0.3 {}
 T {The sense capacitors hold cm at the output common mode plus bias - vcm.} -400 -450 0 0 0.2 0.2 {}
-T {Two refresh sets take turns, so both outputs carry the same load in both phases.} -400 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CSP
 model=cap_cmim
 w=8.1e-6
@@ -26,7 +25,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l3 lab=cm}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l4 lab=outn}
-T {50 fF refresh: a third of the error per phase, small load on the outputs} 400 -310 0 0 0.2 0.2 {}
+T {50 fF refresh: a third of the error per clock, small load on the outputs} 400 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=CAP
 model=cap_cmim
 w=5.7e-6
@@ -45,25 +44,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -180 0 0 {name=l7 lab=ian}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l8 lab=oan}
-C {sg13g2_pr/cap_cmim.sym} 400 -150 0 0 {name=CBP
-model=cap_cmim
-w=5.7e-6
-l=5.7e-6
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 400 -180 0 0 {name=l9 lab=ibp}
-C {devices/lab_pin.sym} 400 -120 0 0 {name=l10 lab=obp}
-C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=CBN
-model=cap_cmim
-w=5.7e-6
-l=5.7e-6
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 600 -180 0 0 {name=l11 lab=ibn}
-C {devices/lab_pin.sym} 600 -120 0 0 {name=l12 lab=obn}
-T {set A: charged between vcm and bias in p1, across the sense capacitors in p2} -400 -30 0 0 0.2 0.2 {}
+T {refresh: charged between vcm and bias in p1, across the sense capacitors in p2} -400 -30 0 0 0.2 0.2 {}
 T {small switches: they only move charge between femtofarad capacitors} -400 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 40 0 0 {name=MNA0
 l=0.13u
@@ -257,199 +238,6 @@ C {devices/lab_pin.sym} 250 340 0 0 {name=l73 lab=p2b}
 C {devices/lab_pin.sym} 290 310 0 1 {name=l74 lab=ian}
 C {devices/lab_pin.sym} 290 340 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 290 370 0 1 {name=l76 lab=cm}
-T {set B: charged between vcm and bias in p2, across the sense capacitors in p1} -400 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 490 0 0 {name=MNB0
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -320 490 0 0 {name=l77 lab=p2}
-C {devices/lab_pin.sym} -280 460 0 1 {name=l78 lab=obp}
-C {devices/lab_pin.sym} -280 490 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} -280 520 0 1 {name=l80 lab=vcm}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 490 0 0 {name=MPB0
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -200 490 0 0 {name=l81 lab=p2b}
-C {devices/lab_pin.sym} -160 460 0 1 {name=l82 lab=obp}
-C {devices/lab_pin.sym} -160 490 0 1 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} -160 520 0 1 {name=l84 lab=vcm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 490 0 0 {name=MNB1
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 130 490 0 0 {name=l85 lab=p2}
-C {devices/lab_pin.sym} 170 460 0 1 {name=l86 lab=ibp}
-C {devices/lab_pin.sym} 170 490 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 170 520 0 1 {name=l88 lab=bias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 270 490 0 0 {name=MPB1
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 250 490 0 0 {name=l89 lab=p2b}
-C {devices/lab_pin.sym} 290 460 0 1 {name=l90 lab=ibp}
-C {devices/lab_pin.sym} 290 490 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 290 520 0 1 {name=l92 lab=bias}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 590 0 0 {name=MNB2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -320 590 0 0 {name=l93 lab=p2}
-C {devices/lab_pin.sym} -280 560 0 1 {name=l94 lab=obn}
-C {devices/lab_pin.sym} -280 590 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} -280 620 0 1 {name=l96 lab=vcm}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 590 0 0 {name=MPB2
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -200 590 0 0 {name=l97 lab=p2b}
-C {devices/lab_pin.sym} -160 560 0 1 {name=l98 lab=obn}
-C {devices/lab_pin.sym} -160 590 0 1 {name=l99 lab=vdd}
-C {devices/lab_pin.sym} -160 620 0 1 {name=l100 lab=vcm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 590 0 0 {name=MNB3
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 130 590 0 0 {name=l101 lab=p2}
-C {devices/lab_pin.sym} 170 560 0 1 {name=l102 lab=ibn}
-C {devices/lab_pin.sym} 170 590 0 1 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 170 620 0 1 {name=l104 lab=bias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 270 590 0 0 {name=MPB3
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 250 590 0 0 {name=l105 lab=p2b}
-C {devices/lab_pin.sym} 290 560 0 1 {name=l106 lab=ibn}
-C {devices/lab_pin.sym} 290 590 0 1 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 290 620 0 1 {name=l108 lab=bias}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 690 0 0 {name=MNB4
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -320 690 0 0 {name=l109 lab=p1}
-C {devices/lab_pin.sym} -280 660 0 1 {name=l110 lab=obp}
-C {devices/lab_pin.sym} -280 690 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} -280 720 0 1 {name=l112 lab=outp}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 690 0 0 {name=MPB4
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -200 690 0 0 {name=l113 lab=p1b}
-C {devices/lab_pin.sym} -160 660 0 1 {name=l114 lab=obp}
-C {devices/lab_pin.sym} -160 690 0 1 {name=l115 lab=vdd}
-C {devices/lab_pin.sym} -160 720 0 1 {name=l116 lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 690 0 0 {name=MNB5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 130 690 0 0 {name=l117 lab=p1}
-C {devices/lab_pin.sym} 170 660 0 1 {name=l118 lab=ibp}
-C {devices/lab_pin.sym} 170 690 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 170 720 0 1 {name=l120 lab=cm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 270 690 0 0 {name=MPB5
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 250 690 0 0 {name=l121 lab=p1b}
-C {devices/lab_pin.sym} 290 660 0 1 {name=l122 lab=ibp}
-C {devices/lab_pin.sym} 290 690 0 1 {name=l123 lab=vdd}
-C {devices/lab_pin.sym} 290 720 0 1 {name=l124 lab=cm}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 790 0 0 {name=MNB6
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -320 790 0 0 {name=l125 lab=p1}
-C {devices/lab_pin.sym} -280 760 0 1 {name=l126 lab=obn}
-C {devices/lab_pin.sym} -280 790 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} -280 820 0 1 {name=l128 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 790 0 0 {name=MPB6
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -200 790 0 0 {name=l129 lab=p1b}
-C {devices/lab_pin.sym} -160 760 0 1 {name=l130 lab=obn}
-C {devices/lab_pin.sym} -160 790 0 1 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} -160 820 0 1 {name=l132 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 790 0 0 {name=MNB7
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 130 790 0 0 {name=l133 lab=p1}
-C {devices/lab_pin.sym} 170 760 0 1 {name=l134 lab=ibn}
-C {devices/lab_pin.sym} 170 790 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 170 820 0 1 {name=l136 lab=cm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 270 790 0 0 {name=MPB7
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 250 790 0 0 {name=l137 lab=p1b}
-C {devices/lab_pin.sym} 290 760 0 1 {name=l138 lab=ibn}
-C {devices/lab_pin.sym} 290 790 0 1 {name=l139 lab=vdd}
-C {devices/lab_pin.sym} 290 820 0 1 {name=l140 lab=cm}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=outn}
 C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=cm}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Transmission gate, used for every switch} -160 -200 0 0 0.3 0.3 {}
+T {Transmission gate for the DAC, common-mode and second-integrator paths} -160 -200 0 0 0.3 0.3 {}
 T {minimum length for low Ron, about 7 k at mid-rail at slow, two fingers each} 80 -110 0 0 0.2 0.2 {}
 T {PMOS twice the NMOS width to even out Ron over the swing} 80 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN
