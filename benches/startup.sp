@@ -16,7 +16,7 @@ vin ins 0 {vcm - 0.09}
 
 .control
 save v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-tran 5n 75.5u uic
+tran 5n 50.5u uic
 set wr_singlescale
 set wr_vecnames
 * steps after the timestep guard's breakpoints can be shorter than 0.1 ps

@@ -16,7 +16,7 @@ from .measure import MeasureError, read_wrdata, sample
 PROBES = {"p1": "v(xdut.p1)", "p2": "v(xdut.p2)", "d": "v(d)", "db": "v(db)",
           "o1p": "v(xdut.o1p)", "o1n": "v(xdut.o1n)", "o2p": "v(xdut.o2p)", "o2n": "v(xdut.o2n)",
           "x1p": "v(xdut.xint1.xp)", "x1n": "v(xdut.xint1.xn)", "x2p": "v(xdut.xint2.xp)", "x2n": "v(xdut.xint2.xn)"}
-CLOCKS = {"amp": 72, "cmfb": 88, "startup": 192}
+CLOCKS = {"amp": 72, "cmfb": 88, "startup": 128}
 AMP_LEAD = 12
 STEP_CLOCK = 24
 STEP_MV = 100

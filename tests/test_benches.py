@@ -1,5 +1,8 @@
 """Tests for the reductions of the modulator benches."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -127,3 +130,35 @@ def test_startup_checks_decisions_once_started():
     bits[100] = -bits[100]
     with pytest.raises(MeasureError, match="decide against v2"):
         post.startup(_record(v2, bits), VDD)
+
+
+def test_startup_known_answers():
+    rng = np.random.default_rng(36)
+    count = post.CLOCKS["startup"]
+    v2 = rng.choice([-0.2, 0.2], count + 1)
+    bits = np.sign(v2[:count]).astype(int)
+
+    # common mode 100 mV high until the p1 of the tenth clock ends, so the eleventh is the first good one
+    late = np.where(np.arange(count + 1) < 10, 0.7, 0.6)
+    assert post.startup(_record(v2, bits, late), VDD) == {"clocks": 11}
+
+    # a run that never gets there reads its length plus one
+    never = np.where(np.arange(count + 1) >= count - 1, 0.7, 0.6)
+    assert post.startup(_record(v2, bits, never), VDD) == {"clocks": count + 1}
+
+
+def test_startup_fails_on_a_short_record():
+    count = post.CLOCKS["startup"]
+    v2 = np.resize([0.2, -0.2], count - 9)
+    bits = np.sign(v2[:count - 10]).astype(int)
+    with pytest.raises(MeasureError, match="strobes"):
+        post.startup(_record(v2, bits), VDD)
+
+
+def test_startup_deck_runs_the_reduced_clocks():
+    deck = (Path(__file__).resolve().parent.parent / "benches/startup.sp").read_text()
+    stop = float(re.search(r"(?m)^tran\s+\S+\s+([\d.]+)u\b", deck).group(1)) * 1e-6
+    count = post.CLOCKS["startup"]
+    assert count == 128
+    # the last strobe's p2 must end inside the run, and the run must not go a clock further
+    assert (count + 0.75) * PERIOD < stop < (count + 1.5) * PERIOD
