@@ -26,10 +26,9 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet numpy pytest
 
-# the whole modulator at the typical corner, by hand
+# the whole modulator at the typical corner, by hand, both inputs side by side
 convert: netlists $(PYTHON)
-	SIGNOFF_DIR=build/convert/plus $(PYTHON) benches/convert.py 0.3
-	SIGNOFF_DIR=build/convert/minus $(PYTHON) benches/convert.py -0.3
+	$(PYTHON) benches/convert.py 0.3 -0.3
 
 test: netlists $(PYTHON)
 	$(PYTHON) -m pytest -q tests

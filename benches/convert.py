@@ -3,7 +3,9 @@
 
 import os
 import re
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +20,7 @@ SETTLE, TAPS = 64, 128
 CELLS = ["amp", "cmfb", "cmbias", "tgate", "clkgen", "preamp", "latch", "srlatch"]
 VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
            "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)"]
+PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
 def _body(path):
@@ -77,14 +80,107 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     return {"decoded_fs": decoded, "err_fs": abs(decoded - din), "cm_mv": cm, "power_uw": power * 1e6}
 
 
+def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
+    """Runs one deck for each din side by side, reporting starts, progress and ends, and returns
+    the figures of each run by din."""
+    lock = threading.Lock()
+    results = {}
+
+    def report(text):
+        with lock:
+            say(text, flush=True)
+
+    def one(din):
+        folder = root / ("plus" if din >= 0 else "minus")
+        name = f"din = {din:+g}"
+        try:
+            cpu = watch(deck(din, SETTLE + TAPS), folder, lambda text: report(f"{name}: {text}"), every)
+            data = measure.read_wrdata(folder / "convert.dat", VECTORS)
+            results[din] = reduce(data, din, 1.2)
+            report(f"{name}: done in {cpu:.0f} s of CPU")
+        except measure.MeasureError as error:
+            results[din] = error
+            report(f"{name}: failed, {error}")
+
+    threads = [threading.Thread(target=one, args=(din,)) for din in inputs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return results
+
+
+def watch(text, folder, report, every=0.1, minutes=30):
+    """Runs ngspice on one deck as spice.run does, reporting the simulated time at each further
+    share 'every' of the run, and returns the run's CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "convert.sp").write_text(text)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        spice._spiceinit(folder)
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+    report(f"started in {folder}, {stop * 1e6:.1f} us to simulate")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise measure.MeasureError("ngspice is not installed") from None
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+
+    # ngspice ends each progress line with a carriage return
+    output, rest, shown = [], b"", 0.0
+    while chunk := process.stdout.read1(4096):
+        output.append(chunk)
+        *lines, rest = re.split(rb"[\r\n]", rest + chunk)
+        for line in lines:
+            found = PROGRESS.search(line.decode(errors="replace"))
+            if found and float(found[1]) >= shown + every * stop:
+                shown = float(found[1])
+                report(f"{shown * 1e6:.1f} of {stop * 1e6:.1f} us")
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    timed_out = not timer.is_alive()
+    timer.cancel()
+
+    log = b"".join(output).decode(errors="replace")
+    (folder / "convert.log").write_text(log)
+    if timed_out:
+        raise measure.MeasureError(f"ngspice ran past {minutes} minutes on {folder / 'convert.sp'}")
+    found = spice._FATAL.search(log)
+    if process.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {process.returncode}"
+        raise measure.MeasureError(f"ngspice failed on {folder / 'convert.sp'}: {reason}; see {folder / 'convert.log'}")
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
-    din = float(os.environ.get("SIGNOFF_DIN", sys.argv[1] if len(sys.argv) > 1 else "0.3"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/convert"))
-    spice.run(deck(din, SETTLE + TAPS), folder, "convert")
-    data = measure.read_wrdata(folder / "convert.dat", VECTORS)
-    for name, value in reduce(data, din, vdd).items():
-        print(f"{name} = {value:.6g}")
+    # the sign-off tool runs one din in its own folder, a run by hand takes its inputs as arguments
+    if "SIGNOFF_DIR" in os.environ:
+        din = float(os.environ.get("SIGNOFF_DIN", "0.3"))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        spice.run(deck(din, SETTLE + TAPS), folder, "convert")
+        data = measure.read_wrdata(folder / "convert.dat", VECTORS)
+        for name, value in reduce(data, din, vdd).items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    inputs = [float(value) for value in sys.argv[1:]] or [0.3]
+    if len(set(value >= 0 for value in inputs)) != len(inputs):
+        raise measure.MeasureError("give at most one din of each sign, since each sign has its own folder")
+    results = by_hand(inputs)
+    failed = False
+    for din in inputs:
+        print(f"din = {din:+g}")
+        if isinstance(results[din], Exception):
+            print(f"  failed: {results[din]}")
+            failed = True
+            continue
+        for name, value in results[din].items():
+            print(f"  {name} = {value:.6g}")
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Tests for the reductions inside the convert and noise command benches."""
 
 import importlib.util
+import os
+import time
 from pathlib import Path
 
 import numpy as np
@@ -121,3 +123,62 @@ def test_sampling_caps_missing_fails(tmp_path):
     path.write_text(".subckt integ1_core a b\nxc a b cap_cmim w=1e-6 l=1e-6\n.ends\n")
     with pytest.raises(MeasureError, match="no Cs1"):
         noise.sampling_caps(path)
+
+
+# runs by hand
+
+def _fake_ngspice(folder, body):
+    """An ngspice stand-in on PATH that runs the given shell lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(0o755)
+    return str(folder)
+
+
+DECK = "* fake\n.control\ntran 5n 1e-05 uic\n.endc\n.end\n"
+
+
+def test_watch_reports_progress_and_cpu(tmp_path, monkeypatch):
+    tools = _fake_ngspice(tmp_path / "bin", "for t in 1e-06 2e-06 5e-06 5.5e-06 9e-06; do printf ' Reference value : %s\\r' $t >&2; done\n"
+                                             "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\necho done\n")
+    monkeypatch.setenv("PATH", tools + ":" + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    lines = []
+    cpu = convert.watch(DECK, tmp_path / "run", lines.append, every=0.25)
+
+    # progress at each further quarter of the 10 us run, not at every line
+    assert lines[0].startswith("started in")
+    assert lines[1:] == ["5.0 of 10.0 us", "9.0 of 10.0 us"]
+    assert 0 < cpu < 60
+    assert "done" in (tmp_path / "run/convert.log").read_text()
+
+
+@pytest.mark.parametrize("body", ["echo 'Error: timestep too small'\n", "exit 3\n"])
+def test_watch_fails_on_a_failed_run(tmp_path, monkeypatch, body):
+    tools = _fake_ngspice(tmp_path / "bin", body)
+    monkeypatch.setenv("PATH", tools + ":" + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        convert.watch(DECK, tmp_path / "run", lambda text: None)
+
+
+def test_watch_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="not installed"):
+        convert.watch(DECK, tmp_path / "run", lambda text: None)
+
+
+def test_by_hand_runs_both_inputs_side_by_side(tmp_path, monkeypatch):
+    # each run sleeps a second, so two in sequence would take two
+    tools = _fake_ngspice(tmp_path / "bin", "sleep 1; exit 3\n")
+    monkeypatch.setenv("PATH", tools + ":" + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    lines = []
+    start = time.monotonic()
+    results = convert.by_hand([0.3, -0.3], tmp_path, say=lambda text, flush: lines.append(text))
+    assert time.monotonic() - start < 1.8
+    assert all(isinstance(results[din], MeasureError) for din in (0.3, -0.3))
+    assert sorted(line.split(":")[0] for line in lines if "started" in line) == ["din = +0.3", "din = -0.3"]
+    assert (tmp_path / "plus/convert.sp").exists() and (tmp_path / "minus/convert.sp").exists()
