@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test convert signoff clean
+.PHONY: all netlists test convert signoff crossings clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ test: netlists $(PYTHON)
 
 signoff: netlists
 	signoff run signoff/pulmira.toml
+
+# shortest benches at the crossing corners, by hand, CONVERT=0 leaves out the convert runs
+crossings: netlists $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py $(if $(filter 0,$(CONVERT)),--no-convert)
 
 clean:
 	rm -rf build

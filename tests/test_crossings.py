@@ -1,0 +1,63 @@
+"""Tests for the readers of the crossings run."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+TESTS = Path(__file__).resolve().parent
+CASES = TESTS / "cases"
+
+spec = importlib.util.spec_from_file_location("crossings", TESTS.parent / "benches/crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+ROWS = crossings.load_rows()
+OUTPUT = """netlists built
+cmfb sf: per_volt=0.23723, kick_v=-0.42154, err_mv=6.9762, step_mv=94.661
+row cmfb, missed on the schematic: 6.97616 mV (at most 5) at sf
+"""
+
+
+def test_rows_come_from_every_included_file():
+    assert ROWS["cmfb"]["max"] == 5
+    assert ROWS["step_peak"]["min"] == 3
+    assert ROWS["clk_gap1"]["min"] == 2
+
+
+def test_figures_of_the_result_line():
+    figures = crossings.parse_figures(OUTPUT, "cmfb", "sf")
+    assert figures == {"per_volt": 0.23723, "kick_v": -0.42154, "err_mv": 6.9762, "step_mv": 94.661}
+
+
+@pytest.mark.parametrize("text", ["", OUTPUT + OUTPUT, OUTPUT.replace("step_mv=94.661", "step_mv=lots"),
+                                  OUTPUT.replace("cmfb sf:", "cmfb fs:")])
+def test_figures_refuse_a_missing_or_garbled_line(text):
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(text, "cmfb", "sf")
+
+
+def test_rows_take_their_status_by_row_not_by_place():
+    table = (CASES / "crossings_table.md").read_text()
+    values = (CASES / "crossings_values.csv").read_text()
+    assert crossings.parse_rows(values, table, ROWS) == [
+        ("clk_gap1", 1.5, "ns", "missed on the schematic"),
+        ("clk_delay2", 2.03, "ns", "met on the schematic")]
+
+    # the other order in values.csv
+    header, first, second = values.strip().splitlines()
+    assert [row for row, *_ in crossings.parse_rows("\n".join([header, second, first]), table, ROWS)] == \
+        ["clk_delay2", "clk_gap1"]
+
+
+def test_rows_refuse_what_they_cannot_match():
+    table = (CASES / "crossings_table.md").read_text()
+    values = (CASES / "crossings_values.csv").read_text()
+    with pytest.raises(crossings.CrossingError, match="missing from the table"):
+        crossings.parse_rows(values, "\n".join(table.splitlines()[:3]), ROWS)
+    with pytest.raises(crossings.CrossingError, match="no configuration holds"):
+        crossings.parse_rows(values.replace("clk_gap1", "clk_gap9"), table, ROWS)
+    with pytest.raises(crossings.CrossingError, match="cells"):
+        crossings.parse_rows(values, table + "| broken | row |\n", ROWS)
+    with pytest.raises(crossings.CrossingError, match="columns"):
+        crossings.parse_rows("", table, ROWS)
