@@ -1,20 +1,46 @@
-Pulmira cmfb: first integrator's output common mode after a 100 mV kick
+Pulmira cmfb: first integrator's output common mode after a 100 mV step
 .include modulator.inc
 
-* One clock of input common mode at vcm + kick, sampled in p1 of clock 24. The input is otherwise at vcm.
-* The CMFB sense capacitors carry the step onto the tail gates, so the summing nodes do not hold
-* their common mode and only about 0.77 of the Cs1/CI1 charge reaches the outputs. A 0.65 V kick
-* therefore gives about 100 mV (step_mv) at the typical corner.
-.param kick=0.65
-vip ips 0 pwl(0 {vcm} {24.2*tper} {vcm} {24.2*tper + 1n} {vcm + kick} {25.2*tper} {vcm + kick} {25.2*tper + 1n} {vcm})
-vin ins 0 pwl(0 {vcm} {24.2*tper} {vcm} {24.2*tper + 1n} {vcm + kick} {25.2*tper} {vcm + kick} {25.2*tper + 1n} {vcm})
+* Six clocks of input common mode at vcm + kick, sampled in p1 of clocks 24 to 29, the input
+* otherwise at vcm. Only about Cc/(Cs1 + Cc) Cs1/CI1 = 0.1 of the kick reaches the output common
+* mode each clock, less at slow, so a short kick would have to go beyond the rails. The kick is
+* negative, since the sampling switches pass levels near ground better than levels near vdd.
+.param kick=-0.4
+vip ips 0 pwl(0 {vcm} {24.2*tper} {vcm} {24.2*tper + 1n} {vcm + kick} {30.2*tper} {vcm + kick} {30.2*tper + 1n} {vcm})
+vin ins 0 pwl(0 {vcm} {24.2*tper} {vcm} {24.2*tper + 1n} {vcm + kick} {30.2*tper} {vcm + kick} {30.2*tper + 1n} {vcm})
 
 .ic v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6
 + v(xdut.xint1.xp)=0.6 v(xdut.xint1.xn)=0.6 v(xdut.xint2.xp)=0.6 v(xdut.xint2.xn)=0.6
 + v(xdut.xint1.cm)=0.6 v(xdut.xint2.cm)=0.6 v(xdut.bias)=0.6
 
 .control
-save v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+save v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vdd) v(vcms)
+
+* trial kick, the step read 5 ns before clk rises at the end of p2 of clocks 23 and 29
+* The trial runs at the default kick of -0.4 V, and its step per volt sets the kick of the full run. The kick stays 50 mV inside the rails,
+* so a path too weak for that gives a short step, which the reduction refuses.
+tran 5n 12.1u uic
+let before = 24.5*390.625n - 5n
+let after = 30.5*390.625n - 5n
+meas tran p_before find v(xdut.o1p) at=$&before
+meas tran n_before find v(xdut.o1n) at=$&before
+meas tran p_after find v(xdut.o1p) at=$&after
+meas tran n_after find v(xdut.o1n) at=$&after
+let per_volt = (p_after + n_after - p_before - n_before)/2/(-0.4)
+let kick_v = -0.1/abs(per_volt)
+let low = 0.05 - v(vcms)[0]
+let high = v(vdd)[0] - 0.05 - v(vcms)[0]
+if kick_v < low
+  let kick_v = low
+end
+if kick_v > high
+  let kick_v = high
+end
+print per_volt kick_v
+alterparam kick = $&kick_v
+reset
+
+* full run
 tran 5n 34.8u uic
 set wr_singlescale
 set wr_vecnames

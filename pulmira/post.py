@@ -19,7 +19,9 @@ PROBES = {"p1": "v(xdut.p1)", "p2": "v(xdut.p2)", "d": "v(d)", "db": "v(db)",
 CLOCKS = {"amp": 72, "cmfb": 88, "startup": 192}
 AMP_LEAD = 12
 STEP_CLOCK = 24
+KICK_CLOCKS = 6
 STEP_MV = 100
+STEP_SPREAD_MV = 10
 
 
 def load(path, names):
@@ -43,20 +45,20 @@ def amp(data, vdd):
 
 
 def cmfb(data, vdd):
-    """err_mv of the first integrator's output common mode 20 clocks after the kick, per 100 mV of kick.
+    """err_mv of the first integrator's output common mode 20 clocks after the step, and step_mv.
 
-    The kick reaches the output as 100 mV at tt but nearer 70 mV at slow and fast, since the
-    amplifier's own common-mode gain differs. The decay is linear, so the error is scaled to a
-    100 mV step, and step_mv shows the kick as it landed.
+    The deck sizes its kick from a trial run, so the step itself must land within STEP_SPREAD_MV
+    of STEP_MV. The error is the one measured, not scaled.
     """
     strobes, _, p2_ends = benches.clocks(data, vdd, CLOCKS["cmfb"])
     check_decisions(data, strobes, vdd)
     cm = sample(data["time"], (data["o1p"] + data["o1n"]) / 2, p2_ends)
-    step_mv = abs(cm[STEP_CLOCK] - cm[STEP_CLOCK - 1]) * 1e3
-    if not STEP_MV / 2 <= step_mv <= 2 * STEP_MV:
-        raise MeasureError(f"the kick moved the common mode by {step_mv:.1f} mV, far from {STEP_MV} mV")
-    error_mv = benches.settling_error_mv(cm, STEP_CLOCK, after=20, settled=10)
-    return {"err_mv": error_mv * STEP_MV / step_mv, "step_mv": step_mv}
+    last = STEP_CLOCK + KICK_CLOCKS - 1
+    step_mv = abs(cm[last] - cm[STEP_CLOCK - 1]) * 1e3
+    if abs(step_mv - STEP_MV) > STEP_SPREAD_MV:
+        raise MeasureError(f"the kick moved the common mode by {step_mv:.1f} mV, "
+                           f"not {STEP_MV} +- {STEP_SPREAD_MV} mV")
+    return {"err_mv": benches.settling_error_mv(cm, last, after=20, settled=10), "step_mv": step_mv}
 
 
 def startup(data, vdd):

@@ -92,26 +92,40 @@ def test_cmfb_fails_on_a_wrong_decision():
 
 # cmfb
 
-@pytest.mark.parametrize("kick", [0.1, 0.07])
-def test_cmfb_error_per_100_mv(kick):
+def _kicked(step, decay=0.8):
+    """Levels of cm1 for a step that builds up over the kick's clocks and then decays by 'decay' a clock."""
+    count = post.CLOCKS["cmfb"]
+    # p2 of clock k ends before strobe k + 1, so the kick of clock 24 is level 25
+    after = np.arange(count + 1) - (post.STEP_CLOCK + 1)
+    ramp = np.clip((after + 1) / post.KICK_CLOCKS, 0, 1)
+    fall = decay ** np.maximum(after - post.KICK_CLOCKS + 1, 0)
+    return 0.601 + step * ramp * fall
+
+
+@pytest.mark.parametrize("step", [0.1, -0.095, 0.108])
+def test_cmfb_error_unscaled(step):
     rng = np.random.default_rng(34)
     count = post.CLOCKS["cmfb"]
     v2 = rng.choice([-0.2, 0.2], count + 1)
     bits = np.sign(v2[:count]).astype(int)
+    figures = post.cmfb(_record(v2, bits, _kicked(step)), VDD)
 
-    # p2 of clock k ends before strobe k + 1, so the kick of clock 24 is level 25
-    after = np.arange(count + 1) - (post.STEP_CLOCK + 1)
-    cm1 = 0.601 + np.where(after >= 0, kick * 0.8 ** np.maximum(after, 0), 0.0)
-    figures = post.cmfb(_record(v2, bits, cm1), VDD)
+    assert figures["step_mv"] == pytest.approx(abs(step) * 1e3, rel=1e-6)
+    assert figures["err_mv"] == pytest.approx(abs(step) * 1e3 * 0.8**20, rel=1e-3)
 
-    assert figures["step_mv"] == pytest.approx(kick * 1e3, rel=1e-6)
-    assert figures["err_mv"] == pytest.approx(100 * 0.8**20, rel=1e-3)
+
+@pytest.mark.parametrize("step", [0.085, -0.089, 0.115, 0.2])
+def test_cmfb_rejects_a_step_off_100_mv(step):
+    count = post.CLOCKS["cmfb"]
+    v2 = np.resize([0.2, -0.2], count + 1)
+    with pytest.raises(MeasureError, match=r"not 100 \+- 10 mV"):
+        post.cmfb(_record(v2, np.sign(v2[:count]).astype(int), _kicked(step)), VDD)
 
 
 def test_cmfb_rejects_a_missing_kick():
     count = post.CLOCKS["cmfb"]
     v2 = np.resize([0.2, -0.2], count + 1)
-    with pytest.raises(MeasureError, match="far from 100 mV"):
+    with pytest.raises(MeasureError, match="moved the common mode by 0.0 mV"):
         post.cmfb(_record(v2, np.sign(v2[:count]).astype(int)), VDD)
 
 
