@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test convert signoff clean
+.PHONY: all netlists test convert signoff clean layout png
 
 all: netlists
 
@@ -20,6 +20,26 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(dir $@)) -N $(notdir $@) $(abspath $<) >$@.log 2>&1
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
+
+# first integrator's core, drawn by Magic from the kit's generators
+# Magic writes every generated cell beside the top cell, so it runs in a fresh folder.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/integ1_core.gds build/netlist/integ1_core.spice
+
+build/layout/integ1_core.gds: layout/integ1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/integ1.tcl >integ1.log 2>&1
+	@grep -q '^integ1_core:' build/layout/integ1.log && test -s $@ || { tail -20 build/layout/integ1.log; rm -f $@; exit 1; }
+
+# the schematic that LVS compares against: the core with the leaves it instantiates
+build/netlist/integ1_core.spice: spice/integ1_core.spice build/netlist/amp.spice build/netlist/cmfb.spice build/netlist/tgate.spice build/netlist/tgate_wide.spice
+	cat $^ >$@
+
+# doc/integ1_layout.png is generated from the drawn layout by this rule
+png: build/layout/integ1_core.gds
+	klayout -zz -r layout/png.py -rd gds=build/layout/integ1_core.gds -rd png=doc/integ1_layout.png \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # Python packages, installed once into build/venv
 $(PYTHON):
