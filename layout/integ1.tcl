@@ -67,14 +67,24 @@ proc stack {x y from to} {
 
 array set made {}
 
+proc narrow {key} {
+    global size
+    lassign [dict get $size $key] w l fingers
+    return [expr {$w / double($fingers) < 1.0}]
+}
+
 # The fingers' gate contacts are joined, since apart they are closer than metal1 allows.
+# Source and drain vias stop short of the gate strip for the metal2 space. A narrow finger
+# gets its gate contact further out, so that its contacts can take area patches.
 proc mos {type key} {
     global size made
     lassign [dict get $size $key] w l fingers
     set name ${type}_$key
     if {![info exists made($name)]} {
+        set finger [expr {$w / double($fingers)}]
+        set extra [expr {[narrow $key] ? {gate_to_polycont 0.6} : {viasrc 80 viadrn 80}}]
         set made($name) [magic::gencell_makecell sg13g2::sg13_lv_$type \
-            w [expr {$w / double($fingers)}] l $l nf $fingers guard 1 conn_gates 1]
+            w $finger l $l nf $fingers guard 1 conn_gates 1 {*}$extra]
     }
     return $made($name)
 }
@@ -186,7 +196,7 @@ proc transistor_row {name x0 y0 columns} {
                 set n_height [expr {max($n_height, $by2 - $by1)}]
                 lappend gate_n $gnet
             }
-            lappend halves [list $cell $term $nets]
+            lappend halves [list $cell $term $nets $key]
         }
         lappend plan $halves
     }
@@ -233,7 +243,7 @@ proc transistor_row {name x0 y0 columns} {
         set right 0
         foreach half $halves type {pmos nmos} centre $centres {
             if {$half eq ""} continue
-            lassign $half cell term nets
+            lassign $half cell term nets key
             lassign $term contacts contact_y gates gate_y bbox
             lassign $nets dnet gnet snet
             lassign $bbox bx1 by1 bx2 by2
@@ -253,6 +263,12 @@ proc transistor_row {name x0 y0 columns} {
             place $cell $xc $yc
             set i 0
             foreach cx $contacts {
+                if {[narrow $key]} {
+                    set px [expr {$xc + $cx}]
+                    set py [expr {$yc + $contact_y}]
+                    rect metal1 [expr {$px - 0.1}] [expr {$py - 0.375}] [expr {$px + 0.1}] [expr {$py + 0.375}]
+                    rect metal2 [expr {$px - 0.1}] [expr {$py - 0.375}] [expr {$px + 0.1}] [expr {$py + 0.375}]
+                }
                 stub [expr {$i % 2 == 0 ? $dnet : $snet}] [expr {$xc + $cx}] [expr {$yc + $contact_y}] ${name}_mid 3 2
                 incr i
             }
