@@ -7,8 +7,8 @@ Pulmira integ1 loop: loop gain of the drawn first integrator in p2 by double inj
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 .param tper=390.625n
 
-* The clock stops after 40 pulses, so the last p2 lasts about 1 us and the core settles.
-.param clocks=40
+* The clock stops after 16 pulses, so the last p2 lasts about 1 us and the core settles.
+.param clocks=16
 
 * supply, references and vcm through 10 ohm, decoupled as in the modulator
 vdd vdd 0 {vdd}
@@ -80,11 +80,11 @@ lhc1 hc1 c1s 1g
 
 .control
 save v(p2) v(x1p) v(x1n) v(c1) v(o1p) v(o1n) v(vdd)
-tran 5n 16.65u uic
+tran 5n 7.28u uic
 
 * levels at the end of the long p2
 let half = v(vdd)[0]/2
-let tat = 16.6e-6
+let tat = 7.22e-6
 meas tran tp2 when v(p2)=$&half rise=last
 meas tran p2at find v(p2) at=$&tat
 meas tran x1p find v(x1p) at=$&tat
