@@ -14,6 +14,8 @@ set size {
     cmfb_n   {0.3  0.13 1}
     cmfb_p   {0.6  0.13 1}
 }
+# The reasons for these sizes are given beside each device in its schematic; a change there
+# is copied here, and the generators follow.
 
 # capacitor sides (um) and unit counts a side
 set unit_side 25.8
