@@ -5,12 +5,11 @@ Pulmira startup: every amplifier node from one rail, din = +0.3
 vip ips 0 {vcm + 0.09}
 vin ins 0 {vcm - 0.09}
 
+* The first integrator's tail nodes are unnamed inside its extracted core, so they start from
+* the transient's own solution, a few nanoseconds from the rail that their gates and drains hold.
 .ic v(xdut.o1p)={rail*vdd} v(xdut.o1n)={rail*vdd} v(xdut.o2p)={rail*vdd} v(xdut.o2n)={rail*vdd}
 + v(xdut.xint1.xp)={rail*vdd} v(xdut.xint1.xn)={rail*vdd} v(xdut.xint2.xp)={rail*vdd} v(xdut.xint2.xn)={rail*vdd}
 + v(xdut.xint1.cm)={rail*vdd} v(xdut.xint2.cm)={rail*vdd} v(xdut.bias)={rail*vdd}
-+ v(xdut.xint1.xamp1.top)={rail*vdd} v(xdut.xint1.xamp1.bottom)={rail*vdd}
-+ v(xdut.xint1.xamp2.top)={rail*vdd} v(xdut.xint1.xamp2.bottom)={rail*vdd}
-+ v(xdut.xint1.xamp3.top)={rail*vdd} v(xdut.xint1.xamp3.bottom)={rail*vdd}
 + v(xdut.xint2.xamp.top)={rail*vdd} v(xdut.xint2.xamp.bottom)={rail*vdd}
 + v(xdut.xbias.top)={rail*vdd} v(xdut.xbias.bottom)={rail*vdd}
 

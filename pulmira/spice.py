@@ -56,7 +56,10 @@ def netlist(root, cells):
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return f'.include "{given}"'
-    return "\n".join(f'.include "{Path(root, "build/netlist", cell + ".spice")}"' for cell in cells)
+    # a hand-written cell (the drawn core) has its own file under spice/, without the leaves it holds
+    paths = [Path(root, "spice", cell + ".spice") if Path(root, "spice", cell + ".spice").exists()
+             else Path(root, "build/netlist", cell + ".spice") for cell in cells]
+    return "\n".join(f'.include "{path}"' for path in paths)
 
 
 def _spiceinit(folder):
