@@ -17,8 +17,9 @@ vin ins 0 pwl(0 {vcm} {24.2*tper} {vcm} {24.2*tper + 1n} {vcm + kick} {30.2*tper
 save v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vdd) v(vcms)
 
 * trial kick, the step read 5 ns before clk rises at the end of p2 of clocks 23 and 29
-* The trial runs at the default kick of -0.4 V, and its step per volt sets the kick of the full run. The kick stays 50 mV inside the rails,
-* so a path too weak for that gives a short step, which the reduction refuses.
+* The trial runs at the default kick of -0.4 V, and its step per volt sets the next kick. Every
+* kick stays 50 mV inside the rails, so a path too weak for that gives a short step, which the
+* reduction refuses.
 tran 5n 12.1u uic
 let before = 24.5*390.625n - 5n
 let after = 30.5*390.625n - 5n
@@ -37,6 +38,28 @@ if kick_v > high
   let kick_v = high
 end
 print per_volt kick_v
+
+* second trial at that kick, rescaled once more, since the step is not quite linear in the kick
+alterparam kick = $&kick_v
+reset
+tran 5n 12.1u uic
+let before = 24.5*390.625n - 5n
+let after = 30.5*390.625n - 5n
+meas tran p_before2 find v(xdut.o1p) at=$&before
+meas tran n_before2 find v(xdut.o1n) at=$&before
+meas tran p_after2 find v(xdut.o1p) at=$&after
+meas tran n_after2 find v(xdut.o1n) at=$&after
+let step2 = (p_after2 + n_after2 - p_before2 - n_before2)/2
+let kick_v = tran1.kick_v*0.1/abs(step2)
+let low = 0.05 - v(vcms)[0]
+let high = v(vdd)[0] - 0.05 - v(vcms)[0]
+if kick_v < low
+  let kick_v = low
+end
+if kick_v > high
+  let kick_v = high
+end
+print step2 kick_v
 alterparam kick = $&kick_v
 reset
 

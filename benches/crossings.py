@@ -68,8 +68,9 @@ def parse_figures(text, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"{len(lines)} result lines for {bench} at {corner}, one expected")
     figures = {}
+    # a long line ends in 'NAME=VALUE and N more', whose rows still come from values.csv
     for item in lines[0][len(prefix):].split(", "):
-        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+|nan|inf)", item.strip())
+        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+|nan|inf)(?: and \d+ more)?", item.strip())
         if not match:
             raise CrossingError(f"{bench} at {corner}: cannot read {item!r}")
         figures[match[1]] = float(match[2])
@@ -125,6 +126,24 @@ def run(bench, corner, extra=()):
         result["error"] = str(error)
     if out.is_dir():
         (out / "output.txt").write_text(output)
+        (out / "cpu.txt").write_text(f"{cpu:.1f}\n")
+    return result
+
+
+def collect(bench, corner):
+    """The result of an earlier run from what it left in build/crossings, or None."""
+    out = OUT / corner / bench
+    if not (out / "output.txt").is_file():
+        return None
+    output = (out / "output.txt").read_text()
+    cpu = float((out / "cpu.txt").read_text()) if (out / "cpu.txt").is_file() else float("nan")
+    result = {"bench": bench, "corner": corner, "output": output, "cpu": cpu, "figures": {}, "rows": [], "error": None}
+    try:
+        result["figures"] = parse_figures(output, bench, corner)
+        spec = out / "spec"
+        result["rows"] = parse_rows((spec / "values.csv").read_text(), (spec / "table.md").read_text(), load_rows())
+    except (CrossingError, OSError) as error:
+        result["error"] = str(error)
     return result
 
 
@@ -143,7 +162,7 @@ def summary(result):
 def write_doc(results, command):
     by_key = {(result["corner"], result["bench"]): result for result in results}
     benches = [bench for bench in BENCHES + ["convert"] if any(key[1] == bench for key in by_key)]
-    cpu = sum(result["cpu"] for result in results)
+    cpu = sum(result["cpu"] for result in results if result["cpu"] == result["cpu"])
     lines = [
         "Crossings",
         "=========",
@@ -184,7 +203,7 @@ def write_doc(results, command):
                 continue
             figures, verdicts = summary(result)
             lines += [f"   * - {corner}", f"     - {bench}", f"     - {figures}", f"     - {verdicts}",
-                      f"     - {result['cpu']:.0f}"]
+                      f"     - {result['cpu']:.0f}" if result["cpu"] == result["cpu"] else "     - not recorded"]
     missed = sorted({f"{result['bench']} at {result['corner']}" for result in results
                      if result["error"] or any("met" not in status.split() for *_, status in result["rows"])})
     lines += ["", f"The run took {cpu:.0f} s of CPU in all."]
@@ -197,17 +216,26 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--no-convert", action="store_true", help="leave out the convert run at each crossing")
     parser.add_argument("-j", type=int, default=2, choices=[1, 2], help="runs at once")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="these benches only, with commas between them")
+    parser.add_argument("--report-only", action="store_true", help="write the report from the runs in build/crossings")
     args = parser.parse_args(argv)
+    chosen = args.benches.split(",")
+    if not set(chosen) <= set(BENCHES):
+        parser.error(f"benches are {', '.join(BENCHES)}")
 
-    jobs = [(bench, corner, ()) for corner, _ in CROSSINGS for bench in BENCHES]
+    jobs = [(bench, corner, ()) for corner, _ in CROSSINGS for bench in BENCHES if bench in chosen]
     if not args.no_convert:
         jobs += [("convert", corner, ("--at", f"din={CONVERT_DIN}")) for corner, _ in CROSSINGS]
-    with ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+    if args.report_only:
+        results = [result for result in (collect(bench, corner) for bench, corner, _ in jobs) if result]
+    else:
+        with ThreadPoolExecutor(max_workers=args.j) as pool:
+            results = list(pool.map(lambda job: run(*job), jobs))
     for result in results:
         figures, verdicts = summary(result)
         print(f"{result['corner']:>13} {result['bench']:<8} {result['cpu']:6.0f} s  {figures}  [{verdicts}]")
-    command = "make crossings" + (" CONVERT=0" if args.no_convert else "")
+    shown = [word for word in argv if word != "--report-only"]
+    command = "python3 benches/crossings.py " + " ".join(shown) if shown else "make crossings"
     write_doc(results, command)
     print(f"wrote {DOC.relative_to(ROOT)}")
     return 1 if any(result["error"] for result in results) else 0

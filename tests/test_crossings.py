@@ -30,6 +30,11 @@ def test_figures_of_the_result_line():
     assert figures == {"per_volt": 0.23723, "kick_v": -0.42154, "err_mv": 6.9762, "step_mv": 94.661}
 
 
+def test_figures_of_a_shortened_line():
+    text = "quant sf: clk0=1.005e-07, cross8d=3.2274e-06 and 75 more\n"
+    assert crossings.parse_figures(text, "quant", "sf") == {"clk0": 1.005e-07, "cross8d": 3.2274e-06}
+
+
 @pytest.mark.parametrize("text", ["", OUTPUT + OUTPUT, OUTPUT.replace("step_mv=94.661", "step_mv=lots"),
                                   OUTPUT.replace("cmfb sf:", "cmfb fs:")])
 def test_figures_refuse_a_missing_or_garbled_line(text):
