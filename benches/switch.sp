@@ -23,9 +23,10 @@ vclk clks 0 pulse(0 {vdd} {tper/2} 1n 1n {tper/2 - 1n} {tper})
 rclk clks clk 100
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 
-* d = 0 holds the p-side bottom plate at vrefn and the n side at vrefp in p2
-vd ds 0 0
-vdb dbs 0 {vdd}
+* d toggles 20 ns into every p1, as after a strobe, so each bottom plate steps 0.3 V from a DAC
+* level to mid-rail in every p1 while the integrator's outputs stay near vcm, as in the loop
+vd ds 0 pulse(0 {vdd} {tper/2 + 20n} 1n 1n {tper - 1n} {2*tper})
+vdb dbs 0 pulse({vdd} 0 {tper/2 + 20n} 1n 1n {tper - 1n} {2*tper})
 rd ds d 100
 rdb dbs db 100
 
@@ -39,10 +40,11 @@ xcl2n o1n 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 .ic v(o1p)=0.6 v(o1n)=0.6 v(xi1.xp)=0.6 v(xi1.xn)=0.6 v(xi1.cm)=0.6 v(bias)=0.6
 
 .control
-tran 1n 1.65u uic
-* second full sampling phase, read 3 ns before p1 falls so that the edge has not begun
+tran 1n 5.5u uic
+* thirteenth sampling phase, once the common mode has settled from the start, read 3 ns before
+* p1 falls so that the edge has not begun
 let half = v(vdd)[0]/2
-meas tran tend when v(p1)=$&half fall=3
+meas tran tend when v(p1)=$&half fall=13
 let tsample = tend - 3e-9
 meas tran sp find v(xi1.xcore.sp) at=$&tsample
 meas tran tp find v(xi1.xcore.tp) at=$&tsample
@@ -51,9 +53,10 @@ meas tran tn find v(xi1.xcore.tn) at=$&tsample
 meas tran vsrc find v(ins) at=$&tsample
 * the top plates of both sides meet at r in p1
 meas tran vref find v(xi1.xcore.r) at=$&tsample
-let residual_p = abs((sp - tp) - (vsrc - vref))
-let residual_n = abs((sn - tn) - (vsrc - vref))
-let residual = 0.5*(residual_p + residual_n + abs(residual_p - residual_n))
+* The top plates meet at r, whose common-mode level still drifts in p1 as the outputs pull it,
+* so the residual is taken between the sides, where that drift cancels. The two bottom plates
+* take opposite 0.3 V steps, so half the difference is one side's settling error.
+let residual = abs((sp - tp) - (sn - tn))/2
 let settle_db = 20*log10(residual/0.3)
 print settle_db
 .endc

@@ -12,76 +12,112 @@ Amplifier
 ---------
 
 Each amplifier is a pair of sg13_lv inverters between a shared PMOS tail to vdd and a shared NMOS
-tail to vss, with both tail gates on the common-mode node cm. The tails work in triode, so they
-trim the stack current without limiting it during a step, and the inverters stay class AB. One
-amplifier unit (xschem/amp.sch) draws about 5.3 uA at the typical corner. The first integrator
-uses three units in parallel and the second integrator one unit. Parallel units share every node,
-so they act as one amplifier of three times the width, and the replica bias serves both
-integrators because the current density is the same.
+tail to vss, with both tail gates on the common-mode node cm. The tails work in triode. They drop
+0.1 V (PMOS) and 0.18 V (NMOS) at typical, enough for cm to move the inverters' trip point by
+1.5 V per volt while a step still raises the stack current. The first integrator uses three units
+in parallel and the second two. Parallel units share every node, so they act as one amplifier of
+that many times the width, and the replica bias serves both integrators.
 
-The top-plate resets pin each amplifier's input common mode at vcm, so the inverter's trip point
-must sit at vcm. cmbias is a replica of one side of a unit at half width whose output is tied to
-its own tail gates. It settles where the replica's trip point is at vcm, and its output (bias)
-follows that tail level over process, supply and temperature.
-
-Supply current of the amplifiers and the replica at their operating point (DC runs of the
-schematic, inputs at vcm and the tail gates on the replica's bias):
+The unit was re-sized for the slow corner and for noise. The input NMOS is 2.4/7.2 um (17 um2) and
+the PMOS 8/3 um (24 um2), which brings the first amplifier's in-band noise to 8.3 uV at 85 C. The
+larger tail drop lowers each device's overdrive, so the transconductance per microampere rises
+from 12.6 to 17 at slow. DC runs of one unit (schematic, inputs at 0.6 V, tail gates held where
+the outputs sit at 0.6 V) give:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - bias (V)
-     - One unit (uA)
-     - First integrator, 3 units (uA)
-     - Second integrator (uA)
-     - Replica (uA)
+     - Unit current (uA)
+     - gm per side (uS)
+     - gm/Id per side (1/V)
+     - DC gain (dB)
+     - Trip point per volt of cm
    * - tt, 1.2 V, 27 C
-     - 0.544
-     - 5.34
-     - 16.0
-     - 5.34
-     - 1.43
+     - 4.33
+     - 23.4
+     - 10.8
+     - 38.7
+     - 1.5
    * - slow: ss, 1.14 V, -20 C
-     - 0.480
-     - 1.95
-     - 5.85
-     - 1.95
-     - 0.51
+     - 1.80
+     - 15.3
+     - 17.0
+     - 39.2
+     - 1.8
    * - fast: ff, 1.26 V, 85 C
-     - 0.764
-     - 7.48
-     - 22.4
-     - 7.48
-     - 2.06
+     - 6.87
+     - 27.1
+     - 7.9
+     - 38.0
+     - 1.0
 
-The current moves by a factor of 2.7 between slow and typical. Power is priced at typical. At slow
-the amplifiers start up and hold their gain, but they do not yet settle within p2, which is the
-main open item (signoff/pending).
+At the edge of the working swing (0.44 V between the outputs) the unit's gain falls to 38 dB at
+slow but to 25 dB at fast, because the NMOS tail then leaves the inverters little drain voltage.
+The amp bench reads the gain over the five DC inputs of the running integrators, which stay well
+inside that swing.
+
+cmbias is a replica of one side of a unit at half width whose output is tied to its own tail
+gates. Its tails are 2 and 2.2 um long, so its bias lands within 15 mV of the tail level that puts
+the outputs at 0.6 V at every corner.
 
 Common mode
 -----------
 
-The switched-capacitor CMFB (xschem/cmfb.sch) holds cm at the output common mode plus
-bias - vcm, so with bias at the replica's level the output common mode lands at vcm. Because the
-tails are near-switches, 1 V on cm moves the trip point by only tens of millivolts, and the tail
-loop alone would take hundreds of clocks to remove a common-mode error stored on CI. Each
-integrator therefore has a common-mode charge path: in p1 each summing node is tied through two
-equal capacitors to the two outputs, and in p2 the capacitors are reset to vcm. The differential
-charge of the two capacitors cancels, and the common-mode error on CI shrinks by CI/(CI + Cx) every
-clock, with Cx = 2 pF in the first integrator and 1 pF in the second. The tail loop stays as a
-trim of the trip point.
+The switched-capacitor CMFB (xschem/cmfb.sch) holds cm at the output common mode plus bias - vcm.
+One refresh set of 50 fF capacitors is charged between vcm and bias in p1 and placed across the
+100 fF sense capacitors in p2. With bias at the replica's level the trip point, and with it the
+output common mode, lands at vcm.
+
+The tail loop alone would take many clocks to remove a common-mode error stored on CI1, so each
+integrator also has a common-mode path through its sampling capacitors. In p1 the top plates of
+both sides meet at a node r instead of vcm. Capacitors Cc from each output to r (reset to vcm in
+p2) pull r by Cc/(Cs1 + Cc) of the output common-mode error, and in p2 Cs1 carries that common-mode
+charge into CI1. The differential charge on Cs1 is the same as with a vcm reset, and no capacitor
+of the path touches a summing node, so the integrator keeps only Cs1's own finite-gain leak. The
+first path that tied the summing nodes to the outputs doubled that leak (doc/failures.rst). Cc is
+2 pF a side in the first integrator and 1 pF in the second. Together with the tails the common-mode
+error should shrink by about a fifth every clock.
+
+Note that the input common mode enters the same path, so the inputs must sit at vcm.
 
 Switches and clock
 ------------------
 
-Every switch is the transmission gate xschem/tgate.sch (4 um / 8 um, two fingers each). Cs1's
-sampling paths use two in parallel, about 3.4 k at mid-rail at the slow corner, which settles a
-0.3 V step on Cs1 to -97 dB within p1 without a clock booster (switch bench, slow, schematic). The clock
-generator is a cross-coupled NOR pair whose feedback comes from the loaded delayed phases, so a
-phase cannot rise until the other delayed phase has fallen. Top-plate switches open on p1 and p2,
-bottom-plate switches on p1d and p2d, about 2 ns later, and the gap to the other phase is about
-5 ns at every corner (clkgen bench, schematic).
+Cs1's sampling and integrating paths use the wide transmission gate (xschem/tgate_wide.sch,
+8 um / 16 um in four fingers), about 3.4 k at mid-rail at slow. The DAC, common-mode and
+second-integrator switches use the 4 um / 8 um gate (xschem/tgate.sch). The clock generator is a
+cross-coupled NOR pair with RC gap and lag networks, 38 transistors, whose rows on gaps, delays and
+high times are in signoff/pulmira.toml.
+
+Power
+-----
+
+Power at typical by block, from one run of benches/power.py (schematic, din = +0.3, averaged over
+64 clocks after 64, with one supply a block, before the second integrator took its second unit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+   * - First integrator (three amplifier units, CMFB)
+     - 15.8
+   * - Second integrator (one unit, CMFB)
+     - 5.3
+   * - Quantizer
+     - 1.9
+   * - Clock generator and switch drive
+     - 3.5
+   * - Replica bias
+     - 1.4
+   * - References (vrefp, vrefn, vcm)
+     - 1.3
+   * - Total
+     - 29.2
+
+The second unit of the second integrator adds about 5 uW, so the modulator sits near 35 uW at
+typical against the 40 uW limit and above the 30 uW design target.
 
 Quantizer
 ---------

@@ -94,3 +94,78 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - The noise bench integrates the .noise voltage between the amplifier inputs in p2, which is
        what Cs1 carries into CI1, and adds the white part above the band folded by sampling.
      - noise (vn_uv).
+
+Second review: the first cut on transistors
+-------------------------------------------
+
+The first cut was read as a designer would (netlists, benches, waveforms and one clean-clone CI
+run) before the slow corner was closed and the first integrator drawn. These are the cases it
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At slow the unit drew 1.95 uA against 5.3 uA at typical with its input NMOS in strong
+       inversion, the first integrator's p2 time constant reached about 52 ns and the loop
+       decoded 0.027 FS off.
+     - Blocks
+     - The unit was re-sized (larger devices, tails that drop more, gm/Id 17 at slow) and the
+       leaking common-mode path replaced. The decoded error at slow fell to 0.007 FS. The 34 ns
+       time constant and the class-AB peak ratio are still missed (signoff/pending).
+     - convert at slow, step (residual_pct, peak_ratio) at slow.
+   * - The common-mode charge path left Cx times the voltage between the amplifier inputs on the
+       summing nodes every clock, a 4 % gain error of the DC transfer.
+     - Likely miss
+     - The path now runs through the sampling capacitors' top plates, which meet at a node
+       pulled by the outputs' common mode, so no capacitor of it touches a summing node. At slow
+       and din = +0.3 the error went from 0.027 to 0.005 FS with the old amplifier.
+     - convert at every corner, with the figures before and after in doc/failures.rst.
+   * - The noise row read 22.0 to 22.6 uV, 15.6 uV of it flicker noise of small input devices.
+     - Likely miss
+     - Input NMOS 17 um2 and PMOS 24 um2 a unit, 8.3 uV in band.
+     - noise at every corner.
+   * - Every switch was the same two-finger gate, so small paths loaded the clock lines.
+     - Risk
+     - A wide gate for Cs1's paths only, the plain gate elsewhere, and one CMFB refresh set.
+       Power by block is in doc/design.rst.
+     - power at typical, benches/power.py.
+   * - The amp bench gave no gain at slow because the summing node was still settling.
+     - Blocks
+     - gain1 now prints at slow (35.5 dB). The second integrator took a second unit, but its
+       summing node still settles too slowly at slow for the fit, so gain2 at slow stays open.
+     - amp at slow.
+   * - CI took about 48 minutes on 8 cores, over 3 hours on 2.
+     - Blocks
+     - A 38-transistor clock generator, leaner CMFB and switches, startup runs of 128 clocks.
+       The figures are in the README and the slow convert run is still over 3 CPU minutes.
+     - CPU of one slow convert run and of the whole CI, in the README.
+   * - The drawn cell would have had no port for cm, so the frozen loop copy could not hold it.
+     - Blocks
+     - cm and the amplifier-side summing nodes gp and gn are labelled ports of integ1_core, and
+       spice/integ1.spice joins gp to xp and gn to xn.
+     - loop and noise on the extracted core, signoff/integ1.toml (pm1 at every corner).
+   * - The amp leaf held cparasitic wire loads, which LVS refuses.
+     - Blocks
+     - The leaf holds devices only. The second integrator carries the amplifier's wire loads at
+       its own SPICE level.
+     - lvs in signoff/integ1.toml.
+   * - Tails that drop 100 to 250 mV approach saturation and turn the stack class A.
+     - Likely miss
+     - The tails drop 0.1 and 0.18 V at typical. The peak-to-quiescent ratio at slow is under 3,
+       so this stays open.
+     - step (peak_ratio) at slow.
+   * - The common-mode path could not simply be dropped, and the cmfb bench's fixed kick would
+       land under its own floor once the tails gained authority.
+     - Likely miss
+     - The top-plate path carries common-mode charge only. The cmfb bench sizes its kick from
+       two trial runs so that the step lands at 100 mV. The row reads 7.6 mV at tt and is open.
+     - cmfb at every corner.
+   * - The CPU budget of the whole CI could not hold with the model and the extracted core added.
+     - Likely miss
+     - As above. The whole CI's CPU time is measured on a clean clone and recorded in the README.
+     - CPU of the whole CI, in the README.

@@ -91,9 +91,80 @@ copy's operating point matches the transient within 0.7 mV at every corner (sche
 timestep guard, coarse steps also let the latch decide against inputs of 0.4 V, so the amp, cmfb
 and startup reductions now fail whenever a strobe decides against v2 by more than 50 mV.
 
-The noise figure is over its limit
-----------------------------------
-The noise bench reads 22.0 to 22.6 uV at 85 C (schematic, every corner), of which 15.6 to 15.8 uV is
-the amplifier's in-band noise, mostly the flicker noise of the unit's small input devices. Larger
-input devices would cure it at some cost in input capacitance. This is open and listed in
-signoff/pending.
+The noise figure was over its limit
+-----------------------------------
+The noise bench read 22.0 to 22.6 uV at 85 C (schematic, every corner), of which 15.6 to 15.8 uV was
+the amplifier's in-band noise, the flicker noise of the unit's small input devices (2.2 um2 NMOS,
+12 um2 PMOS). A .noise sweep of one unit showed both devices adding about equally, with the NMOS
+worse per square micrometre. The NMOS went to 2.4/7.2 um and the PMOS to 8/3 um. The bench then
+read 17.2 uV at tt and 85 C, 8.3 uV of it in-band (signoff sim noise, tt, schematic).
+
+The common-mode charge path leaked the integrator
+-------------------------------------------------
+The first common-mode path tied each summing node to both outputs through Cx in p1 and reset Cx
+to vcm in p2, so each clock it dropped 2 Cx times the voltage between the amplifier inputs. With
+Cx = Cs1 that doubled the finite-gain error, and the loop decoded 0.96 of its input. The path now
+runs through the sampling capacitors' top plates. Both sides' top plates meet at a node r in p1
+instead of vcm, and capacitors from the outputs pull r by Cc/(Cs1 + Cc) of the output common-mode
+error, which Cs1 carries into CI1 in p2. No capacitor of the path touches a summing node. At slow
+and din = +0.3 the error fell from 0.027 FS to 0.0051 FS with the first amplifier (signoff sim
+convert, slow, schematic).
+
+The top-plate path alone settled the common mode too slowly
+-----------------------------------------------------------
+With the first amplifier the output common mode fell by only 0.903 a clock after a kick (cmfb bench
+waveform, tt, schematic), as Cs1/CI1 times Cc/(Cs1 + Cc) = 0.1 predicts, against the 0.86 that
+5 mV after 20 clocks needs. A DC sweep showed the tails moving the trip point by 0.3 V per volt of
+cm at tt. The re-sized unit's tails drop more and move it by 1.5 V per volt, which adds that share
+to the path. The cmfb bench still reads 7.6 mV at tt (signoff sim cmfb, tt), so the row is open.
+
+The second integrator did not settle at slow
+--------------------------------------------
+With one re-sized unit the second summing node still held up to 45 mV at the end of p2 at slow
+(amp bench waveform, slow, schematic), and the amp reduction refused gain2. The second integrator
+now takes two units. The summing node still settles too slowly at slow for the fit (5.3 mV rms
+unexplained), so gain2 at slow stays open.
+
+The first integrator is near class A at its largest step
+---------------------------------------------------------
+The step bench at slow leaves 4.0 % of the step at the end of p2 and draws only 1.9 times the
+quiescent supply current of the first integrator (signoff sim step, slow, schematic, before the
+re-sizing). The tails that give the common-mode loop its authority also hold the stack near class A,
+and the inverters' transconductance per microampere at slow is low. This is open.
+
+The cmfb kick was sized for the old path
+----------------------------------------
+The cmfb bench's fixed 0.65 V kick moved the output common mode by 45 mV with the top-plate path.
+The bench now sizes a six-clock negative kick from two trial runs, clamped 50 mV inside the rails,
+and its reduction refuses a step outside 90 to 110 mV.
+
+The drawn core was shorted to the substrate
+-------------------------------------------
+On narrow single-finger devices Magic's generator labels for drain and source were not found, so
+their contact wires were drawn at the gate. The layout script now reads labels with findlabel and
+places contacts and gates from the finger pitch (L + 0.38 um).
+
+The generator's own devices broke design rules
+----------------------------------------------
+Two-finger 0.13 um gates with separate contacts came 0.08 um apart on Metal1 (fixed with joined gate
+contacts), long wide devices put their source and drain vias 0.15 um from the gate strip on Metal2
+(shorter vias), fingers under 1 um left Metal1 and Metal2 pads under the minimum area (gate contact
+moved out, area patches), and one-sided gate contacts brought the guard ring's implant within
+0.3 um of the gate (both contacts kept). A label given as ``label NAME c metal3`` landed on Metal4,
+so labels use the full form with the layer named last.
+
+The core's tail nodes have no name after extraction
+---------------------------------------------------
+The startup bench set every amplifier node, tail nodes included, to a rail. In the extracted core
+the tail nodes are unnamed nets, so the bench now leaves the first integrator's tail nodes to the
+transient. They follow their gates and drains within nanoseconds.
+
+The switch bench read the common-mode drift of r
+------------------------------------------------
+With the top plates meeting at r, the switch bench's residual of one side against vcm read -44 dB
+at slow, because r still drifts in p1 while the common mode settles and a common-mode current
+flows through Cs1. The bench now takes the residual between the two sides, where that drift
+cancels, toggles d as the loop does, and reads the thirteenth sampling phase, once the common mode
+has settled from the start. It reads -82.7 dB at slow (signoff sim switch, slow, schematic), less
+margin than the -97 dB of the vcm reset, since the remaining common-mode current meets slightly
+unequal switch resistances.

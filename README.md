@@ -55,15 +55,20 @@ Everything is set up and run by two commands on a fresh machine with the tools b
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the netlists and runs the whole modulator on transistors at the typical corner for din = +0.3 and -0.3 of full scale, printing the decoded values |
+| `make convert` | builds the netlists and runs the whole modulator on transistors at the typical corner for din = +0.3 and -0.3 of full scale, side by side, printing progress and the decoded values |
 | `make test` | builds the netlists and runs the Python tests (`python3 -m pytest -q tests`) |
+| `make layout` | draws the first integrator's core (layout/integ1.tcl) in Magic into build/layout, and writes its LVS schematic |
+| `make png` | renders doc/integ1_layout.png from the drawn core |
+| `make crossings` | runs the shortest benches at the crossing corners of benches/crossings.toml and writes doc/crossings.rst |
+| `python3 benches/power.py` | power at typical by block, from one supply a block |
 
-`bash .ci/run` does what CI does: it installs the Python packages into build/venv, builds, runs the
-tests and then `signoff run` on every configuration in signoff/, after printing signoff/pending.
+`bash .ci/run` does what CI does: it installs the Python packages into build/venv, builds the netlists
+and the layout, runs the tests and then `signoff run` on every configuration in signoff/, after
+printing signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Python 3.11 with numpy and pytest, the IHP SG13G2 kit under
+The project needs ngspice 45, xschem, Magic, KLayout (for the layout picture), Python 3.11 with numpy and pytest, the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` is our sign-off: it runs the
 benches at the typical, slow and fast corners and in mismatch, holds every figure to the
 specification, and plants the faults listed in signoff/pulmira.toml. Only a run whose last line is
@@ -74,10 +79,11 @@ signoff/pending, which is the one list of what is not met yet.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: amp, cmfb, cmbias, tgate, clkgen, preamp, latch, srlatch |
-| spice/ | hand-written levels above them: integ1, integ2, quant, pulmira |
+| xschem/ | leaf cells: amp, cmfb, cmbias, tgate, tgate_wide, clkgen, preamp, latch, srlatch |
+| spice/ | hand-written levels above them: integ1_core (the drawn core), integ1, integ2, quant, pulmira |
+| layout/ | the Magic script that draws integ1_core, and the script of its picture |
 | benches/ | sign-off decks and the Python drivers of the command benches |
 | pulmira/ | measurements (decoder, SNDR, common mode, power) and bench reductions |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pulmira, and integ1 for the drawn core), the locked limits and the pending list |
 | doc/ | design notes, the design review table and the record of design failures |
