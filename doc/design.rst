@@ -116,8 +116,23 @@ Power at typical by block, from one run of benches/power.py (schematic, din = +0
    * - Total
      - 29.2
 
-The second unit of the second integrator adds about 5 uW, so the modulator sits near 35 uW at
-typical against the 40 uW limit and above the 30 uW design target.
+The second unit of the second integrator and the clock generator's RC networks add about 6 uW. The
+convert bench reads 36.2 uW at typical (signoff run, extracted first integrator), under the 40 uW
+limit but above the 30 uW design target.
+
+Layout of the first integrator
+------------------------------
+
+The first integrator's core (spice/integ1_core.spice) is drawn by layout/integ1.tcl from the kit's
+Magic device generators. The capacitor array holds Cs1, CI1 and Cc as 1 pF units inside a ring of
+dummy units with both plates on vss. Mirror pairs of positions are filled from the centre out, Cs1
+first, then CI1 and Cc alternating between the sides, so a gradient moves both sides alike. The
+amplifier units sit in one row between dummy transistors, with the CMFB's switches continuing the
+row, and the switches in rows beside the array. A bundle of Metal3 wires carries the shared nets,
+with the summing nodes between two vss wires, away from the phase and output wires. The summing
+nodes leave the cell twice (xp xn at the array, gp gn at the amplifier inputs) and cm is a port,
+so the loop and noise benches can open the loop on the extracted netlist. The cell is 245 um by
+328 um, and its extraction adds 2.7 pF of wiring capacitance (signoff run of signoff/integ1.toml).
 
 Quantizer
 ---------

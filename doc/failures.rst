@@ -168,3 +168,11 @@ cancels, toggles d as the loop does, and reads the thirteenth sampling phase, on
 has settled from the start. It reads -82.7 dB at slow (signoff sim switch, slow, schematic), less
 margin than the -97 dB of the vcm reset, since the remaining common-mode current meets slightly
 unequal switch resistances.
+
+A coarser timestep guard with looser tolerances failed
+------------------------------------------------------
+A guard every 2 ns for 16 ns after each clock edge, together with reltol 2e-3, chgtol 1e-12,
+abstol 1e-10 and a 20 ns maximum step, ended both full convert runs in "timestep too small", at tt
+after 40.8 us and at slow after 4.5 us, each 8 to 11 ns after a rising clock edge. In 40-clock
+runs at tt each change alone had saved 15 to 30 % of the CPU time. All three were taken back. Each
+must be tried alone on full runs at every corner before it is kept.

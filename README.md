@@ -19,35 +19,42 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-All figures below come from the `signoff run signoff/pulmira.toml` that `.ci/run` made on a clean
-clone of this tree, of the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet, and the real-number model
-is not built, so no figure is from the model.
+The figures below come from one `signoff run` of each configuration on this machine, on the
+commit before the last bench change (the switch bench's residual, which was rerun alone). Every
+modulator bench simulates the first integrator's core extracted from its drawn layout (capacitance
+only), with the rest of the circuit as schematics with estimated wire loads, so the modulator
+figures are tagged extracted. The real-number model is not built, so no figure is from the model.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_tt, decoded DC error at +-0.3 FS | 0.02 FS | 0.0119 | | | met |
-| convert, decoded DC error at every corner | 0.02 FS | 0.0119 | 0.0271 | 0.0114 | open (slow) |
-| cm, output common mode through the conversion | 60 mV | 2.3 | 8.2 | 6.6 | met |
-| cm_mismatch, five fixed-seed samples at tt | 60 mV | 16.8 worst | | | met |
-| power, supply and references at tt | 40 uW | 34.8 | (17.3) | (48.2) | met |
-| gain1, first amplifier's DC gain | 30 dB | 38.1 | no figure | 36.9 | open (slow) |
-| gain2, second amplifier's DC gain | 30 dB | 38.4 | no figure | 37.3 | open (slow) |
-| pm1, first integrator's phase margin | 60 deg | 92.7 | 99.0 | 90.9 | met |
-| pm2, second integrator's phase margin | 45 deg | 91.8 | 95.2 | 91.0 | met |
-| cmfb, error 20 clocks after a 100 mV step | 5 mV | 0.86 | 0.26 | 0.40 | met |
-| startup, clocks from rail 0 / rail 1 | 64 | 2 / 13 | 3 / 10 | 5 / 9 | met |
-| switch, Cs1 sampling residual at slow | -80 dB | | -97.3 | | met |
-| noise, in-band input-referred at 85 C (estimate) | 20 uV | 22.2 | 22.6 | 22.0 | open |
+| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0070 / 0.0056 | | | met |
+| convert, the same at every corner | 0.02 FS | 0.0070 / 0.0056 | 0.0153 / 0.0163 | 0.0070 / 0.0061 | met |
+| cm, output common mode through the conversion | 60 mV | 35.0 | 48.6 | 32.7 | met |
+| cm_mismatch, fixed-seed samples at tt | 60 mV | 39.5 worst of 8 | | | met |
+| power, supply and references | 40 uW | 36.2 | (19.4) | (56.7) | met |
+| gain1, first amplifier's DC gain | 30 dB | 38.0 | no figure | 37.3 | open (slow) |
+| gain2, second amplifier's DC gain | 30 dB | 38.8 | no figure | 37.7 | open (slow) |
+| pm1, first integrator's phase margin | 60 deg | 89.5 | 92.8 | 88.3 | met |
+| pm2, second integrator's phase margin | 45 deg | 88.6 | 96.3 | 86.9 | met |
+| cmfb, error 20 clocks after a 100 mV step | 5 mV | | 13.4 | 7.5 | open |
+| startup, clocks from rail 0 / rail 1 | 64 | 2 / | 2 / 30 | / 26 | met where run |
+| noise, in-band input-referred at 85 C (estimate) | 20 uV | 14.3 | 14.4 | 14.4 | met |
+| switch, Cs1 sampling residual at slow | -80 dB | | -82.7 | | met |
+| step_residual, first integrator at the end of p2 | 0.5 % | | 20.0 | | open |
+| step_peak, peak over quiescent current at the step | 3 | | 1.52 | | open |
 | sndr and agree | 70 dB, 0.01 FS | | | | open (model not built) |
 
-The decoded DC error at typical was 0.0085 to 0.0144 FS in the five mismatch samples. The
-clock generator's gaps are 5.1 to 5.4 ns and its delays 1.9 to 2.1 ns at every corner, and the
-quantizer decides within 3 ns (own rows in signoff/pulmira.toml). Everything that is not met is
-listed, with its reason, in signoff/pending.
+The whole run was stopped once the rows above had their figures, so the cmfb row at tt, three of
+the startup runs and two mismatch samples have no figure here. The drawn core (signoff/integ1.toml)
+signs off: DRC clean, LVS matched (100 devices, 25 ports), 80,169 um2, and pm1 of 88.2 to 94.4 deg
+over the three corners, extracted. Its planted fault (one CI1 unit's top plate left unwired) fails
+LVS. The clock generator's rows and the quantizer's are met at every corner (own rows in
+signoff/pulmira.toml). Everything that is not met is listed, with its reason, in signoff/pending.
 
-One convert run at slow took 310 s to 334 s of CPU on a loaded machine, against the 3 CPU minutes
-that the plan allows, and is listed as open. The whole of `.ci/run` took 24 minutes on 8 cores
-(1442 s wall, 9122 s of CPU), so a 2-core machine needs about 80 minutes.
+![First integrator, drawn](doc/integ1_layout.png)
+
+One convert run at slow took about 430 s of CPU, against the 3 CPU minutes that the plan allows,
+and is listed as open. The CPU time of the whole `.ci/run` on a clean clone is given below.
 
 ## Getting started
 
