@@ -165,7 +165,7 @@ With the top plates meeting at r, the switch bench's residual of one side agains
 at slow, because r still drifts in p1 while the common mode settles and a common-mode current
 flows through Cs1. The bench now takes the residual between the two sides, where that drift
 cancels, toggles d as the loop does, and reads the thirteenth sampling phase, once the common mode
-has settled from the start. It reads -82.7 dB at slow (signoff sim switch, slow, schematic), less
+has settled from the start. It reads -82.7 dB at slow (signoff sim switch, slow, extracted first integrator), less
 margin than the -97 dB of the vcm reset, since the remaining common-mode current meets slightly
 unequal switch resistances.
 
