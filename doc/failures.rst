@@ -176,3 +176,10 @@ abstol 1e-10 and a 20 ns maximum step, ended both full convert runs in "timestep
 after 40.8 us and at slow after 4.5 us, each 8 to 11 ns after a rising clock edge. In 40-clock
 runs at tt each change alone had saved 15 to 30 % of the CPU time. All three were taken back. Each
 must be tried alone on full runs at every corner before it is kept.
+
+The planted DAC fault stopped applying
+--------------------------------------
+The planted fault swapped the DAC levels in spice/integ1.spice, which no longer holds them once the
+first integrator became its drawn core, so the sign-off fault run failed to apply it. A schematic
+patch of the core would not reach the simulation either, since every bench simulates the core's
+extraction. The fault now swaps the second integrator's DAC levels and has not been run yet.

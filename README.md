@@ -54,7 +54,11 @@ signoff/pulmira.toml). Everything that is not met is listed, with its reason, in
 ![First integrator, drawn](doc/integ1_layout.png)
 
 One convert run at slow took about 430 s of CPU, against the 3 CPU minutes that the plan allows,
-and is listed as open. The CPU time of the whole `.ci/run` on a clean clone is given below.
+and is listed as open. The whole `.ci/run` on a clean clone of ceab07b took 38 minutes on 8 cores
+(2298 s wall, 15,819 s of user and sys CPU) and ended SIGNOFF FAIL for signoff/pulmira.toml: the
+startup and cmfb runs at tt stopped with "timestep too small" and the planted DAC fault no longer
+applied. The fault was moved to the second integrator afterwards and has not been run, and CI has
+not been rerun since. The CPU figure is over the 7,000 s that a 2-core machine allows.
 
 ## Getting started
 
