@@ -39,9 +39,12 @@ def deck(din, clocks):
         _body(ROOT / "benches/convert.sp"),
         f".param din={din}",
         spice.header(),
+        # Trapezoidal steps cover the long record with about a fifth fewer Newton iterations than
+        # the header's gear; the decoded value and common mode agree within the sinc2's resolution.
+        ".option method=trap",
         ".control",
         "save " + " ".join(VECTORS),
-        f"tran 5n {stop:.6g} uic",
+        f"tran 20n {stop:.6g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         # steps after the timestep guard's breakpoints can be shorter than 0.1 ps
@@ -62,6 +65,13 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     # decisions, read in the middle of the next p2
     at = strobes[:clocks] + 0.75 * PERIOD
     bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
+
+    # A time step that skips the latch's regeneration can decide against the second integrator.
+    v2 = measure.sample(time, data["v(xdut.o2p)"] - data["v(xdut.o2n)"], strobes[:clocks] - 1e-9)
+    wrong = benches.wrong_decisions(v2, bits)
+    if wrong.size:
+        raise measure.MeasureError(f"{wrong.size} of {clocks} strobes decide against v2, the first at "
+                                   f"{strobes[wrong[0]] * 1e6:.3f} us with v2 = {v2[wrong[0]] * 1e3:+.0f} mV")
     decoded = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
 
     # common mode 1 ns before each phase ends, over the decoded window, once the

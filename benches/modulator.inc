@@ -31,12 +31,13 @@ xld d 0 cap_cmim w=3e-6 l=3e-6 m=1
 xldb db 0 cap_cmim w=3e-6 l=3e-6 m=1
 
 * timestep guard
-* The kit's PSP model has no Newton limiting in ngspice. A time step that spans a latch
-* decision or a clock generator edge can send the iterate to kilovolts and then to NaN,
-* and ngspice retries every smaller step from that NaN until it reports "timestep too small".
-* Each corner of this source is a breakpoint, so the step restarts small every nanosecond
-* for 21 ns after each clock edge. The source drives only its own resistor.
-vguard guard 0 pwl(0 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1
-+ {tper/2+1n} 1 {tper/2+2n} 0 {tper/2+3n} 1 {tper/2+4n} 0 {tper/2+5n} 1 {tper/2+6n} 0 {tper/2+7n} 1 {tper/2+8n} 0 {tper/2+9n} 1 {tper/2+10n} 0 {tper/2+11n} 1 {tper/2+12n} 0 {tper/2+13n} 1 {tper/2+14n} 0 {tper/2+15n} 1 {tper/2+16n} 0 {tper/2+17n} 1 {tper/2+18n} 0 {tper/2+19n} 1 {tper/2+20n} 0 {tper/2+21n} 1
+* The kit's PSP model has no Newton limiting in ngspice. A time step that spans the latch's
+* regeneration, which starts a few nanoseconds after clk rises, can send the iterate to kilovolts
+* and then to NaN, and ngspice retries every smaller step from that NaN until it reports
+* "timestep too small". Each corner of this source is a breakpoint, so the step restarts small
+* every nanosecond from 3 ns to 15 ns after each rising clock edge. The source drives only its
+* own resistor.
+vguard guard 0 pwl(0 0 {tper/2+3n} 0 {tper/2+4n} 1 {tper/2+5n} 0 {tper/2+6n} 1 {tper/2+7n} 0 {tper/2+8n} 1
++ {tper/2+9n} 0 {tper/2+10n} 1 {tper/2+11n} 0 {tper/2+12n} 1 {tper/2+13n} 0 {tper/2+14n} 1 {tper/2+15n} 0
 + {tper} 0 r=0)
 rguard guard 0 1k

@@ -30,7 +30,11 @@ def load(path, names):
 
 
 def amp(data, vdd):
-    """gain1_db and gain2_db over the ends of p2, after the lead-in and the first 4 clocks of each input level."""
+    """gain1_db and gain2_db over the ends of p2, after the lead-in and the first 4 clocks of each input level.
+
+    Each stage's fit stands alone: a stage whose fit fails gets its reason in place of a figure,
+    so that the other stage's gain is still printed. A record that fails as a whole raises.
+    """
     strobes, p1_ends, p2_ends = benches.clocks(data, vdd, CLOCKS["amp"])
     check_decisions(data, strobes, vdd)
     keep = np.array([index >= AMP_LEAD and (index - AMP_LEAD) % 12 >= 4 for index in range(p2_ends.size)])
@@ -40,7 +44,10 @@ def amp(data, vdd):
         end = sample(data["time"], vod, p2_ends[keep])
         step = end - sample(data["time"], vod, p1_ends[keep])
         vx = sample(data["time"], data[f"x{stage}p"] - data[f"x{stage}n"], p2_ends[keep])
-        figures[f"gain{stage}_db"] = benches.amp_gain_db(end, vx, step)
+        try:
+            figures[f"gain{stage}_db"] = benches.amp_gain_db(end, vx, step)
+        except MeasureError as error:
+            figures[f"gain{stage}_db"] = error
     return figures
 
 
@@ -101,8 +108,17 @@ def main(argv):
     reduce, names = BENCHES[name]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    for figure, value in reduce(load(folder / f"{name}.dat", names), vdd).items():
-        print(f"{figure} = {value:.6g}")
+    figures = reduce(load(folder / f"{name}.dat", names), vdd)
+    failed = {figure: value for figure, value in figures.items() if isinstance(value, MeasureError)}
+    for figure, value in figures.items():
+        if figure not in failed:
+            print(f"{figure} = {value:.6g}")
+
+    # a figure that failed is left unprinted, so its row has no value, and the run fails
+    for figure, error in failed.items():
+        print(f"post: no {figure}: {error}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

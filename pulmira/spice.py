@@ -8,7 +8,7 @@ from pathlib import Path
 from .measure import MeasureError
 
 # the options of signoff/pulmira.toml, for runs by hand
-OPTIONS = "method=gear reltol=1e-3 chgtol=1e-13"
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12"
 
 # Lines that make a run worthless, as ngspice prints them
 _FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"

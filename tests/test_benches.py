@@ -71,6 +71,57 @@ def test_amp_gain_rejects_step_that_follows_vod():
         amp_gain_db(vod, -vod / 50, step=vod[:-1])
 
 
+def _amp_record(settled):
+    """An amp record whose stage k (1 or 2) has a summing node of -vod/A_k, with A_1 = 60 and
+    A_2 = 90, plus, for a stage not in settled, a large unsettled share of each clock's step."""
+    rng = np.random.default_rng(34)
+    count = post.CLOCKS["amp"] + 2
+    levels = {stage: rng.choice([-1, 1], count + 1) * rng.uniform(0.05, 0.3, count + 1) for stage in (1, 2)}
+    record = _record(levels[2], np.sign(levels[2][:count]).astype(int))
+    clock = np.clip(np.floor(record["time"] / PERIOD).astype(int), 0, count)
+    for stage, gain in ((1, 60), (2, 90)):
+        level = levels[stage]
+        step = level - np.concatenate([[0.0], level[:-1]])
+        x = -level / gain
+        if stage not in settled:
+            x = x - 0.1 * step * np.abs(step) / 0.2 + rng.normal(0, 2e-3, count + 1)
+        record[f"o{stage}p"], record[f"o{stage}n"] = 0.6 + level[clock] / 2, 0.6 - level[clock] / 2
+        record[f"x{stage}p"], record[f"x{stage}n"] = 0.6 + x[clock] / 2, 0.6 - x[clock] / 2
+    return record
+
+
+def test_amp_known_gains():
+    figures = post.amp(_amp_record({1, 2}), VDD)
+    assert figures["gain1_db"] == pytest.approx(20 * np.log10(60), abs=0.01)
+    assert figures["gain2_db"] == pytest.approx(20 * np.log10(90), abs=0.01)
+
+
+@pytest.mark.parametrize("settled", [1, 2])
+def test_amp_stage_stands_alone(settled):
+    other = 3 - settled
+    figures = post.amp(_amp_record({settled}), VDD)
+    assert figures[f"gain{settled}_db"] == pytest.approx(20 * np.log10(60 if settled == 1 else 90), abs=0.01)
+    assert isinstance(figures[f"gain{other}_db"], MeasureError)
+
+
+def test_amp_main_prints_the_good_stage_and_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(post, "load", lambda path, names: _amp_record({1}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        post.main(["amp"])
+    assert stop.value.code == 1
+    out, err = capsys.readouterr()
+    assert re.fullmatch(r"gain1_db = 35\.56\d*\n", out)
+    assert "no gain2_db" in err
+
+
+def test_amp_short_record_fails():
+    record = _amp_record({1, 2})
+    short = {name: wave[record["time"] < 40 * PERIOD] for name, wave in record.items()}
+    with pytest.raises(MeasureError, match="strobes"):
+        post.amp(short, VDD)
+
+
 # decisions
 
 def test_wrong_decisions_beyond_margin():

@@ -37,9 +37,12 @@ def _record(bits, cm1=0.6, cm2=0.6, supply_current=-25e-6):
     decided = np.clip(np.floor(time / PERIOD - 0.53).astype(int), -1, count - 1)
     d = np.where((decided >= 0) & (np.asarray(bits)[np.maximum(decided, 0)] > 0), VDD, 0.0)
     flat = np.ones_like(time)
+
+    # v2 through clock k has the sign of bit k, so every strobe agrees with it
+    v2 = 0.1 * np.sign(np.asarray(bits, float))[np.clip(np.floor(time / PERIOD).astype(int), 0, count - 1)]
     return {"time": time, "v(d)": d, "v(db)": VDD - d, "v(xdut.p1)": p1, "v(xdut.p2)": p2,
             "v(xdut.o1p)": cm1 * flat + 0.1, "v(xdut.o1n)": cm1 * flat - 0.1,
-            "v(xdut.o2p)": cm2 * flat + 0.05, "v(xdut.o2n)": cm2 * flat - 0.05,
+            "v(xdut.o2p)": cm2 * flat + v2 / 2, "v(xdut.o2n)": cm2 * flat - v2 / 2,
             "v(vdd)": VDD * flat, "i(vdd)": supply_current * flat,
             "v(vrps)": 0.9 * flat, "i(vrp)": -1e-6 * flat, "v(vrns)": 0.3 * flat, "i(vrn)": 1e-6 * flat,
             "v(vcms)": 0.6 * flat, "i(vcm)": 0 * flat}
@@ -74,6 +77,18 @@ def test_convert_fails_on_a_truncated_record():
     bits = ideal_modulator(np.full(150, 0.3))
     with pytest.raises(MeasureError, match="strobes"):
         convert.reduce(_record(bits), 0.3, VDD)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_convert_fails_on_a_decision_against_v2(sign):
+    bits = ideal_modulator(np.full(192, 0.3))
+    record = _record(bits)
+    wrong = int(np.nonzero(bits == sign)[0][40])
+    clock = np.floor(record["time"] / PERIOD).astype(int) == wrong
+    record["v(xdut.o2p)"][clock] -= sign * 0.1
+    record["v(xdut.o2n)"][clock] += sign * 0.1
+    with pytest.raises(MeasureError, match=r"1 of 192 strobes decide against v2"):
+        convert.reduce(record, 0.3, VDD)
 
 
 def test_convert_fails_on_an_undecided_bit():
