@@ -85,7 +85,7 @@ Switches and clock
 ------------------
 
 Cs1's sampling and integrating paths use the wide transmission gate (xschem/tgate_wide.sch,
-8 um / 16 um in four fingers), about 3.4 k at mid-rail at slow. The DAC, common-mode and
+8 um / 16 um, one finger each), about 3.4 k at mid-rail at slow. The DAC, common-mode and
 second-integrator switches use the 4 um / 8 um gate (xschem/tgate.sch). The clock generator is a
 cross-coupled NOR pair with RC gap and lag networks, 38 transistors, whose rows on gaps, delays and
 high times are in signoff/pulmira.toml.

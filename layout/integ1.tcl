@@ -7,10 +7,10 @@ set size {
     tail_n   {0.45 1    1}
     input_p  {8    3    1}
     input_n  {2.4  7.2  1}
-    switch_n {4    0.13 2}
-    switch_p {8    0.13 2}
-    wide_n   {8    0.13 4}
-    wide_p   {16   0.13 4}
+    switch_n {4    0.13 1}
+    switch_p {8    0.13 1}
+    wide_n   {8    0.13 1}
+    wide_p   {16   0.13 1}
     cmfb_n   {0.3  0.13 1}
     cmfb_p   {0.6  0.13 1}
 }

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Transmission gate for the DAC, common-mode and second-integrator paths} -160 -200 0 0 0.3 0.3 {}
-T {minimum length for low Ron, about 7 k at mid-rail at slow, two fingers each} 80 -110 0 0 0.2 0.2 {}
+T {minimum length for low Ron, about 7 k at mid-rail at slow, one finger each to keep the extracted netlist small} 80 -110 0 0 0.2 0.2 {}
 T {PMOS twice the NMOS width to even out Ron over the swing} 80 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN
 l=0.13u
 w=4u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -18,7 +18,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MP
 l=0.13u
 w=8u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Wide transmission gate for the sampling capacitor paths} -160 -200 0 0 0.3 0.3 {}
-T {minimum length, four fingers: about 3.4 k at mid-rail at slow, so Cs1 settles below -80 dB in one phase} 80 -110 0 0 0.2 0.2 {}
+T {minimum length, about 3.4 k at mid-rail at slow, so Cs1 settles below -80 dB in one phase, one finger to keep the extracted netlist small} 80 -110 0 0 0.2 0.2 {}
 T {PMOS twice the NMOS width to even out Ron over the swing} 80 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN
 l=0.13u
 w=8u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -18,7 +18,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MP
 l=0.13u
 w=16u
-ng=4
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

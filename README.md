@@ -46,10 +46,12 @@ figures are tagged extracted. The real-number model is not built, so no figure i
 
 The whole run was stopped once the rows above had their figures, so the cmfb row at tt, three of
 the startup runs and two mismatch samples have no figure here. The drawn core (signoff/integ1.toml)
-signs off: DRC clean, LVS matched (100 devices, 25 ports), 80,169 um2, and pm1 of 88.2 to 94.4 deg
+signs off: DRC clean, LVS matched (100 devices, 25 ports), 86,053 um2, and pm1 of 88.2 to 92.3 deg
 over the three corners, extracted. Its planted fault (one CI1 unit's top plate left unwired) fails
-LVS. The clock generator's rows and the quantizer's are met at every corner (own rows in
-signoff/pulmira.toml). Everything that is not met is listed, with its reason, in signoff/pending.
+LVS. The modulator rows above were taken while the switches were still drawn in two and four
+fingers, and have not been rerun with the single-finger switches. The clock generator's rows and
+the quantizer's are met at every corner (own rows in signoff/pulmira.toml). Everything that is not
+met is listed, with its reason, in signoff/pending.
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
