@@ -114,10 +114,11 @@ def main(argv):
         if figure not in failed:
             print(f"{figure} = {value:.6g}")
 
-    # a figure that failed is left unprinted, so its row has no value, and the run fails
+    # A figure that failed is left unprinted, so its row has no value and fails. The run itself
+    # fails only when no figure is left, since a failed run would also discard the good ones.
     for figure, error in failed.items():
         print(f"post: no {figure}: {error}", file=sys.stderr)
-    if failed:
+    if len(failed) == len(figures):
         sys.exit(1)
 
 

@@ -104,15 +104,24 @@ def test_amp_stage_stands_alone(settled):
     assert isinstance(figures[f"gain{other}_db"], MeasureError)
 
 
-def test_amp_main_prints_the_good_stage_and_fails(tmp_path, monkeypatch, capsys):
+def test_amp_main_prints_only_the_good_stage(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(post, "load", lambda path, names: _amp_record({1}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["amp"])
+    out, err = capsys.readouterr()
+    assert re.fullmatch(r"gain1_db = 35\.56\d*\n", out)
+    assert "no gain2_db" in err
+
+
+def test_amp_main_fails_with_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(post, "load", lambda path, names: _amp_record(set()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         post.main(["amp"])
     assert stop.value.code == 1
     out, err = capsys.readouterr()
-    assert re.fullmatch(r"gain1_db = 35\.56\d*\n", out)
-    assert "no gain2_db" in err
+    assert out == ""
+    assert "no gain1_db" in err and "no gain2_db" in err
 
 
 def test_amp_short_record_fails():
