@@ -68,13 +68,19 @@ def parse_figures(text, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"{len(lines)} result lines for {bench} at {corner}, one expected")
     figures = {}
-    # a long line ends in 'NAME=VALUE and N more', whose rows still come from values.csv
+    # A long line ends in 'NAME=VALUE and N more', whose rows still come from values.csv. A name
+    # printed by several runs of one deck (the cmfb trials) shows its range as LOW..HIGH.
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
     for item in lines[0][len(prefix):].split(", "):
-        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+|nan|inf)(?: and \d+ more)?", item.strip())
+        match = re.fullmatch(rf"(\w+)=({number})(?:\.\.({number}))?(?: and \d+ more)?", item.strip())
         if not match:
             raise CrossingError(f"{bench} at {corner}: cannot read {item!r}")
-        figures[match[1]] = float(match[2])
+        figures[match[1]] = float(match[2]) if match[3] is None else (float(match[2]), float(match[3]))
     return figures
+
+
+def _figure(value):
+    return f"{value[0]:.4g}..{value[1]:.4g}" if isinstance(value, tuple) else f"{value:.4g}"
 
 
 def parse_rows(values_csv, table_md, rows):
@@ -153,7 +159,7 @@ def summary(result):
         first = next((line for line in result["output"].splitlines() if line.startswith(f"{result['bench']} ")), "")
         return first or "no figures", f"failed to run: {result['error']}"
     shown = [f"{row} {value:.4g} {unit}".strip() for row, value, unit, _ in result["rows"]]
-    shown += [f"{name} {result['figures'][name]:.4g}" for name in EXTRA.get(result["bench"], [])
+    shown += [f"{name} {_figure(result['figures'][name])}" for name in EXTRA.get(result["bench"], [])
               if name in result["figures"]]
     verdicts = [f"{row}: {status}" for row, _, _, status in result["rows"]] or ["no row"]
     return ", ".join(shown) or "none", ", ".join(verdicts)

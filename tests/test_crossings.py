@@ -30,6 +30,21 @@ def test_figures_of_the_result_line():
     assert figures == {"per_volt": 0.23723, "kick_v": -0.42154, "err_mv": 6.9762, "step_mv": 94.661}
 
 
+def test_figures_of_a_range():
+    text = "cmfb sf: per_volt=0.23723, kick_v=-0.44709..-0.44227, err_mv=9.46, step_mv=99.97\n"
+    figures = crossings.parse_figures(text, "cmfb", "sf")
+    assert figures["kick_v"] == (-0.44709, -0.44227)
+    assert figures["err_mv"] == 9.46
+    assert crossings._figure(figures["kick_v"]) == "-0.4471..-0.4423"
+
+
+@pytest.mark.parametrize("item", ["kick_v=-0.44709..", "kick_v=..-0.4", "kick_v=1.2.3", "kick_v=-0.4..-0.3..-0.2",
+                                  "kick_v=1e", "kick_v=-"])
+def test_figures_refuse_a_garbled_number(item):
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(f"cmfb sf: {item}, err_mv=9.46\n", "cmfb", "sf")
+
+
 def test_figures_of_a_shortened_line():
     text = "quant sf: clk0=1.005e-07, cross8d=3.2274e-06 and 75 more\n"
     assert crossings.parse_figures(text, "quant", "sf") == {"clk0": 1.005e-07, "cross8d": 3.2274e-06}
