@@ -183,3 +183,56 @@ The planted fault swapped the DAC levels in spice/integ1.spice, which no longer 
 first integrator became its drawn core, so the sign-off fault run failed to apply it. A schematic
 patch of the core would not reach the simulation either, since every bench simulates the core's
 extraction. The fault now swaps the second integrator's DAC levels and has not been run yet.
+
+Convert runs still cost too much CPU
+------------------------------------
+With the drawn core in every bench, one convert run at slow took about 430 s of CPU and the whole
+CI about 15,800 s. Three things set the cost. The extraction gave one transistor per gate finger,
+so the switches' 34 transistors became 100 and the core held 138 against 72 in its schematic. The
+timestep guard restarted the step 42 times a clock. The convert deck kept gear integration and a
+5 ns maximum step through a 192-clock record. The switches are now drawn as single fingers (72
+extracted transistors), the guard covers only the latch's regeneration (every nanosecond from 3 ns
+to 15 ns after clk rises, 12 breakpoints a clock), and the convert deck uses trapezoidal steps of
+up to 20 ns. On full 192-clock runs at din = -0.3 with a 20 ns maximum step (hand runs of the
+convert deck, extracted core with four-finger switches) the guard alone took the CPU from 201 s to 157 s at tt and from 201 s to
+154 s at slow, and trapezoidal steps with it to 121 s and 128 s. The decoded error moved by at most
+0.0015 FS between the variants, which is within the sinc2's resolution of a chaotic bitstream. The
+convert reduction now also fails on any strobe that decides against the second integrator by more
+than 50 mV, the symptom of a step that skipped the latch's regeneration. No convert run of the
+sign-off set, mismatch samples included, has failed that check. One convert run at slow now takes
+about 100 s of CPU (signoff sim convert, slow, both inputs in 212 s with the extraction).
+
+The cmfb and startup runs stopped at typical
+--------------------------------------------
+With the drawn core, the cmfb run and the rail-1 startup run at typical stopped with "timestep too
+small ... trouble with node vrefp" about 9 ns after a rising clock edge (34.19 us and 19.74 us).
+Other iteration limits, trapezoidal integration, KLU, a larger gmin and other integration orders
+all stopped at the same place. A 1 Tohm shunt from every node to ground (ngspice's rshunt) lets
+both run through and changes no figure we compared (31-clock convert runs agree to 0.03 mV). It
+is set in the sign-off options.
+
+The amp reduction dropped both gains when one fit failed
+-------------------------------------------------------
+The amp reduction raised on the first stage whose fit it refused, so at slow neither gain was
+printed. Each stage's gain is now printed on its own, and the run fails only when neither fit
+stands. At slow the first stage's fit is refused and the second reads 37.5 dB.
+
+The extracted core settles far slower than its schematic
+--------------------------------------------------------
+At slow the step bench leaves 19.9 % of the first integrator's step at the end of p2 on the
+extracted core, and 5.7 % on the same extracted netlist with its wiring capacitors removed (hand
+runs of the step deck, single-finger switches). At the start of p2 the DAC step throws the summing
+node and with it the output about 0.32 V the wrong way, so the output must travel about 3.4 times
+the step, and the loop's time constant is about 60 ns extracted against 44 ns without the wiring.
+Removing the wiring capacitance of one group of nets at a time gave 14.2 % for the outputs (423
+and 426 fF, 161 fF of it between outp and outn), 14.2 % for cm, bias and the CMFB's internal
+nodes (whose 70 to 80 fF sit beside 50 fF and 100 fF capacitors, and which also took the quiescent
+current from 6.4 to 5.7 uA), 16.5 % for the summing nodes and 16.8 % for Cs1's plates and the
+common-mode path. The amp bench at slow gives no gain1 on the extracted core and 34.9 dB without
+the wiring capacitance.
+
+The crossings reader failed on a range
+--------------------------------------
+The cmfb deck runs three transients, so signoff prints its trial figures as a range
+(kick_v=-0.447..-0.442), which the crossings reader took for one number and crashed on. It now
+reads LOW..HIGH as a range and refuses any other form.
