@@ -236,3 +236,16 @@ The crossings reader failed on a range
 The cmfb deck runs three transients, so signoff prints its trial figures as a range
 (kick_v=-0.447..-0.442), which the crossings reader took for one number and crashed on. It now
 reads LOW..HIGH as a range and refuses any other form.
+
+More amplifier units settle the first integrator only past the power limit
+-------------------------------------------------------------------------
+To see how far the current alone goes, the step deck at slow was run by hand on the schematic core
+with three, four and six amplifier units in parallel (single-finger switches, no wiring
+capacitance). The residual at the end of p2 fell from 5.75 % to 1.53 % and 0.19 %, with the
+quiescent current of the first integrator at 6.4, 8.6 and 12.9 uA, and the peak-to-quiescent
+ratio stayed between 1.3 and 1.7 in every case. Six units meet 0.5 % on the schematic, but they
+add about 15.6 uW at typical (three units of 4.33 uA at 1.2 V) to the 36.1 uW that the convert
+bench reads, against the 40 uW limit, and the extracted wiring needs more still. Together with
+the half-size units and the re-sizing for slow (above), this is the third attempt at the 34 ns
+time constant, and it shows that the inverter pair's current spread between slow and typical
+(1.80 against 4.33 uA a unit) must shrink before the row can be met at this power.
