@@ -63,15 +63,17 @@ def load_rows(path=ROOT / CONFIG):
 
 def parse_figures(text, bench, corner):
     """The 'name=value' figures of the line 'BENCH CORNER: ...' that signoff sim prints."""
-    prefix = f"{bench} {corner}: "
-    lines = [line for line in text.splitlines() if line.startswith(prefix)]
+    # a row's conditions follow the corner, as in 'convert slow din=0.3: ...'
+    head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: \w+=[-+\w.]+)*: ")
+    found = [head.match(line) for line in text.splitlines()]
+    lines = [match.string[match.end():] for match in found if match]
     if len(lines) != 1:
         raise CrossingError(f"{len(lines)} result lines for {bench} at {corner}, one expected")
     figures = {}
     # A long line ends in 'NAME=VALUE and N more', whose rows still come from values.csv. A name
     # printed by several runs of one deck (the cmfb trials) shows its range as LOW..HIGH.
     number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
-    for item in lines[0][len(prefix):].split(", "):
+    for item in lines[0].split(", "):
         match = re.fullmatch(rf"(\w+)=({number})(?:\.\.({number}))?(?: and \d+ more)?", item.strip())
         if not match:
             raise CrossingError(f"{bench} at {corner}: cannot read {item!r}")

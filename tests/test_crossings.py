@@ -45,6 +45,15 @@ def test_figures_refuse_a_garbled_number(item):
         crossings.parse_figures(f"cmfb sf: {item}, err_mv=9.46\n", "cmfb", "sf")
 
 
+def test_figures_after_the_conditions():
+    text = ("convert slow din=0.3: decoded_fs=0.28516, err_fs=0.014844, cm_mv=32.259\n"
+            "convert slowish din=0.3: err_fs=0.5\n")
+    assert crossings.parse_figures(text, "convert", "slow") == {"decoded_fs": 0.28516, "err_fs": 0.014844,
+                                                                "cm_mv": 32.259}
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_figures(text + "convert slow din=-0.3: err_fs=0.01\n", "convert", "slow")
+
+
 def test_figures_of_a_shortened_line():
     text = "quant sf: clk0=1.005e-07, cross8d=3.2274e-06 and 75 more\n"
     assert crossings.parse_figures(text, "quant", "sf") == {"clk0": 1.005e-07, "cross8d": 3.2274e-06}
