@@ -28,12 +28,22 @@ set cc_units 2
 set ports {inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
     xp xn gp gn cm}
 
-# spine trunks, left to right
-# The summing nodes sit between two vss trunks, away from the phases and the outputs.
-set spine {p1 p1b p1d p1db p2 p2b p2d p2db d db vdd inp inn vrefp vrefn dacp dacn sp sn
-    vcm bias iap oap ian oan r ap an tp tn outp outn cm vss xp xn gp gn vss}
+# spine trunks, left to right, and channel tracks, bottom to top
+# The outputs, summing nodes, cm and bias come last, so that their tracks across the spine are
+# the shortest. Their trunks, and those of sp, sn, tp, tn, ap, an, gp and gn, lie between two
+# vss trunks, and the outputs and summing nodes keep a free place (-) on either side. The track
+# order of the two sides mirrors about r, which is held at vcm in p2. A vss in the track order
+# that falls between two of a channel's nets is drawn there as a shield.
+set spine {p1 p1b p1d p1db p2 p2b p2d p2db d db vdd inp inn vrefp vrefn dacp dacn vcm r
+    vss sp vss sn vss ap vss an vss tp vss tn vss gp vss gn vss oap iap ian oan vss bias vss cm
+    vss - xp - vss - xn - vss - outp - vss - outn - vss}
+set tracks {p1 p1b p1d p1db d vdd inp vrefp dacp outp ap sp xp tp vss gp oap iap vss bias vss r
+    vss cm vss ian oan gn vss tn xn sn an outn dacn vrefn inn vcm db p2db p2d p2b p2}
 
-set pitch 0.5
+set spine_pitch 1.0
+set pitch 1.0
+set amp_pitch 1.5
+set array_pitch 1.5
 set edge 0.6
 set cap_edge 1.8
 set gap 0.8
@@ -143,12 +153,25 @@ set stubs {}
 array set channel_nets {}
 array set channel_base {}
 
+# a channel's nets in track order, nets missing from it first, with vss shields between
 proc order {nets} {
-    global spine
-    return [lsort -command {apply {{a b} {
-        global spine
-        expr {[lsearch $spine $a] - [lsearch $spine $b]}
-    }}} [lsort -unique $nets]]
+    global tracks
+    set nets [lsort -unique $nets]
+    set list {}
+    foreach net $nets {
+        if {$net ni $tracks} {lappend list $net}
+    }
+    foreach net $tracks {
+        if {$net in $nets && $net ne "vss"} {
+            lappend list $net
+        } elseif {$net eq "vss" && ([llength $list] || "vss" in $nets) && [lindex $list end] ne "vss"} {
+            lappend list vss
+        }
+    }
+    if {[lindex $list end] eq "vss" && ("vss" ni $nets || [llength [lsearch -all $list vss]] > 1)} {
+        set list [lrange $list 0 end-1]
+    }
+    return $list
 }
 
 proc stub {net x y channel layer start {width 0.2}} {
@@ -156,14 +179,14 @@ proc stub {net x y channel layer start {width 0.2}} {
     lappend stubs [list $net $x $y $channel $layer $start $width]
 }
 
-proc track_y {channel net} {
-    global channel_nets channel_base edge cap_edge pitch
-    lassign $channel_base($channel) base margin
-    return [expr {$base + $margin + [lsearch $channel_nets($channel) $net] * $pitch}]
+proc track_y {channel net {index -1}} {
+    global channel_nets channel_base
+    lassign $channel_base($channel) base margin pitch
+    if {$index < 0} {set index [lsearch $channel_nets($channel) $net]}
+    return [expr {$base + $margin + $index * $pitch}]
 }
 
-proc channel_height {nets margin} {
-    global pitch
+proc channel_height {nets margin pitch} {
     return [expr {2 * $margin + max(0, [llength $nets] - 1) * $pitch}]
 }
 
@@ -172,7 +195,7 @@ proc channel_height {nets margin} {
 # A column is {pmos_key {d g s} nmos_key {d g s}}, either half may be empty. The nmos half
 # sits to the right of the pmos contacts, so that the contact stubs of the two halves, which
 # meet in the middle channel on metal3, never share an x.
-proc transistor_row {name x0 y0 columns} {
+proc transistor_row {name x0 y0 pitch columns} {
     global edge gap channel_nets channel_base
 
     set gate_n {vss}
@@ -207,16 +230,16 @@ proc transistor_row {name x0 y0 columns} {
     set channel_nets(${name}_mid) [order $middle]
     set channel_nets(${name}_p) [order $gate_p]
     set y $y0
-    set channel_base(${name}_n) [list $y $edge]
-    set y [expr {$y + [channel_height $channel_nets(${name}_n) $edge]}]
+    set channel_base(${name}_n) [list $y $edge $pitch]
+    set y [expr {$y + [channel_height $channel_nets(${name}_n) $edge $pitch]}]
     set n_centre [expr {$y + $n_height / 2.0}]
     set y [expr {$y + $n_height}]
-    set channel_base(${name}_mid) [list $y $edge]
-    set y [expr {$y + [channel_height $channel_nets(${name}_mid) $edge]}]
+    set channel_base(${name}_mid) [list $y $edge $pitch]
+    set y [expr {$y + [channel_height $channel_nets(${name}_mid) $edge $pitch]}]
     set p_centre [expr {$y + $p_height / 2.0}]
     set y [expr {$y + $p_height}]
-    set channel_base(${name}_p) [list $y $edge]
-    set y [expr {$y + [channel_height $channel_nets(${name}_p) $edge]}]
+    set channel_base(${name}_p) [list $y $edge $pitch]
+    set y [expr {$y + [channel_height $channel_nets(${name}_p) $edge $pitch]}]
 
     set x $x0
     foreach halves $plan {
@@ -298,7 +321,7 @@ proc transistor_row {name x0 y0 columns} {
 # to the channel above it when k is even and below it when k is odd, and its bottom plate the
 # other way, so every channel holds top plates only or bottom plates only.
 proc capacitor_rows {name y0 rows} {
-    global cap_edge channel_nets channel_base
+    global cap_edge array_pitch channel_nets channel_base
 
     set count [llength $rows]
     for {set c 0} {$c <= $count} {incr c} {set channel_nets(${name}_$c) {}}
@@ -320,8 +343,8 @@ proc capacitor_rows {name y0 rows} {
     set y $y0
     set k 0
     foreach row $rows {
-        set channel_base(${name}_$k) [list $y $cap_edge]
-        set y [expr {$y + [channel_height $channel_nets(${name}_$k) $cap_edge]}]
+        set channel_base(${name}_$k) [list $y $cap_edge $array_pitch]
+        set y [expr {$y + [channel_height $channel_nets(${name}_$k) $cap_edge $array_pitch]}]
         set height 0
         foreach unit $row {set height [expr {max($height, [lindex $unit 1] + 1.2)}]}
         set yc [expr {$y + $height / 2.0}]
@@ -345,22 +368,22 @@ proc capacitor_rows {name y0 rows} {
         set y [expr {$y + $height}]
         incr k
     }
-    set channel_base(${name}_$count) [list $y $cap_edge]
-    set y [expr {$y + [channel_height $channel_nets(${name}_$count) $cap_edge]}]
+    set channel_base(${name}_$count) [list $y $cap_edge $array_pitch]
+    set y [expr {$y + [channel_height $channel_nets(${name}_$count) $cap_edge $array_pitch]}]
     return $y
 }
 
 # ---------------------------------------------------------------- wiring
 
 proc wire_all {} {
-    global stubs spine ports channel_nets
+    global stubs spine spine_pitch ports channel_nets
 
     # trunk x of every spine entry
     set x 0
     array set trunks {}
     foreach net $spine {
-        lappend trunks($net) $x
-        set x [expr {$x + 0.5}]
+        if {$net ne "-"} {lappend trunks($net) $x}
+        set x [expr {$x + $spine_pitch}]
     }
 
     # stubs
@@ -405,6 +428,26 @@ proc wire_all {} {
         }
     }
 
+    # shields, from the first vss trunk to the channel's last stub
+    array set last {}
+    foreach key [array names reach] {
+        set channel [lindex [split $key ,] 0]
+        foreach x $reach($key) {
+            if {![info exists last($channel)] || $x > $last($channel)} {set last($channel) $x}
+        }
+    }
+    set left [lindex [lsort -real $trunks(vss)] 0]
+    foreach channel [array names last] {
+        foreach index [lsearch -all $channel_nets($channel) vss] {
+            set ty [track_y $channel vss $index]
+            rect metal4 [expr {$left - 0.15}] [expr {$ty - 0.1}] [expr {$last($channel) + 0.15}] [expr {$ty + 0.1}]
+            foreach tx $trunks(vss) {
+                stack $tx $ty 3 4
+                lappend span($tx) $ty
+            }
+        }
+    }
+
     # trunks, labelled below their lowest track if a port
     foreach net [array names trunks] {
         set labelled [expr {$net ni $ports}]
@@ -432,7 +475,7 @@ proc tgate {a b en enb {key switch}} {
 }
 
 load integ1_core
-set x0 [expr {[llength $spine] * 0.5 + 2.0}]
+set x0 [expr {[llength $spine] * $spine_pitch + 2.0}]
 set y 0
 
 # CMFB capacitors, mirrored about the row's middle
@@ -458,7 +501,7 @@ foreach {a b phase} {oap vcm p1 iap bias p1 oap outp p2 iap cm p2
         ian cm p2 oan outn p2 ian bias p1 oan vcm p1} {
     lappend columns [tgate $a $b $phase ${phase}b cmfb]
 }
-lassign [transistor_row amp $x0 $y $columns] right y
+lassign [transistor_row amp $x0 $y $amp_pitch $columns] right y
 
 # Cs1 switches, the n side mirroring the p side
 set columns {}
@@ -466,7 +509,7 @@ foreach {a b en enb} {sp inp p1d p1db tp r p1 p1b tp xp p2 p2b sp dacp p2d p2db
         sn dacn p2d p2db tn xn p2 p2b tn r p1 p1b sn inn p1d p1db} {
     lappend columns [tgate $a $b $en $enb wide]
 }
-lassign [transistor_row sampling $x0 $y $columns] right y
+lassign [transistor_row sampling $x0 $y $pitch $columns] right y
 
 # DAC and common-mode switches
 set columns {}
@@ -474,7 +517,7 @@ foreach {a b en enb} {dacp vrefp d db dacp vrefn db d ap outp p1d p1db ap vcm p2
         r vcm p2 p2b an vcm p2d p2db an outn p1d p1db dacn vrefp db d dacn vrefn d db} {
     lappend columns [tgate $a $b $en $enb]
 }
-lassign [transistor_row dac $x0 $y $columns] right y
+lassign [transistor_row dac $x0 $y $pitch $columns] right y
 
 # capacitor array
 # Pairs of places point-symmetric about the centre are filled from the centre out: Cs1 first,

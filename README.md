@@ -46,7 +46,7 @@ figures are tagged extracted. The real-number model is not built, so no figure i
 
 The whole run was stopped once the rows above had their figures, so the cmfb row at tt, three of
 the startup runs and two mismatch samples have no figure here. The drawn core (signoff/integ1.toml)
-signs off: DRC clean, LVS matched (100 devices, 25 ports), 86,053 um2, and pm1 of 88.2 to 92.3 deg
+signs off: DRC clean, LVS matched (100 devices, 25 ports), 131,865 um2, and pm1 of 87.6 to 92.4 deg
 over the three corners, extracted. Its planted fault (one CI1 unit's top plate left unwired) fails
 LVS. The modulator rows above were taken while the switches were still drawn in two and four
 fingers, and have not been rerun with the single-finger switches. The clock generator's rows and
