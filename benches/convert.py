@@ -30,7 +30,14 @@ def _body(path):
                      for line in lines)
 
 
-def deck(din, clocks):
+# A second guard source with its corners between the fixture's own halves the guard's spacing
+# to 0.5 ns, for the rare run that still stops in the latch's regeneration.
+DENSE_GUARD = ("vguard_dense guard_dense 0 pwl(0 0 "
+               + " ".join(f"{{tper/2+{3.5 + index}n}} {index % 2}" for index in range(12))
+               + " {tper} 0 r=0)\nrguard_dense guard_dense 0 1k")
+
+
+def deck(din, clocks, dense=False):
     stop = (clocks + 1.25) * PERIOD
     # the corner's header goes last, so that its parameters override the deck's defaults
     return "\n".join([
@@ -38,10 +45,8 @@ def deck(din, clocks):
         spice.netlist(ROOT, CELLS),
         _body(ROOT / "benches/convert.sp"),
         f".param din={din}",
+        *([DENSE_GUARD] if dense else []),
         spice.header(),
-        # Trapezoidal steps cover the long record with about a fifth fewer Newton iterations than
-        # the header's gear; the decoded value and common mode agree within the sinc2's resolution.
-        ".option method=trap",
         ".control",
         "save " + " ".join(VECTORS),
         f"tran 20n {stop:.6g} uic",
@@ -104,7 +109,9 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
         folder = root / ("plus" if din >= 0 else "minus")
         name = f"din = {din:+g}"
         try:
-            cpu = watch(deck(din, SETTLE + TAPS), folder, lambda text: report(f"{name}: {text}"), every)
+            cpu = retried(lambda dense: watch(deck(din, SETTLE + TAPS, dense), folder,
+                                              lambda text: report(f"{name}: {text}"), every),
+                          folder, lambda text: report(f"{name}: {text}"))
             data = measure.read_wrdata(folder / "convert.dat", VECTORS)
             results[din] = reduce(data, din, 1.2)
             report(f"{name}: done in {cpu:.0f} s of CPU")
@@ -118,6 +125,21 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
     for thread in threads:
         thread.join()
     return results
+
+
+def retried(run, folder, report):
+    """run(dense=False), and once more with the dense guard if ngspice stopped with "timestep too
+    small". The first run's log is kept as convert_first.log. Any other failure is raised."""
+    try:
+        return run(False)
+    except measure.MeasureError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        log = Path(folder) / "convert.log"
+        if log.exists():
+            log.replace(Path(folder) / "convert_first.log")
+        report(f"the run stopped with timestep too small, so it is run again with the guard every 0.5 ns: {error}")
+    return run(True)
 
 
 def watch(text, folder, report, every=0.1, minutes=30):
@@ -170,7 +192,8 @@ def main():
         din = float(os.environ.get("SIGNOFF_DIN", "0.3"))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         folder = Path(os.environ["SIGNOFF_DIR"])
-        spice.run(deck(din, SETTLE + TAPS), folder, "convert")
+        retried(lambda dense: spice.run(deck(din, SETTLE + TAPS, dense), folder, "convert"), folder,
+                lambda text: print(text, file=sys.stderr))
         data = measure.read_wrdata(folder / "convert.dat", VECTORS)
         for name, value in reduce(data, din, vdd).items():
             print(f"{name} = {value:.6g}")

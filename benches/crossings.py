@@ -89,7 +89,8 @@ def parse_rows(values_csv, table_md, rows):
     """(row, value, unit, status) for each row that the run judged, status from signoff's table."""
     status_by_about = {}
     for line in table_md.splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # an about text escapes its own bars as \|
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != 8:
             raise CrossingError(f"table line with {len(cells)} cells: {line!r}")
         status_by_about[cells[0]] = cells[7]

@@ -192,15 +192,23 @@ so the switches' 34 transistors became 100 and the core held 138 against 72 in i
 timestep guard restarted the step 42 times a clock. The convert deck kept gear integration and a
 5 ns maximum step through a 192-clock record. The switches are now drawn as single fingers (72
 extracted transistors), the guard covers only the latch's regeneration (every nanosecond from 3 ns
-to 15 ns after clk rises, 12 breakpoints a clock), and the convert deck uses trapezoidal steps of
-up to 20 ns. On full 192-clock runs at din = -0.3 with a 20 ns maximum step (hand runs of the
+to 15 ns after clk rises, 12 breakpoints a clock), and the convert deck takes steps of up to
+20 ns. On full 192-clock runs at din = -0.3 with a 20 ns maximum step (hand runs of the
 convert deck, extracted core with four-finger switches) the guard alone took the CPU from 201 s to 157 s at tt and from 201 s to
 154 s at slow, and trapezoidal steps with it to 121 s and 128 s. The decoded error moved by at most
 0.0015 FS between the variants, which is within the sinc2's resolution of a chaotic bitstream. The
 convert reduction now also fails on any strobe that decides against the second integrator by more
 than 50 mV, the symptom of a step that skipped the latch's regeneration. No convert run of the
-sign-off set, mismatch samples included, has failed that check. One convert run at slow now takes
-about 100 s of CPU (signoff sim convert, slow, both inputs in 212 s with the extraction).
+sign-off set, mismatch samples included, has failed that check.
+
+Trapezoidal steps did not hold. After about 34 whole runs that passed, the sign-off run on the
+re-routed core stopped at fast and din = -0.3 with "timestep too small" 8 ns after the rising
+edge of clock 153, and a rerun by hand stopped at the same place. Gear with the same guard ran
+through it in 139 s, and so did trapezoidal steps with a guard every 0.5 ns (122 s) or the old
+guard (146 s), all decoding -0.2959. The convert deck is back on gear, which takes about 120 s of
+CPU for one run at slow (hand runs of the sign-off decks, both inputs). Should a run still stop
+with "timestep too small", the bench runs it once more with a second guard source that halves
+the spacing to 0.5 ns, keeps the first log as convert_first.log and says so on its error output.
 
 The cmfb and startup runs stopped at typical
 --------------------------------------------

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import time
 from pathlib import Path
 
@@ -197,3 +198,49 @@ def test_by_hand_runs_both_inputs_side_by_side(tmp_path, monkeypatch):
     assert all(isinstance(results[din], MeasureError) for din in (0.3, -0.3))
     assert sorted(line.split(":")[0] for line in lines if "started" in line) == ["din = +0.3", "din = -0.3"]
     assert (tmp_path / "plus/convert.sp").exists() and (tmp_path / "minus/convert.sp").exists()
+
+
+# convert's rerun with the dense guard
+
+def test_retried_reruns_once_with_the_dense_guard(tmp_path):
+    (tmp_path / "convert.log").write_text("first")
+    calls, notes = [], []
+
+    def run(dense):
+        calls.append(dense)
+        if not dense:
+            raise MeasureError("ngspice failed on convert.sp: Timestep too small; see convert.log")
+        return 42.0
+
+    assert convert.retried(run, tmp_path, notes.append) == 42.0
+    assert calls == [False, True]
+    assert (tmp_path / "convert_first.log").read_text() == "first"
+    assert "again" in notes[0]
+
+
+@pytest.mark.parametrize("message", ["ngspice failed on convert.sp: exit code 1", "only 3 strobes in the record"])
+def test_retried_raises_other_failures_at_once(tmp_path, message):
+    calls = []
+
+    def run(dense):
+        calls.append(dense)
+        raise MeasureError(message)
+
+    with pytest.raises(MeasureError, match=message):
+        convert.retried(run, tmp_path, print)
+    assert calls == [False]
+
+
+def test_retried_fails_when_the_dense_run_fails_too(tmp_path):
+    def run(dense):
+        raise MeasureError(f"ngspice failed: Timestep too small (dense={dense})")
+
+    with pytest.raises(MeasureError, match="dense=True"):
+        convert.retried(run, tmp_path, print)
+
+
+def test_dense_guard_halves_the_spacing():
+    plain, dense = convert.deck(0.3, 192), convert.deck(0.3, 192, dense=True)
+    assert "vguard_dense" not in plain
+    corners = re.findall(r"\{tper/2\+([\d.]+)n\}", dense.split("vguard_dense")[1].split("\n")[0])
+    assert [float(value) for value in corners] == [3.5 + index for index in range(12)]

@@ -66,6 +66,16 @@ def test_figures_refuse_a_missing_or_garbled_line(text):
         crossings.parse_figures(text, "cmfb", "sf")
 
 
+def test_rows_read_an_about_text_with_escaped_bars():
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+             "| Largest \\|output common mode - 0.6 V\\| of either integrator through the conversion | at most 60 "
+             "| 23.857 | mV | slow din=0.3 | 23.857 | 23.857 | met on the schematic |\n")
+    values = "row,where,value,unit,netlist\ncm,slow din=0.3,23.857,mV,schematic\n"
+    assert crossings.parse_rows(values, table, ROWS) == [("cm", 23.857, "mV", "met on the schematic")]
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_rows(values, table.replace("\\|output", "|output"), ROWS)
+
+
 def test_rows_take_their_status_by_row_not_by_place():
     table = (CASES / "crossings_table.md").read_text()
     values = (CASES / "crossings_values.csv").read_text()
