@@ -128,11 +128,22 @@ Magic device generators. The capacitor array holds Cs1, CI1 and Cc as 1 pF units
 dummy units with both plates on vss. Mirror pairs of positions are filled from the centre out, Cs1
 first, then CI1 and Cc alternating between the sides, so a gradient moves both sides alike. The
 amplifier units sit in one row between dummy transistors, with the CMFB's switches continuing the
-row, and the switches in rows beside the array. A bundle of Metal3 wires carries the shared nets,
-with the summing nodes between two vss wires, away from the phase and output wires. The summing
-nodes leave the cell twice (xp xn at the array, gp gn at the amplifier inputs) and cm is a port,
-so the loop and noise benches can open the loop on the extracted netlist. The cell is 245 um by
-328 um, and its extraction adds 2.7 pF of wiring capacitance (signoff run of signoff/integ1.toml).
+row, and the switches in rows beside the array. Every switch is a single finger, so the
+extraction holds one transistor per schematic device (72).
+
+A bundle of Metal3 wires at a 1 um pitch carries the shared nets, and Metal4 tracks in the channels
+between rows reach the devices. The outputs, summing nodes, cm and bias sit at the bundle's right
+end, next to the array, and each of them runs between vss wires or free places. In every channel
+the two sides' tracks mirror about r, so outp and outn, xp and xn and the other pairs sit at
+opposite ends of the channel, with vss shields between the nets that remain. This matters at slow,
+where the first integrator barely settles. With the first, tightly packed wiring the step bench
+left 19.9 % of the step at the end of p2, against 5.7 % with the wiring capacitance removed, and
+the outputs each carried 425 fF of wiring, 161 fF of it between them. With the spaced and mirrored
+wiring the outputs carry about 245 fF (15 fF between them) and the residual is 11.1 % (signoff run,
+slow). The summing nodes leave the cell twice (xp xn at the array, gp gn at the amplifier inputs)
+and cm is a port, so the loop and noise benches can open the loop on the extracted netlist. The
+cell covers 131,865 um2, and its extraction adds 2.2 pF of wiring capacitance (signoff run of
+signoff/integ1.toml).
 
 Quantizer
 ---------

@@ -237,7 +237,11 @@ and 426 fF, 161 fF of it between outp and outn), 14.2 % for cm, bias and the CMF
 nodes (whose 70 to 80 fF sit beside 50 fF and 100 fF capacitors, and which also took the quiescent
 current from 6.4 to 5.7 uA), 16.5 % for the summing nodes and 16.8 % for Cs1's plates and the
 common-mode path. The amp bench at slow gives no gain1 on the extracted core and 34.9 dB without
-the wiring capacitance.
+the wiring capacitance. The wiring was then spaced, mirrored and shielded (doc/design.rst). The
+outputs now carry about 245 fF each and 15 fF between them, the summing nodes about 153 fF, cm
+84 fF, and the cell grew from 86,053 to 131,865 um2. The step bench at slow reads 11.1 % and the
+amp fit at slow still refuses gain1 (32.9 dB known only to 1.4 dB, signoff runs on the re-routed
+core), so the rest is the amplifier's own time constant.
 
 The crossings reader failed on a range
 --------------------------------------
