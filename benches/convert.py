@@ -30,14 +30,15 @@ def _body(path):
                      for line in lines)
 
 
-# A second guard source with its corners between the fixture's own halves the guard's spacing
-# to 0.5 ns, for the rare run that still stops in the latch's regeneration.
-DENSE_GUARD = ("vguard_dense guard_dense 0 pwl(0 0 "
-               + " ".join(f"{{tper/2+{3.5 + index}n}} {index % 2}" for index in range(12))
-               + " {tper} 0 r=0)\nrguard_dense guard_dense 0 1k")
+# The fixture's guard covers the latch's regeneration only. A run that still stops there is run
+# again with this second source, whose corners every nanosecond for 21 ns after both clock edges
+# are the guard that the first whole-modulator runs needed.
+FULL_GUARD = ("vguard_full guard_full 0 pwl(0 0 "
+              + " ".join(f"{{{edge}{index}n}} {index % 2}" for edge in ("", "tper/2+") for index in range(1, 22))
+              + " {tper} 0 r=0)\nrguard_full guard_full 0 1k")
 
 
-def deck(din, clocks, dense=False):
+def deck(din, clocks, full=False):
     stop = (clocks + 1.25) * PERIOD
     # the corner's header goes last, so that its parameters override the deck's defaults
     return "\n".join([
@@ -45,7 +46,7 @@ def deck(din, clocks, dense=False):
         spice.netlist(ROOT, CELLS),
         _body(ROOT / "benches/convert.sp"),
         f".param din={din}",
-        *([DENSE_GUARD] if dense else []),
+        *([FULL_GUARD] if full else []),
         spice.header(),
         ".control",
         "save " + " ".join(VECTORS),
@@ -109,7 +110,7 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
         folder = root / ("plus" if din >= 0 else "minus")
         name = f"din = {din:+g}"
         try:
-            cpu = retried(lambda dense: watch(deck(din, SETTLE + TAPS, dense), folder,
+            cpu = retried(lambda full: watch(deck(din, SETTLE + TAPS, full), folder,
                                               lambda text: report(f"{name}: {text}"), every),
                           folder, lambda text: report(f"{name}: {text}"))
             data = measure.read_wrdata(folder / "convert.dat", VECTORS)
@@ -128,7 +129,7 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
 
 
 def retried(run, folder, report):
-    """run(dense=False), and once more with the dense guard if ngspice stopped with "timestep too
+    """run(full=False), and once more with the full guard if ngspice stopped with "timestep too
     small". The first run's log is kept as convert_first.log. Any other failure is raised."""
     try:
         return run(False)
@@ -138,7 +139,7 @@ def retried(run, folder, report):
         log = Path(folder) / "convert.log"
         if log.exists():
             log.replace(Path(folder) / "convert_first.log")
-        report(f"the run stopped with timestep too small, so it is run again with the guard every 0.5 ns: {error}")
+        report(f"the run stopped with timestep too small, so it is run again with the full guard: {error}")
     return run(True)
 
 
@@ -192,7 +193,7 @@ def main():
         din = float(os.environ.get("SIGNOFF_DIN", "0.3"))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         folder = Path(os.environ["SIGNOFF_DIR"])
-        retried(lambda dense: spice.run(deck(din, SETTLE + TAPS, dense), folder, "convert"), folder,
+        retried(lambda full: spice.run(deck(din, SETTLE + TAPS, full), folder, "convert"), folder,
                 lambda text: print(text, file=sys.stderr))
         data = measure.read_wrdata(folder / "convert.dat", VECTORS)
         for name, value in reduce(data, din, vdd).items():

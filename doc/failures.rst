@@ -206,9 +206,12 @@ re-routed core stopped at fast and din = -0.3 with "timestep too small" 8 ns aft
 edge of clock 153, and a rerun by hand stopped at the same place. Gear with the same guard ran
 through it in 139 s, and so did trapezoidal steps with a guard every 0.5 ns (122 s) or the old
 guard (146 s), all decoding -0.2959. The convert deck is back on gear, which takes about 120 s of
-CPU for one run at slow (hand runs of the sign-off decks, both inputs). Should a run still stop
-with "timestep too small", the bench runs it once more with a second guard source that halves
-the spacing to 0.5 ns, keeps the first log as convert_first.log and says so on its error output.
+CPU for one run at slow (hand runs of the sign-off decks, both inputs). The planted DAC fault then
+stopped at tt and din = +0.3 with gear too (10.4 us, again 8 ns after a rising edge), and a guard
+every 0.5 ns stopped it later (35.4 us), while the first guard, every nanosecond for 21 ns after
+both clock edges, ran it through in 181 s. Should a convert run stop with "timestep too small",
+the bench now runs it once more with that full guard added, keeps the first log as
+convert_first.log and says so on its error output.
 
 The cmfb and startup runs stopped at typical
 --------------------------------------------

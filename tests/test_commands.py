@@ -200,15 +200,15 @@ def test_by_hand_runs_both_inputs_side_by_side(tmp_path, monkeypatch):
     assert (tmp_path / "plus/convert.sp").exists() and (tmp_path / "minus/convert.sp").exists()
 
 
-# convert's rerun with the dense guard
+# convert's rerun with the full guard
 
-def test_retried_reruns_once_with_the_dense_guard(tmp_path):
+def test_retried_reruns_once_with_the_full_guard(tmp_path):
     (tmp_path / "convert.log").write_text("first")
     calls, notes = [], []
 
-    def run(dense):
-        calls.append(dense)
-        if not dense:
+    def run(full):
+        calls.append(full)
+        if not full:
             raise MeasureError("ngspice failed on convert.sp: Timestep too small; see convert.log")
         return 42.0
 
@@ -222,8 +222,8 @@ def test_retried_reruns_once_with_the_dense_guard(tmp_path):
 def test_retried_raises_other_failures_at_once(tmp_path, message):
     calls = []
 
-    def run(dense):
-        calls.append(dense)
+    def run(full):
+        calls.append(full)
         raise MeasureError(message)
 
     with pytest.raises(MeasureError, match=message):
@@ -231,16 +231,18 @@ def test_retried_raises_other_failures_at_once(tmp_path, message):
     assert calls == [False]
 
 
-def test_retried_fails_when_the_dense_run_fails_too(tmp_path):
-    def run(dense):
-        raise MeasureError(f"ngspice failed: Timestep too small (dense={dense})")
+def test_retried_fails_when_the_full_run_fails_too(tmp_path):
+    def run(full):
+        raise MeasureError(f"ngspice failed: Timestep too small (full={full})")
 
-    with pytest.raises(MeasureError, match="dense=True"):
+    with pytest.raises(MeasureError, match="full=True"):
         convert.retried(run, tmp_path, print)
 
 
-def test_dense_guard_halves_the_spacing():
-    plain, dense = convert.deck(0.3, 192), convert.deck(0.3, 192, dense=True)
-    assert "vguard_dense" not in plain
-    corners = re.findall(r"\{tper/2\+([\d.]+)n\}", dense.split("vguard_dense")[1].split("\n")[0])
-    assert [float(value) for value in corners] == [3.5 + index for index in range(12)]
+def test_full_guard_covers_both_edges():
+    plain, full = convert.deck(0.3, 192), convert.deck(0.3, 192, full=True)
+    assert "vguard_full" not in plain
+    line = full.split("vguard_full")[1].split("\n")[0]
+    falling = [float(value) for value in re.findall(r"\{(\d+)n\}", line)]
+    rising = [float(value) for value in re.findall(r"\{tper/2\+(\d+)n\}", line)]
+    assert falling == rising == [float(index) for index in range(1, 22)]
