@@ -20,47 +20,42 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 ## Results
 
 The figures below come from one `signoff run` of each configuration on this machine, on the
-commit before the last bench change (the switch bench's residual, which was rerun alone). Every
-modulator bench simulates the first integrator's core extracted from its drawn layout (capacitance
-only), with the rest of the circuit as schematics with estimated wire loads, so the modulator
-figures are tagged extracted. The real-number model is not built, so no figure is from the model.
+commit before the convert bench's rerun with the full timestep guard (which changes no figure of
+a run that completes). Every modulator bench simulates the first integrator's core extracted from
+its drawn layout (capacitance only), with the rest of the circuit as schematics with estimated
+wire loads, so the modulator figures are tagged extracted. The real-number model is not built, so
+no figure is from the model.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0070 / 0.0056 | | | met |
-| convert, the same at every corner | 0.02 FS | 0.0070 / 0.0056 | 0.0153 / 0.0163 | 0.0070 / 0.0061 | met |
-| cm, output common mode through the conversion | 60 mV | 35.0 | 48.6 | 32.7 | met |
-| cm_mismatch, fixed-seed samples at tt | 60 mV | 39.5 worst of 8 | | | met |
-| power, supply and references | 40 uW | 36.2 | (19.4) | (56.7) | met |
-| gain1, first amplifier's DC gain | 30 dB | 38.0 | no figure | 37.3 | open (slow) |
-| gain2, second amplifier's DC gain | 30 dB | 38.8 | no figure | 37.7 | open (slow) |
-| pm1, first integrator's phase margin | 60 deg | 89.5 | 92.8 | 88.3 | met |
-| pm2, second integrator's phase margin | 45 deg | 88.6 | 96.3 | 86.9 | met |
-| cmfb, error 20 clocks after a 100 mV step | 5 mV | | 13.4 | 7.5 | open |
-| startup, clocks from rail 0 / rail 1 | 64 | 2 / | 2 / 30 | / 26 | met where run |
-| noise, in-band input-referred at 85 C (estimate) | 20 uV | 14.3 | 14.4 | 14.4 | met |
-| switch, Cs1 sampling residual at slow | -80 dB | | -82.7 | | met |
-| step_residual, first integrator at the end of p2 | 0.5 % | | 20.0 | | open |
-| step_peak, peak over quiescent current at the step | 3 | | 1.52 | | open |
+| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0036 / 0.0041 | | | met |
+| convert, the same at every corner | 0.02 FS | 0.0036 / 0.0041 | 0.0109 / 0.0109 | 0.0041 / 0.0041 | met |
+| cm, output common mode through the conversion | 60 mV | 11.5 | 24.5 | 7.6 | met |
+| cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 18.3 worst of 10 | | | met |
+| power, supply and references | 40 uW | 36.3 | (19.1) | (55.6) | met |
+| gain1, first amplifier's DC gain | 30 dB | 38.4 | no figure | 37.7 | open (slow) |
+| gain2, second amplifier's DC gain | 30 dB | 38.8 | 37.6 | 37.6 | met |
+| pm1, first integrator's phase margin | 60 deg | 89.1 | 94.3 | 87.6 | met |
+| pm2, second integrator's phase margin | 45 deg | 88.4 | 94.9 | 86.9 | met |
+| cmfb, error 20 clocks after a 100 mV step | 5 mV | 10.0 | 13.4 | 9.1 | open |
+| startup, clocks from rail 0 / rail 1 | 64 | 2 / 27 | 2 / 27 | 1 / 26 | met |
+| noise, in-band input-referred at 85 C (estimate) | 20 uV | 15.3 | 15.7 | 15.3 | met |
+| switch, Cs1 sampling residual at slow | -80 dB | | -95.3 | | met |
+| step_residual, first integrator at the end of p2 | 0.5 % | | 11.1 | | open |
+| step_peak, peak over quiescent current at the step | 3 | | 1.36 | | open |
 | sndr and agree | 70 dB, 0.01 FS | | | | open (model not built) |
 
-The whole run was stopped once the rows above had their figures, so the cmfb row at tt, three of
-the startup runs and two mismatch samples have no figure here. The drawn core (signoff/integ1.toml)
-signs off: DRC clean, LVS matched (100 devices, 25 ports), 131,865 um2, and pm1 of 87.6 to 92.4 deg
-over the three corners, extracted. Its planted fault (one CI1 unit's top plate left unwired) fails
-LVS. The modulator rows above were taken while the switches were still drawn in two and four
-fingers, and have not been rerun with the single-finger switches. The clock generator's rows and
-the quantizer's are met at every corner (own rows in signoff/pulmira.toml). Everything that is not
-met is listed, with its reason, in signoff/pending.
+Power in brackets is printed for information; the row holds at typical. The drawn core
+(signoff/integ1.toml) signs off: DRC clean, LVS matched, 131,865 um2, and pm1 of 88.9 (tt), 92.4
+(slow) and 87.6 deg (fast) on its own loop bench, extracted. Its planted fault (one CI1 unit's top
+plate left unwired) fails LVS. The clock generator's rows and the quantizer's are met at every
+corner (own rows in signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst.
+Everything that is not met is listed, with its reason, in signoff/pending.
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
-One convert run at slow took about 430 s of CPU, against the 3 CPU minutes that the plan allows,
-and is listed as open. The whole `.ci/run` on a clean clone of ceab07b took 38 minutes on 8 cores
-(2298 s wall, 15,819 s of user and sys CPU) and ended SIGNOFF FAIL for signoff/pulmira.toml: the
-startup and cmfb runs at tt stopped with "timestep too small" and the planted DAC fault no longer
-applied. The fault was moved to the second integrator afterwards and has not been run, and CI has
-not been rerun since. The CPU figure is over the 7,000 s that a 2-core machine allows.
+One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
+inputs, gear integration), against the 3 CPU minutes that the plan allows.
 
 ## Getting started
 
