@@ -130,7 +130,8 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
 
 def retried(run, folder, report):
     """run(full=False), and once more with the full guard if ngspice stopped with "timestep too
-    small". The first run's log is kept as convert_first.log. Any other failure is raised."""
+    small". The first run's log is kept as convert_first.log, and report() gets a note of the
+    rerun. Any other failure is raised."""
     try:
         return run(False)
     except measure.MeasureError as error:
@@ -193,8 +194,9 @@ def main():
         din = float(os.environ.get("SIGNOFF_DIN", "0.3"))
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         folder = Path(os.environ["SIGNOFF_DIR"])
+        # the sign-off tool refuses any line besides the figures, so the rerun's note goes to a file
         retried(lambda full: spice.run(deck(din, SETTLE + TAPS, full), folder, "convert"), folder,
-                lambda text: print(text, file=sys.stderr))
+                lambda text: (folder / "convert_rerun.txt").write_text(text + "\n"))
         data = measure.read_wrdata(folder / "convert.dat", VECTORS)
         for name, value in reduce(data, din, vdd).items():
             print(f"{name} = {value:.6g}")

@@ -211,7 +211,9 @@ stopped at tt and din = +0.3 with gear too (10.4 us, again 8 ns after a rising e
 every 0.5 ns stopped it later (35.4 us), while the first guard, every nanosecond for 21 ns after
 both clock edges, ran it through in 181 s. Should a convert run stop with "timestep too small",
 the bench now runs it once more with that full guard added, keeps the first log as
-convert_first.log and says so on its error output.
+convert_first.log and notes the rerun in convert_rerun.txt beside it. A first version printed
+that note, and the sign-off tool, which takes nothing but figures from a command bench, refused the
+whole run (clean-clone CI run), so the planted fault gave no value.
 
 The cmfb and startup runs stopped at typical
 --------------------------------------------

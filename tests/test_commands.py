@@ -246,3 +246,25 @@ def test_full_guard_covers_both_edges():
     falling = [float(value) for value in re.findall(r"\{(\d+)n\}", line)]
     rising = [float(value) for value in re.findall(r"\{tper/2\+(\d+)n\}", line)]
     assert falling == rising == [float(index) for index in range(1, 22)]
+
+
+def test_signoff_run_prints_only_figures_after_a_rerun(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append("vguard_full" in text)
+        if len(calls) == 1:
+            raise MeasureError("ngspice failed on convert.sp: Timestep too small; see convert.log")
+        return ""
+
+    monkeypatch.setattr(convert.spice, "run", run)
+    monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIN", "0.3")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    convert.main()
+    out, err = capsys.readouterr()
+    assert calls == [False, True]
+    assert err == ""
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["decoded_fs", "err_fs", "cm_mv", "power_uw"]
+    assert "full guard" in (tmp_path / "convert_rerun.txt").read_text()
