@@ -55,7 +55,10 @@ Everything that is not met is listed, with its reason, in signoff/pending.
 ![First integrator, drawn](doc/integ1_layout.png)
 
 One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
-inputs, gear integration), against the 3 CPU minutes that the plan allows.
+inputs, gear integration), against the 3 CPU minutes that the plan allows. The whole `.ci/run` on
+a clean clone of c817837 with an empty HOME took 4,326 s of user and sys CPU (758 s wall on 8
+cores, about 36 minutes on 2) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN
+for signoff/pulmira.toml, whose open rows are all in signoff/pending.
 
 ## Getting started
 
