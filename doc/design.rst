@@ -117,7 +117,7 @@ Power at typical by block, from one run of benches/power.py (schematic, din = +0
      - 29.2
 
 The second unit of the second integrator and the clock generator's RC networks add about 6 uW. The
-convert bench reads 36.2 uW at typical (signoff run, extracted first integrator), under the 40 uW
+convert bench reads 36.3 uW at typical (clean-clone CI run, extracted first integrator), under the 40 uW
 limit but above the 30 uW design target.
 
 Layout of the first integrator
@@ -137,13 +137,13 @@ end, next to the array, and each of them runs between vss wires or free places. 
 the two sides' tracks mirror about r, so outp and outn, xp and xn and the other pairs sit at
 opposite ends of the channel, with vss shields between the nets that remain. This matters at slow,
 where the first integrator barely settles. With the first, tightly packed wiring the step bench
-left 19.9 % of the step at the end of p2, against 5.7 % with the wiring capacitance removed, and
-the outputs each carried 425 fF of wiring, 161 fF of it between them. With the spaced and mirrored
-wiring the outputs carry about 245 fF (15 fF between them) and the residual is 11.1 % (signoff run,
-slow). The summing nodes leave the cell twice (xp xn at the array, gp gn at the amplifier inputs)
+left 19.9 % of the step at the end of p2 (signoff run, slow, extracted), against 5.7 % with the
+wiring capacitance removed (hand run of the same deck), and the outputs each carried 425 fF of
+wiring, 161 fF of it between them. With the spaced and mirrored wiring the outputs carry about
+245 fF (15 fF between them) and the residual is 11.1 % (clean-clone CI run, slow, extracted). The summing nodes leave the cell twice (xp xn at the array, gp gn at the amplifier inputs)
 and cm is a port, so the loop and noise benches can open the loop on the extracted netlist. The
 cell covers 131,865 um2, and its extraction adds 2.2 pF of wiring capacitance (signoff run of
-signoff/integ1.toml).
+signoff/integ1.toml, extracted).
 
 Quantizer
 ---------

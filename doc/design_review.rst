@@ -115,9 +115,10 @@ found.
        decoded 0.027 FS off.
      - Blocks
      - The unit was re-sized (larger devices, tails that drop more, gm/Id 17 at slow) and the
-       leaking common-mode path replaced. The decoded error at slow is 0.015 FS on the extracted
-       core. The 34 ns time constant and the class-AB peak ratio are still missed
-       (signoff/pending), and the extracted wiring capacitance costs much of the settling at slow.
+       leaking common-mode path replaced. The decoded error at slow is 0.011 FS (clean-clone CI
+       run, extracted first integrator). The 34 ns time constant and the class-AB peak ratio are
+       still missed (signoff/pending). The extracted wiring capacitance cost much of the settling
+       at slow, and the re-routed core took the step residual from 19.9 % to 11.1 %.
      - convert at slow, step (residual_pct, peak_ratio) at slow.
    * - The common-mode charge path left Cx times the voltage between the amplifier inputs on the
        summing nodes every clock, a 4 % gain error of the DC transfer.
@@ -137,17 +138,18 @@ found.
      - power at typical, benches/power.py.
    * - The amp bench gave no gain at slow because the summing node was still settling.
      - Blocks
-     - The second integrator took a second unit, and gain2 reads 37.5 dB at slow. Each gain is
-       now printed on its own. On the extracted core the first summing node still settles too
-       slowly at slow for the fit, so gain1 at slow stays open. Without the extracted wiring
-       capacitance it reads 34.9 dB.
+     - The second integrator took a second unit, and gain2 reads 37.6 dB at slow (clean-clone CI
+       run, extracted first integrator). Each gain is now printed on its own. The first summing
+       node still settles too slowly at slow for the fit (32.9 dB known only to 1.4 dB), so gain1
+       at slow stays open. On the core before re-routing, with its wiring capacitance removed,
+       it read 34.9 dB (hand run of the amp deck).
      - amp at slow.
    * - CI took about 48 minutes on 8 cores, over 3 hours on 2.
      - Blocks
      - A 38-transistor clock generator, leaner CMFB and switches drawn as single fingers,
        startup runs of 128 clocks, a timestep guard only across the latch's regeneration, and
-       trapezoidal steps of up to 20 ns in the convert deck. One convert run at slow takes about
-       100 s of CPU. The whole CI's figures are in the README.
+       steps of up to 20 ns in the convert deck. One convert run at slow takes about 120 s of CPU
+       (hand runs of the sign-off decks), and the clean-clone CI about 4,300 s (README).
      - CPU of one slow convert run and of the whole CI, in the README.
    * - The drawn cell would have had no port for cm, so the frozen loop copy could not hold it.
      - Blocks
@@ -168,8 +170,8 @@ found.
        land under its own floor once the tails gained authority.
      - Likely miss
      - The top-plate path carries common-mode charge only. The cmfb bench sizes its kick from
-       two trial runs so that the step lands at 100 mV. The row reads 8.1 mV at tt and 13.0 mV at
-       slow on the extracted core and is open.
+       two trial runs so that the step lands at 100 mV. The row reads 10.0 mV at tt, 13.4 mV at
+       slow and 9.1 mV at fast (clean-clone CI run, extracted first integrator) and is open.
      - cmfb at every corner.
    * - The CPU budget of the whole CI could not hold with the model and the extracted core added.
      - Likely miss

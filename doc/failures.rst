@@ -126,7 +126,7 @@ now takes two units. The summing node still settles too slowly at slow for the f
 unexplained), so gain2 at slow stays open.
 
 The first integrator is near class A at its largest step
----------------------------------------------------------
+--------------------------------------------------------
 The step bench at slow leaves 4.0 % of the step at the end of p2 and draws only 1.9 times the
 quiescent supply current of the first integrator (signoff sim step, slow, schematic, before the
 re-sizing). The tails that give the common-mode loop its authority also hold the stack near class A,
@@ -225,7 +225,7 @@ both run through and changes no figure we compared (31-clock convert runs agree 
 is set in the sign-off options.
 
 The amp reduction dropped both gains when one fit failed
--------------------------------------------------------
+--------------------------------------------------------
 The amp reduction raised on the first stage whose fit it refused, so at slow neither gain was
 printed. Each stage's gain is now printed on its own, and the run fails only when neither fit
 stands. At slow the first stage's fit is refused and the second reads 37.5 dB.
@@ -248,21 +248,26 @@ outputs now carry about 245 fF each and 15 fF between them, the summing nodes ab
 amp fit at slow still refuses gain1 (32.9 dB known only to 1.4 dB, signoff runs on the re-routed
 core), so the rest is the amplifier's own time constant.
 
-The crossings reader failed on a range
---------------------------------------
+The crossings reader failed on a range, a condition and a bar
+-------------------------------------------------------------
 The cmfb deck runs three transients, so signoff prints its trial figures as a range
 (kick_v=-0.447..-0.442), which the crossings reader took for one number and crashed on. It now
-reads LOW..HIGH as a range and refuses any other form.
+reads LOW..HIGH as a range and refuses any other form. The next run found two more faults of the
+reader, each of which left the convert runs at the crossings without figures. Their result line
+carries the input after the corner (convert slow din=0.3), which the reader did not expect, and
+signoff's table escapes the bars in the cm row's text (\|output common mode - 0.6 V\|), which the
+reader split as cells. Both are now read, with tests, and the crossings were run again.
 
 More amplifier units settle the first integrator only past the power limit
--------------------------------------------------------------------------
+--------------------------------------------------------------------------
 To see how far the current alone goes, the step deck at slow was run by hand on the schematic core
 with three, four and six amplifier units in parallel (single-finger switches, no wiring
 capacitance). The residual at the end of p2 fell from 5.75 % to 1.53 % and 0.19 %, with the
-quiescent current of the first integrator at 6.4, 8.6 and 12.9 uA, and the peak-to-quiescent
+first integrator's quiescent supply current at 6.4, 8.6 and 12.9 uA, and the peak-to-quiescent
 ratio stayed between 1.3 and 1.7 in every case. Six units meet 0.5 % on the schematic, but they
-add about 15.6 uW at typical (three units of 4.33 uA at 1.2 V) to the 36.1 uW that the convert
-bench reads, against the 40 uW limit, and the extracted wiring needs more still. Together with
+add about 15.6 uW at typical (three units of 4.33 uA at 1.2 V, from the DC runs of one unit in
+doc/design.rst) to the 36.1 uW that the convert bench then read (signoff run, extracted first
+integrator), against the 40 uW limit, and the extracted wiring needs more still. Together with
 the half-size units and the re-sizing for slow (above), this is the third attempt at the 34 ns
 time constant, and it shows that the inverter pair's current spread between slow and typical
 (1.80 against 4.33 uA a unit) must shrink before the row can be met at this power.

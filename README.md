@@ -19,9 +19,9 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-The figures below come from one `signoff run` of each configuration on this machine, on the
-commit before the convert bench's rerun with the full timestep guard (which changes no figure of
-a run that completes). Every modulator bench simulates the first integrator's core extracted from
+The figures below come from the clean-clone CI run of c817837 (`bash .ci/run`, one `signoff run`
+of each configuration), and a sign-off run on this machine of the commit before gave the same
+figures. Every modulator bench simulates the first integrator's core extracted from
 its drawn layout (capacitance only), with the rest of the circuit as schematics with estimated
 wire loads, so the modulator figures are tagged extracted. The real-number model is not built, so
 no figure is from the model.
@@ -57,7 +57,7 @@ Everything that is not met is listed, with its reason, in signoff/pending.
 One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
 inputs, gear integration), against the 3 CPU minutes that the plan allows. The whole `.ci/run` on
 a clean clone of c817837 with an empty HOME took 4,326 s of user and sys CPU (758 s wall on 8
-cores, about 36 minutes on 2) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN
+cores, which is about 36 minutes on 2 cores by its CPU time) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN
 for signoff/pulmira.toml, whose open rows are all in signoff/pending.
 
 ## Getting started
