@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test convert signoff crossings clean layout png
+.PHONY: all netlists test convert signoff crossings clean layout png tone tone-spice tone-model dcsweep datasheet
 
 all: netlists
 
@@ -44,7 +44,7 @@ png: build/layout/integ1_core.gds
 # Python packages, installed once into build/venv
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy pytest
+	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
 # the whole modulator at the typical corner, by hand, both inputs side by side
 convert: netlists $(PYTHON)
@@ -59,6 +59,50 @@ signoff: netlists
 # shortest benches at the crossing corners, by hand, CONVERT=0 leaves out the convert runs
 crossings: netlists $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py $(if $(filter 0,$(CONVERT)),--no-convert)
+
+# long records and the datasheet, by hand and not in CI
+# The records simulate the cells and the typical header of a sign-off convert run at tt, so the
+# first integrator is its extraction. The header's own din is dropped so that each deck's din holds.
+RECORDS := build/records
+TYPICAL := $(RECORDS)/convert_tt/spec/convert/tt_din_0.3
+RECORD_ENV := SIGNOFF_NETLIST=$(abspath $(TYPICAL))/cells.spice SIGNOFF_HEADER=$(abspath $(RECORDS))/typical.spice
+SIGNOFF_TOOL := PATH=$(abspath $(VENV))/bin:$$PATH signoff
+MODEL_RUN := $(RECORDS)/model_tt
+SIGNOFF_RUN ?= build/signoff/pulmira
+
+$(RECORDS)/typical.spice: $(NETLISTS) build/layout/integ1_core.gds | $(PYTHON)
+	rm -rf $(RECORDS)/convert_tt && mkdir -p $(RECORDS)
+	-$(SIGNOFF_TOOL) sim signoff/pulmira.toml convert --corner tt --samples 0 --out $(RECORDS)/convert_tt -j 2 \
+		>$(RECORDS)/convert_tt.log 2>&1
+	@grep -q '^convert tt din=0.3: decoded_fs' $(RECORDS)/convert_tt.log && test -s $(TYPICAL)/cells.spice \
+		|| { tail -20 $(RECORDS)/convert_tt.log; exit 1; }
+	grep -v '^\.param din=' $(TYPICAL)/header.spice >$@
+
+# the model bench at tt leaves the parameters and the gain fit that the records use
+$(MODEL_RUN)/done: model | $(PYTHON)
+	rm -rf $(MODEL_RUN) && mkdir -p $(RECORDS)
+	$(SIGNOFF_TOOL) sim signoff/pulmira.toml model --corner tt --samples 0 --out $(MODEL_RUN) -j 2 \
+		2>&1 | tee $(MODEL_RUN).log
+	@find $(MODEL_RUN) -name params.txt | grep -q . && find $(MODEL_RUN) -name fit.csv | grep -q . \
+		|| { echo "the model bench left no params.txt or fit.csv under $(MODEL_RUN)"; exit 1; }
+	touch $@
+
+# 8192 clocks of a -6 dBFS tone on transistors take about 1.5 hours of one core
+tone: tone-spice
+	$(MAKE) tone-model
+
+tone-spice: $(RECORDS)/typical.spice
+	$(RECORD_ENV) $(PYTHON) benches/tone.py spice
+
+# the model half alone, on the bits that tone-spice left
+tone-model: $(MODEL_RUN)/done
+	$(PYTHON) benches/tone.py model --model-run $(MODEL_RUN)
+
+dcsweep: $(RECORDS)/typical.spice
+	$(RECORD_ENV) $(PYTHON) benches/dcsweep.py
+
+datasheet: $(MODEL_RUN)/done | $(PYTHON)
+	$(RECORD_ENV) $(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN)
 
 clean:
 	rm -rf build

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Long tone record: the whole modulator on transistors, then the model, on the same -6 dBFS tone."""
+
+import argparse
+import io
+import os
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import convert  # noqa: E402
+from pulmira import benches, measure  # noqa: E402
+
+FS, BAND = 2.56e6, 10e3
+AMPLITUDE, FREQUENCY = 0.5, 2187.5
+SETTLE, CLOCKS = 64, 8192
+VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.o2p)", "v(xdut.o2n)"]
+FOLDER = ROOT / "build/records/tone"
+
+
+def deck(clocks, full=False, amplitude=AMPLITUDE, frequency=FREQUENCY):
+    """convert's deck with sine sources on ips and ins, saving only what the decisions need."""
+    text = convert.deck(0, clocks, full)
+    text = re.sub(r"\A\* convert, din = \S+", f"* tone, {amplitude:g} of full scale at {frequency:g} Hz", text)
+
+    # the fixture's 1 k a side stays between these sources and the IP
+    for name, sign in (("vip", ""), ("vin", "-")):
+        text, count = re.subn(rf"(?m)^{name} (\S+) 0 .*$",
+                              rf"{name} \1 0 sin({{vcm}} {sign}{0.3 * amplitude:.9g} {frequency:.9g})", text)
+        if count != 1:
+            raise measure.MeasureError(f"convert's deck has {count} sources named {name}, not one")
+
+    for command in ("save", "wrdata convert.dat"):
+        text, count = re.subn(rf"(?m)^{command} .*$", f"{command} " + " ".join(VECTORS), text)
+        if count != 1:
+            raise measure.MeasureError(f"convert's deck has {count} lines '{command}', not one")
+    return text
+
+
+def decisions(data, clocks, vdd=1.2):
+    """The bits of a run, read as convert.reduce reads them, with its check against v2."""
+    time = data["time"]
+    strobes = benches.strobes(time, data["v(xdut.p1)"], vdd)
+    if strobes.size < clocks + 1:
+        raise measure.MeasureError(f"only {strobes.size} strobes in the record, {clocks + 1} needed")
+    strobes = strobes[:clocks + 1]
+
+    at = strobes[:clocks] + 0.75 * convert.PERIOD
+    bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
+
+    v2 = measure.sample(time, data["v(xdut.o2p)"] - data["v(xdut.o2n)"], strobes[:clocks] - 1e-9)
+    wrong = benches.wrong_decisions(v2, bits)
+    if wrong.size:
+        raise measure.MeasureError(f"{wrong.size} of {clocks} strobes decide against v2, the first at "
+                                   f"{strobes[wrong[0]] * 1e6:.3f} us with v2 = {v2[wrong[0]] * 1e3:+.0f} mV")
+    return bits
+
+
+def write_bits(path, bits, what):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"# {what}, written by benches/tone.py\n" + "\n".join(f"{bit:+d}" for bit in bits) + "\n")
+
+
+def read_bits(path, clocks=CLOCKS):
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing, so run the transistor half first (make tone-spice)")
+    try:
+        bits = np.loadtxt(path, comments="#", dtype=float, ndmin=1)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path} is garbled: {error}") from None
+    if bits.size != clocks or not np.all(np.abs(bits) == 1):
+        raise measure.MeasureError(f"{path} holds {bits.size} values, not {clocks} bits of +1 or -1")
+    return bits.astype(int)
+
+
+def read_figures(path):
+    """key = value lines, as the transistor half writes them."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"{path} is missing, so run the transistor half first (make tone-spice)")
+    figures = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, value = line.partition("=")
+            figures[key.strip()] = value.strip()
+    return figures
+
+
+def model_file(run, name):
+    """The one file of that name in a model bench run at tt."""
+    if run is None or not Path(run).is_dir():
+        raise measure.MeasureError(f"the model bench run {run} is missing (make tone-model runs it)")
+    found = sorted(Path(run).rglob(name))
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} files named {name} under {run}, one expected")
+    return found[0]
+
+
+def spectrum_dbfs(bits):
+    """Hann-windowed spectrum in dB against a full-scale sine, with its frequencies."""
+    count = len(bits)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    magnitude = np.abs(np.fft.rfft(np.asarray(bits, float) * window))
+    frequency = np.arange(magnitude.size) * FS / count
+    with np.errstate(divide="ignore"):
+        return frequency, 20 * np.log10(magnitude / (count / 4))
+
+
+def transistors(folder, clocks, every, minutes):
+    """The transistor half: runs the deck, then writes bits.txt and spice.txt in folder."""
+    folder = Path(folder)
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        if not os.environ.get(name) or not Path(os.environ[name]).exists():
+            raise measure.MeasureError(f"{name} must name the extracted cells and the typical header "
+                                       "of a sign-off convert run (make tone-spice sets both)")
+
+    def report(text):
+        print(f"{clock.strftime('%H:%M:%S')} tone: {text}", flush=True)
+
+    total = SETTLE + clocks
+    cpu = convert.retried(lambda full: convert.watch(deck(total, full), folder, report, every, minutes), folder, report)
+    report(f"ngspice done in {cpu:.0f} s of CPU, reading the record")
+    data = measure.read_wrdata(folder / "convert.dat", VECTORS)
+    bits = decisions(data, total)[SETTLE:]
+    write_bits(folder / "bits.txt", bits, f"{clocks} decisions after {SETTLE} settling clocks, transistors at typical")
+
+    lines = ["# transistor half of the tone record, written by benches/tone.py",
+             f"clocks = {clocks}", f"settle = {SETTLE}", f"cpu_s = {cpu:.0f}",
+             f"netlist = {os.environ['SIGNOFF_NETLIST']}", f"header = {os.environ['SIGNOFF_HEADER']}"]
+    if clocks >= 1024:
+        figure = measure.sndr(bits, FS, BAND, tone=FREQUENCY)
+        lines.insert(1, f"sndr_db = {figure:.2f}")
+        report(f"SNDR {figure:.2f} dB over {clocks} clocks")
+    else:
+        report(f"{clocks} clocks are too few for an SNDR, the decisions alone were checked")
+    (folder / "spice.txt").write_text("\n".join(lines) + "\n")
+
+
+def model_half(folder, params_path, csv_path, png_path):
+    """The model half: the model on the same tone, then the record and its figure."""
+    try:
+        from pulmira import model
+    except ImportError as error:
+        raise measure.MeasureError(f"the real-number model is missing ({error}), so the model half cannot run") from None
+
+    folder = Path(folder)
+    figures = read_figures(folder / "spice.txt")
+    if "sndr_db" not in figures:
+        raise measure.MeasureError(f"{folder / 'spice.txt'} has no sndr_db, so the transistor run was a short one")
+    clocks = int(figures["clocks"])
+    spice_bits = read_bits(folder / "bits.txt", clocks)
+    spice_sndr = measure.sndr(spice_bits, FS, BAND, tone=FREQUENCY)
+
+    params = model.read_params(params_path)
+    u = model.tone(SETTLE + clocks, amplitude=AMPLITUDE, frequency=FREQUENCY)
+    model_bits = np.asarray(model.simulate(params, u, seed=1, folder=folder / "model"))[SETTLE:]
+    write_bits(folder / "model_bits.txt", model_bits, f"{clocks} model decisions after {SETTLE} settling clocks, typical")
+    model_sndr = measure.sndr(model_bits, FS, BAND, tone=FREQUENCY)
+
+    csv_path, png_path = Path(csv_path), Path(png_path)
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    csv_path.write_text("\n".join([
+        "# generated by benches/tone.py (make tone), do not edit",
+        "source,netlist,corner,clocks,settle,amplitude_dbfs,frequency_hz,sndr_db,run",
+        f"transistors,extracted,tt,{clocks},{SETTLE},{20 * np.log10(AMPLITUDE):.2f},{FREQUENCY:g},{spice_sndr:.2f},"
+        f"{Path(figures['netlist']).parent.relative_to(ROOT) if Path(figures['netlist']).is_relative_to(ROOT) else figures['netlist']}",
+        f"model,model,tt,{clocks},{SETTLE},{20 * np.log10(AMPLITUDE):.2f},{FREQUENCY:g},{model_sndr:.2f},"
+        f"{Path(params_path).parent.relative_to(ROOT) if Path(params_path).resolve().is_relative_to(ROOT) else params_path}",
+        ""]))
+    plot(spice_bits, model_bits, spice_sndr, model_sndr, png_path)
+    print(f"tone: transistors {spice_sndr:.2f} dB, model {model_sndr:.2f} dB over {clocks} clocks; "
+          f"wrote {csv_path} and {png_path}")
+
+
+def plot(spice_bits, model_bits, spice_sndr, model_sndr, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image
+
+    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=90)
+    for bits, label, colour in ((model_bits, f"model, {model_sndr:.1f} dB", "tab:blue"),
+                                (spice_bits, f"transistors, extracted integ1, {spice_sndr:.1f} dB", "tab:red")):
+        frequency, level = spectrum_dbfs(bits)
+        axes.semilogx(frequency[1:], level[1:], lw=0.6, color=colour, label=label, alpha=0.85)
+    axes.axvline(BAND, color="k", ls="--", lw=0.8)
+    axes.text(BAND * 1.08, -20, "10 kHz band edge", fontsize=7)
+    axes.set_xlim(FS / len(spice_bits), FS / 2)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("dBFS (Hann)")
+    axes.set_title(f"-6 dBFS {FREQUENCY:g} Hz tone, {len(spice_bits)} clocks at typical", fontsize=9)
+    axes.grid(True, which="both", lw=0.3, alpha=0.5)
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    save_png(figure, path)
+    plt.close(figure)
+
+
+def save_png(figure, path, colours=64):
+    """Saves a figure as a palette PNG, which keeps line plots well under 80 kB."""
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colours)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    image.save(path, optimize=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("half", choices=["spice", "model"])
+    parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks after the 64 settling clocks")
+    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--every", type=float, default=0.01, help="share of the run between progress lines")
+    parser.add_argument("--minutes", type=float, default=300)
+    parser.add_argument("--model-run", type=Path, help="folder of a model bench run at tt")
+    parser.add_argument("--csv", type=Path, default=ROOT / "doc/records/tone.csv")
+    parser.add_argument("--png", type=Path, default=ROOT / "doc/datasheet/tone_spectrum.png")
+    arguments = parser.parse_args()
+
+    if arguments.half == "spice":
+        transistors(arguments.folder, arguments.clocks, arguments.every, arguments.minutes)
+    else:
+        model_half(arguments.folder, model_file(arguments.model_run, "params.txt"), arguments.csv, arguments.png)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"tone: {error}")
