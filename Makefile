@@ -101,7 +101,12 @@ tone-model: $(MODEL_RUN)/done
 dcsweep: $(RECORDS)/typical.spice
 	$(RECORD_ENV) $(PYTHON) benches/dcsweep.py
 
-datasheet: $(MODEL_RUN)/done | $(PYTHON)
+# the power record is kept once made, since it takes a transient of its own
+doc/records/power.csv: | $(PYTHON)
+	$(MAKE) $(RECORDS)/typical.spice
+	$(RECORD_ENV) $(PYTHON) doc/datasheet.py record-power
+
+datasheet: $(MODEL_RUN)/done doc/records/power.csv | $(PYTHON)
 	$(RECORD_ENV) $(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN)
 
 clean:

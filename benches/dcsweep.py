@@ -68,7 +68,7 @@ def plot(decoded, path):
     axes.set_title("sinc2 of 128 taps after 64 clocks, transistors at typical,\nextracted first integrator", fontsize=9)
     axes.grid(True, lw=0.3, alpha=0.5)
     figure.tight_layout()
-    save_png(figure, path)
+    save_png(figure, path, source="benches/dcsweep.py")
     plt.close(figure)
 
 

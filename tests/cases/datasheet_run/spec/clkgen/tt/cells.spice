@@ -1,0 +1,4 @@
+* The cells of bench clkgen
+* clkgen
+.subckt clkgen a b
+.ends

@@ -1,0 +1,151 @@
+"""Tests for the datasheet generator and the long records' arithmetic."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import datasheet  # noqa: E402
+import dcsweep  # noqa: E402
+import tone  # noqa: E402
+from pulmira import MeasureError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+ROWS = [
+    {"name": "gain2", "figure": "amp.gain2_db", "min": 30, "unit": "dB", "about": "Gain of amplifier 2",
+     "corners": ["tt", "slow"]},
+    {"name": "gap", "figure": "clkgen.gap_ns", "min": 2, "max": 10, "unit": "ns", "about": "Gap | both edges",
+     "corners": ["tt"]},
+    {"name": "sndr", "figure": "model.sndr_db", "min": 70, "unit": "dB", "about": "SNDR on the model"},
+]
+
+
+# figures of merit
+
+def test_reference_design_figures_of_merit():
+    # the reference design's own Section 5 gives ENOB 10.3395 and 0.197 pJ/step
+    power, sndr, band = 5.1091e-6, 64.004, 10e3
+    assert datasheet.enob(sndr) == pytest.approx(10.3395, abs=1e-4)
+    assert datasheet.walden_j(power, sndr, band) == pytest.approx(0.197e-12, rel=0.005)
+    assert datasheet.schreier_db(power, sndr, band) == pytest.approx(156.92, abs=0.01)
+
+
+def test_figures_of_merit_follow_power():
+    assert datasheet.walden_j(2e-6, 70, 10e3) == pytest.approx(2 * datasheet.walden_j(1e-6, 70, 10e3))
+    assert datasheet.schreier_db(2e-6, 70, 10e3) == pytest.approx(datasheet.schreier_db(1e-6, 70, 10e3) - 3.0103,
+                                                                  abs=1e-3)
+
+
+# sign-off run
+
+def test_results_of_a_run():
+    entries = {entry["row"]["name"]: entry for entry in datasheet.results(CASES / "datasheet_run", ROWS)}
+
+    assert entries["gain2"]["corners"] == {"tt": 38.8, "slow": 29.5}
+    assert entries["gain2"]["status"] == "unmet"
+    assert entries["gain2"]["tag"] == "extracted"
+    assert entries["gap"]["corners"] == {"tt": 11.5}
+    assert entries["gap"]["tag"] == "schematic"
+    assert entries["sndr"]["status"] == "not measured"
+    assert entries["sndr"]["tag"] == "model"
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("datasheet_values_garbled.csv", "not a number"),
+    ("datasheet_values_header.csv", "first line"),
+    ("datasheet_values_short.csv", "fields"),
+    ("datasheet_values_corner.csv", "no corner"),
+    ("datasheet_values_missing.csv", "missing"),
+])
+def test_bad_values_fail(case, reason):
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.read_values(CASES / case)
+
+
+def test_missing_corner_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    values = run / "spec/values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("gain2,slow")))
+    with pytest.raises(datasheet.DatasheetError, match="no value at slow"):
+        datasheet.results(run, ROWS)
+
+
+def test_status_that_disagrees_with_the_values_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    table = run / "spec/table.md"
+    table.write_text(table.read_text().replace("| 29.5 | 38.8 | missed", "| 29.5 | 38.8 | met"))
+    with pytest.raises(datasheet.DatasheetError, match="outside the limit"):
+        datasheet.results(run, ROWS)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no figure at tt"):
+        datasheet.figure_at(datasheet.results(CASES / "datasheet_run", ROWS), "sndr", "tt")
+
+
+# records
+
+def test_gain_curve_known_answer():
+    generator = np.random.default_rng(1)
+    vo = generator.uniform(-0.4, 0.4, 2000)
+    step = generator.uniform(-0.1, 0.1, 2000)
+    curve = datasheet.gain_curve({"vo": vo, "vx": -vo / 100 + 1e-3 * step, "step": step})
+    assert len(curve) > 5
+    assert all(gain == pytest.approx(40, abs=0.05) for _, gain in curve)
+
+
+def test_garbled_fit_fails(tmp_path):
+    path = tmp_path / "fit.csv"
+    path.write_text("stage,vo,vx\n1,0.1,-0.001\n")
+    with pytest.raises(datasheet.DatasheetError, match="columns"):
+        datasheet.read_fit(path)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_fit(tmp_path / "none.csv")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_tone(tmp_path / "tone.csv")
+    path = tmp_path / "sndr_amplitude.csv"
+    path.write_text("corner,amplitude_dbfs,sndr_db\ntt,-6,72\n")
+    with pytest.raises(datasheet.DatasheetError, match="slow, fast"):
+        datasheet.read_amplitude(path)
+
+
+# tone and sweep
+
+def test_tone_deck_drives_sines_through_the_fixture():
+    text = tone.deck(72)
+    assert "vip ips 0 sin({vcm} 0.15 2187.5)" in text
+    assert "vin ins 0 sin({vcm} -0.15 2187.5)" in text
+    assert "{vcm + 0.3*din}" not in text
+    assert "save " + " ".join(tone.VECTORS) in text
+
+
+def test_tone_spectrum_reads_dbfs():
+    count = 8192
+    u = 0.5 * np.sin(2 * np.pi * 7 * np.arange(count) / count)
+    frequency, level = tone.spectrum_dbfs(u)
+    assert frequency[7] == pytest.approx(2187.5)
+    assert level[7] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_garbled_bits_fail(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("# bits\n+1\n-1\n0\n")
+    with pytest.raises(MeasureError, match="not 3 bits|bits of"):
+        tone.read_bits(path, 3)
+    with pytest.raises(MeasureError, match="missing"):
+        tone.read_bits(tmp_path / "none.txt")
+
+
+def test_sweep_runs_one_of_each_sign():
+    assert dcsweep.pairs([-0.5, -0.15, 0.0, 0.15, 0.5]) == [[-0.15, 0.0], [-0.5, 0.15], [0.5]]
