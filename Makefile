@@ -79,15 +79,19 @@ $(RECORDS)/typical.spice: $(NETLISTS) build/layout/integ1_core.gds | $(PYTHON)
 	grep -v '^\.param din=' $(TYPICAL)/header.spice >$@
 
 # the model bench at tt leaves the parameters and the gain fit that the records use
-$(MODEL_RUN)/done: model | $(PYTHON)
+$(MODEL_RUN)/done: signoff/pulmira.toml $(NETLISTS) $(wildcard model/*.sv pulmira/model.py) | $(PYTHON)
+	$(MAKE) model
 	rm -rf $(MODEL_RUN) && mkdir -p $(RECORDS)
-	$(SIGNOFF_TOOL) sim signoff/pulmira.toml model --corner tt --samples 0 --out $(MODEL_RUN) -j 2 \
-		2>&1 | tee $(MODEL_RUN).log
-	@find $(MODEL_RUN) -name params.txt | grep -q . && find $(MODEL_RUN) -name fit.csv | grep -q . \
-		|| { echo "the model bench left no params.txt or fit.csv under $(MODEL_RUN)"; exit 1; }
+	-$(SIGNOFF_TOOL) sim signoff/pulmira.toml model --corner tt --samples 0 --out $(MODEL_RUN) -j 2 \
+		>$(MODEL_RUN).log 2>&1
+	@cat $(MODEL_RUN).log
+	@grep -q 'sndr_db' $(MODEL_RUN).log && find $(MODEL_RUN) -name params.txt | grep -q . \
+		&& find $(MODEL_RUN) -name fit.csv | grep -q . \
+		|| { echo "the model bench printed no sndr_db or left no params.txt or fit.csv under $(MODEL_RUN)"; exit 1; }
 	touch $@
 
-# 8192 clocks of a -6 dBFS tone on transistors take about 1.5 hours of one core
+# 8192 clocks of a -6 dBFS tone on transistors take about 1.5 hours of one core, and about
+# 2.2 hours more when the run stops with "timestep too small" and is rerun with the full guard
 tone: tone-spice
 	$(MAKE) tone-model
 
@@ -107,7 +111,7 @@ doc/records/power.csv: | $(PYTHON)
 	$(RECORD_ENV) $(PYTHON) doc/datasheet.py record-power
 
 datasheet: $(MODEL_RUN)/done doc/records/power.csv | $(PYTHON)
-	$(RECORD_ENV) $(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN)
+	$(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN)
 
 clean:
 	rm -rf build
