@@ -121,7 +121,7 @@ def spectrum_dbfs(bits):
         return frequency, 20 * np.log10(magnitude / (count / 4))
 
 
-def transistors(folder, clocks, every, minutes):
+def transistors(folder, clocks, every, minutes, full=False):
     """The transistor half: runs the deck, then writes bits.txt and spice.txt in folder."""
     folder = Path(folder)
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
@@ -133,7 +133,13 @@ def transistors(folder, clocks, every, minutes):
         print(f"{clock.strftime('%H:%M:%S')} tone: {text}", flush=True)
 
     total = SETTLE + clocks
-    cpu = convert.retried(lambda full: convert.watch(deck(total, full), folder, report, every, minutes), folder, report)
+    # The first 8192-clock run at typical stopped with "timestep too small" after 2930 clocks, so a
+    # rerun can start with the full guard and save the lost half hour.
+    if full:
+        cpu = convert.watch(deck(total, True), folder, report, every, minutes)
+    else:
+        cpu = convert.retried(lambda guard: convert.watch(deck(total, guard), folder, report, every, minutes),
+                              folder, report)
     report(f"ngspice done in {cpu:.0f} s of CPU, reading the record")
     data = measure.read_wrdata(folder / "convert.dat", VECTORS)
     bits = decisions(data, total)[SETTLE:]
@@ -235,13 +241,14 @@ def main():
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--every", type=float, default=0.01, help="share of the run between progress lines")
     parser.add_argument("--minutes", type=float, default=300)
+    parser.add_argument("--full-guard", action="store_true", help="start with convert's full timestep guard")
     parser.add_argument("--model-run", type=Path, help="folder of a model bench run at tt")
     parser.add_argument("--csv", type=Path, default=ROOT / "doc/records/tone.csv")
     parser.add_argument("--png", type=Path, default=ROOT / "doc/datasheet/tone_spectrum.png")
     arguments = parser.parse_args()
 
     if arguments.half == "spice":
-        transistors(arguments.folder, arguments.clocks, arguments.every, arguments.minutes)
+        transistors(arguments.folder, arguments.clocks, arguments.every, arguments.minutes, arguments.full_guard)
     else:
         model_half(arguments.folder, arguments.model_run, arguments.csv, arguments.png)
 
