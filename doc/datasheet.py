@@ -489,7 +489,7 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
                  ("Clock", "2.56 MHz, 50 % duty, 1 ns edges"),
                  ("References", "vrefp 0.9 V, vrefn 0.3 V, vcm 0.6 V"),
                  ("Full scale", "0.6 V peak differential (vrefp - vrefn), 0.3 V a side around vcm"),
-                 ("Input range", "DC inputs to +-0.5 of full scale and tones to -6 dBFS"),
+                 ("Input range", "DC inputs within +-0.5 of full scale, SNDR specified at -6 dBFS"),
                  ("Source impedance", "1 kohm a side, as in every testbench"),
              ], [30, 70]),
              "The ideal loop keeps the first integrator inside the 0.44 V differential swing that its amplifier "
