@@ -90,8 +90,8 @@ $(MODEL_RUN)/done: signoff/pulmira.toml $(NETLISTS) $(wildcard model/*.sv pulmir
 		|| { echo "the model bench printed no sndr_db or left no params.txt or fit.csv under $(MODEL_RUN)"; exit 1; }
 	touch $@
 
-# 8192 clocks of a -6 dBFS tone on transistors take about 1.5 hours of one core, and about
-# 2.2 hours more when the run stops with "timestep too small" and is rerun with the full guard
+# 8192 clocks of a -6 dBFS tone on transistors take about 2.7 hours of one core with the
+# tone's fine timestep guard
 tone: tone-spice
 	$(MAKE) tone-model
 

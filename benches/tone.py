@@ -25,9 +25,26 @@ VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.o2p)", "v(xdut.o2n)"]
 FOLDER = ROOT / "build/records/tone"
 
 
-def deck(clocks, full=False, amplitude=AMPLITUDE, frequency=FREQUENCY):
+# Both guards of convert let an 8192-clock tone run stop with "timestep too small", 8 to 9 ns
+# after a rising clock edge (after 2930 clocks with the fixture's guard, 828 with the full one).
+# This guard adds a breakpoint every 0.25 ns from 2 ns to 16 ns after the rising edge, where
+# the latch regenerates.
+FINE_GUARD = ("vguard_fine guard_fine 0 pwl(0 0 "
+              + " ".join(f"{{tper/2+{2 + index / 4:g}n}} {index % 2}" for index in range(57))
+              + " {tper} 0 r=0)\nrguard_fine guard_fine 0 1k")
+GUARDS = ["basic", "full", "fine"]
+
+
+def deck(clocks, guard="basic", amplitude=AMPLITUDE, frequency=FREQUENCY, reltol=None):
     """convert's deck with sine sources on ips and ins, saving only what the decisions need."""
-    text = convert.deck(0, clocks, full)
+    if guard not in GUARDS:
+        raise measure.MeasureError(f"guard {guard!r} is not one of {', '.join(GUARDS)}")
+    text = convert.deck(0, clocks, guard == "full")
+    if guard == "fine":
+        text = text.replace("\n.control\n", f"\n{FINE_GUARD}\n.control\n", 1)
+    # after the header, so that it overrides the header's own reltol
+    if reltol is not None:
+        text = text.replace("\n.control\n", f"\n.option reltol={reltol:g}\n.control\n", 1)
     text = re.sub(r"\A\* convert, din = \S+", f"* tone, {amplitude:g} of full scale at {frequency:g} Hz", text)
 
     # the fixture's 1 k a side stays between these sources and the IP
@@ -121,7 +138,7 @@ def spectrum_dbfs(bits):
         return frequency, 20 * np.log10(magnitude / (count / 4))
 
 
-def transistors(folder, clocks, every, minutes, full=False):
+def transistors(folder, clocks, every, minutes, guard="fine", reltol=None):
     """The transistor half: runs the deck, then writes bits.txt and spice.txt in folder."""
     folder = Path(folder)
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
@@ -133,20 +150,20 @@ def transistors(folder, clocks, every, minutes, full=False):
         print(f"{clock.strftime('%H:%M:%S')} tone: {text}", flush=True)
 
     total = SETTLE + clocks
-    # The first 8192-clock run at typical stopped with "timestep too small" after 2930 clocks, so a
-    # rerun can start with the full guard and save the lost half hour.
-    if full:
-        cpu = convert.watch(deck(total, True), folder, report, every, minutes)
+    # only the fixture's guard is retried, since a failed long run has already cost an hour or more
+    if guard == "basic":
+        cpu = convert.retried(lambda full: convert.watch(deck(total, "full" if full else "basic", reltol=reltol),
+                                                         folder, report, every, minutes), folder, report)
     else:
-        cpu = convert.retried(lambda guard: convert.watch(deck(total, guard), folder, report, every, minutes),
-                              folder, report)
+        cpu = convert.watch(deck(total, guard, reltol=reltol), folder, report, every, minutes)
     report(f"ngspice done in {cpu:.0f} s of CPU, reading the record")
     data = measure.read_wrdata(folder / "convert.dat", VECTORS)
     bits = decisions(data, total)[SETTLE:]
     write_bits(folder / "bits.txt", bits, f"{clocks} decisions after {SETTLE} settling clocks, transistors at typical")
 
     lines = ["# transistor half of the tone record, written by benches/tone.py",
-             f"clocks = {clocks}", f"settle = {SETTLE}", f"cpu_s = {cpu:.0f}",
+             f"clocks = {clocks}", f"settle = {SETTLE}", f"cpu_s = {cpu:.0f}", f"guard = {guard}",
+             f"reltol = {reltol if reltol is not None else 'header'}",
              f"netlist = {os.environ['SIGNOFF_NETLIST']}", f"header = {os.environ['SIGNOFF_HEADER']}"]
     if clocks >= 1024:
         figure = measure.sndr(bits, FS, BAND, tone=FREQUENCY)
@@ -241,14 +258,16 @@ def main():
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--every", type=float, default=0.01, help="share of the run between progress lines")
     parser.add_argument("--minutes", type=float, default=300)
-    parser.add_argument("--full-guard", action="store_true", help="start with convert's full timestep guard")
+    parser.add_argument("--guard", choices=GUARDS, default="fine", help="timestep guard of the transistor run")
+    parser.add_argument("--reltol", type=float, help="reltol in place of the sign-off header's")
     parser.add_argument("--model-run", type=Path, help="folder of a model bench run at tt")
     parser.add_argument("--csv", type=Path, default=ROOT / "doc/records/tone.csv")
     parser.add_argument("--png", type=Path, default=ROOT / "doc/datasheet/tone_spectrum.png")
     arguments = parser.parse_args()
 
     if arguments.half == "spice":
-        transistors(arguments.folder, arguments.clocks, arguments.every, arguments.minutes, arguments.full_guard)
+        transistors(arguments.folder, arguments.clocks, arguments.every, arguments.minutes, arguments.guard,
+                    arguments.reltol)
     else:
         model_half(arguments.folder, arguments.model_run, arguments.csv, arguments.png)
 
