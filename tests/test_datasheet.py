@@ -149,3 +149,12 @@ def test_garbled_bits_fail(tmp_path):
 
 def test_sweep_runs_one_of_each_sign():
     assert dcsweep.pairs([-0.5, -0.15, 0.0, 0.15, 0.5]) == [[-0.15, 0.0], [-0.5, 0.15], [0.5]]
+
+
+def test_tone_fine_guard_and_reltol():
+    text = tone.deck(72, "fine", reltol=1e-4)
+    guard = next(line for line in text.splitlines() if line.startswith("vguard_fine"))
+    assert guard.count("{tper/2+") == 57
+    assert text.index("cornerMOSlv.lib") < text.index(".option reltol=0.0001") < text.index(".control")
+    with pytest.raises(MeasureError, match="not one of"):
+        tone.deck(72, "none")
