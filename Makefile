@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test convert signoff crossings clean layout png
+.PHONY: all netlists test convert signoff crossings clean layout png model amplitude
 
 all: netlists
 
@@ -41,6 +41,13 @@ png: build/layout/integ1_core.gds
 	klayout -zz -r layout/png.py -rd gds=build/layout/integ1_core.gds -rd png=doc/integ1_layout.png \
 		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+# real-number model, compiled by Icarus
+model: build/model/pulmira.vvp
+
+build/model/pulmira.vvp: model/pulmira.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
 # Python packages, installed once into build/venv
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -50,7 +57,7 @@ $(PYTHON):
 convert: netlists $(PYTHON)
 	$(PYTHON) benches/convert.py 0.3 -0.3
 
-test: netlists $(PYTHON)
+test: netlists model $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

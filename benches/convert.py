@@ -13,13 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pulmira import benches, measure, spice  # noqa: E402
+from pulmira import benches, measure, model, spice  # noqa: E402
 
 PERIOD = 390.625e-9
 SETTLE, TAPS = 64, 128
 CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
-           "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)"]
+           "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)",
+           "v(inp)", "v(inn)", "v(xdut.xint1.xp)", "v(xdut.xint1.xn)", "v(xdut.xint2.xp)", "v(xdut.xint2.xn)"]
 PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
 
 
@@ -38,24 +39,31 @@ FULL_GUARD = ("vguard_full guard_full 0 pwl(0 0 "
               + " {tper} 0 r=0)\nrguard_full guard_full 0 1k")
 
 
-def deck(din, clocks, full=False):
-    stop = (clocks + 1.25) * PERIOD
+def deck(din, clocks, full=False, inputs=None, pulses=0, stop=None, name="convert", vectors=VECTORS):
+    """The convert deck, or with `inputs` in place of its two DC input sources, `pulses` clock
+    pulses before the clock stops in p2 (0 runs it to the end) and `stop` as the run's length."""
+    stop = stop or (clocks + 1.25) * PERIOD
+    body = _body(ROOT / "benches/convert.sp")
+    if inputs:
+        body, count = re.subn(r"(?m)^vip .*\nvin .*$", inputs, body)
+        if count != 1:
+            raise measure.MeasureError("benches/convert.sp has no vip and vin lines to replace")
     # the corner's header goes last, so that its parameters override the deck's defaults
     return "\n".join([
-        f"* convert, din = {din}",
+        f"* {name}, din = {din}",
         spice.netlist(ROOT, CELLS),
-        _body(ROOT / "benches/convert.sp"),
-        f".param din={din}",
+        body,
+        f".param din={din} clocks={pulses}",
         *([FULL_GUARD] if full else []),
         spice.header(),
         ".control",
-        "save " + " ".join(VECTORS),
+        "save " + " ".join(vectors),
         f"tran 20n {stop:.6g} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         # steps after the timestep guard's breakpoints can be shorter than 0.1 ps
         "set numdgt=15",
-        "wrdata convert.dat " + " ".join(VECTORS),
+        f"wrdata {name}.dat " + " ".join(vectors),
         ".endc",
         ".end", ""])
 
@@ -96,6 +104,23 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     return {"decoded_fs": decoded, "err_fs": abs(decoded - din), "cm_mv": cm, "power_uw": power * 1e6}
 
 
+def against_model(data, din, vdd, decoded, folder):
+    """The model at the same corner and din, with its parameters from this transient's own decoded
+    window and the netlist's capacitors, decoded the same way."""
+    folder = Path(folder)
+    corner = model.environment_corner()
+    caps = model.capacitors(folder)
+    samples = model.clock_samples(data, vdd, SETTLE, TAPS)
+    # The amplifier's own noise is not in a transient, and it moves a 128-tap decode by about
+    # 3e-5 of full scale, so only Cs1's kT/C goes in.
+    params, quality = model.fit(samples, caps, corner["vfs"], vdd / 2, model.ktc_noise(caps["cs1"], corner["temp"]), 0.0)
+    model.write_params(params, folder / "params.txt", comment=f"convert at din = {din}, fitted from its own transient\n"
+                       + " ".join(f"{name}={value:.3g}" for name, value in quality.items()))
+    bits = model.simulate(folder / "params.txt", np.full(SETTLE + TAPS, din), seed=1, folder=folder)
+    decoded_model = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
+    return {"model_fs": decoded_model, "diff_fs": abs(decoded_model - decoded)}
+
+
 def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
     """Runs one deck for each din side by side, reporting starts, progress and ends, and returns
     the figures of each run by din."""
@@ -115,6 +140,7 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
                           folder, lambda text: report(f"{name}: {text}"))
             data = measure.read_wrdata(folder / "convert.dat", VECTORS)
             results[din] = reduce(data, din, 1.2)
+            results[din].update(against_model(data, din, 1.2, results[din]["decoded_fs"], folder))
             report(f"{name}: done in {cpu:.0f} s of CPU")
         except measure.MeasureError as error:
             results[din] = error
@@ -198,7 +224,9 @@ def main():
         retried(lambda full: spice.run(deck(din, SETTLE + TAPS, full), folder, "convert"), folder,
                 lambda text: (folder / "convert_rerun.txt").write_text(text + "\n"))
         data = measure.read_wrdata(folder / "convert.dat", VECTORS)
-        for name, value in reduce(data, din, vdd).items():
+        figures = reduce(data, din, vdd)
+        figures.update(against_model(data, din, vdd, figures["decoded_fs"], folder))
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
 

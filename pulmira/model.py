@@ -1,0 +1,426 @@
+"""Running the real-number model and fitting its parameters from a transistor transient."""
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model/pulmira.sv"
+BINARY = ROOT / "build/model/pulmira.vvp"
+
+FS = 2.56e6
+OSR = 128
+PERIOD = 1 / FS
+BOLTZMANN = 1.380649e-23
+
+STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic", "carry_p2_", "settle_up", "settle_down", "carry_p1_",
+               "kick", "leak", "drift", "transfer", "cm", "swing"]
+NAMES = (["vfs", "vmid", "cs1", "ci1", "cs2", "ci2"]
+         + [f"{name}{stage}" for stage in (1, 2) for name in STAGE_NAMES]
+         + ["vn_ktc", "vn_amp", "osr"])
+
+_LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+
+
+def ideal(vfs=0.6, vmid=0.6):
+    """Parameters of the ideal loop of the architecture: c1 = 0.2, c2 = 0.4, no other term."""
+    params = {name: 0.0 for name in NAMES}
+    params.update(vfs=vfs, vmid=vmid, cs1=2e-12, ci1=10e-12, cs2=1e-12, ci2=2.5e-12, cm1=vmid, cm2=vmid, osr=OSR,
+                  swing1=1e3, swing2=1e3)
+    return params
+
+
+def read_params(path):
+    """Parameters from a 'name = value' file, every name of the model exactly once."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"no parameter file {path}")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        found = _LINE.match(line)
+        if not found:
+            raise measure.MeasureError(f"{path} line {number} is not 'name = number': {line!r}")
+        name, text = found.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise measure.MeasureError(f"{path} line {number}: {text!r} is not a number") from None
+        if name not in NAMES:
+            raise measure.MeasureError(f"{path} line {number}: the model has no parameter {name}")
+        if name in params:
+            raise measure.MeasureError(f"{path} line {number} gives {name} twice")
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{path} line {number}: {name} is {value}")
+        params[name] = value
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise measure.MeasureError(f"{path} lacks {', '.join(missing)}")
+    return params
+
+
+def write_params(params, path, comment=None):
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise measure.MeasureError(f"parameters lack {', '.join(missing)}")
+    lines = [f"# {line}" for line in (comment or "").splitlines()]
+    lines += [f"{name} = {params[name]:.9g}" for name in NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def build():
+    """Compiles the model with Icarus when the source is newer than the binary."""
+    if BINARY.exists() and BINARY.stat().st_mtime >= SOURCE.stat().st_mtime:
+        return BINARY
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+
+    # benches run side by side, so each compiles to its own file and renames it into place
+    partial = BINARY.with_name(f"{BINARY.name}.{os.getpid()}")
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(partial), str(SOURCE)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise measure.MeasureError("iverilog is not installed") from None
+    if done.returncode != 0:
+        partial.unlink(missing_ok=True)
+        raise measure.MeasureError(f"iverilog failed on {SOURCE}: {done.stdout}{done.stderr}")
+    os.replace(partial, BINARY)
+    return BINARY
+
+
+def simulate(params, u, seed=1, folder=None):
+    """Bits (+1/-1) of the model for an input u in full-scale units, one value a clock."""
+    u = np.asarray(u, dtype=float)
+    if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
+        raise measure.MeasureError("the model's input must be a non-empty sequence of numbers")
+    binary = build()
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(folder or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        params_path, input_path, bits_path = folder / "params.txt", folder / "input.txt", folder / "bits.txt"
+        if isinstance(params, (str, Path)):
+            params_path = Path(params)
+        else:
+            write_params(params, params_path)
+        volts = read_params(params_path)["vfs"] * u
+        input_path.write_text("\n".join(f"{value:.12g}" for value in volts) + "\n")
+        bits_path.unlink(missing_ok=True)
+        try:
+            done = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}", f"+input={input_path}",
+                                   f"+bits={bits_path}", f"+seed={int(seed)}"], capture_output=True, text=True,
+                                  timeout=600)
+        except FileNotFoundError:
+            raise measure.MeasureError("vvp is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise measure.MeasureError("the model ran past 10 minutes") from None
+        text = done.stdout + done.stderr
+        if done.returncode != 0 or "FATAL" in text.upper() or f"model: {u.size} clocks" not in text:
+            raise measure.MeasureError(f"the model failed: {text.strip()}")
+        bits = np.array([int(line) for line in bits_path.read_text().split()])
+    if bits.size != u.size or not np.all((bits == 1) | (bits == -1)):
+        raise measure.MeasureError(f"the model wrote {bits.size} bits for {u.size} clocks")
+    return bits
+
+
+def tone(clocks, amplitude=0.5, frequency=2187.5):
+    """A sine in full-scale units, one value a clock, sampled at the end of each p1."""
+    return amplitude * np.sin(2 * np.pi * frequency * np.arange(clocks) / FS)
+
+
+def ktc_noise(cs1, temperature):
+    """In-band kT/C noise of Cs1 referred to the input, V rms, for both sides' sampling."""
+    if cs1 <= 0:
+        raise measure.MeasureError(f"Cs1 of {cs1:g} F")
+    return math.sqrt(4 * BOLTZMANN * (temperature + 273.15) / (cs1 * OSR))
+
+
+# fitting from a transistor transient
+
+def clock_samples(data, vdd, first, count, inputs=("v(inp)", "v(inn)")):
+    """Per clock n from strobe `first`: the input and both stages' outputs, summing nodes and
+    common modes, 1 ns before p1 ends and 1 ns before p2 ends, with the decision of the strobe.
+
+    Returns a dict of arrays of `count` clocks, and the state before the first clock (the end of
+    the p2 before its strobe).
+    """
+    time = data["time"]
+    strobes = benches.strobes(time, data["v(xdut.p1)"], vdd)
+    if strobes.size < first + count + 1:
+        raise measure.MeasureError(f"only {strobes.size} strobes in the record, {first + count + 1} needed")
+    p1_ends = benches.edges(time, data["v(xdut.p1)"], vdd, rising=False)
+    p2_ends = benches.edges(time, data["v(xdut.p2)"], vdd, rising=False)
+
+    def after(edges, times):
+        index = np.searchsorted(edges, times)
+        if np.any(index >= edges.size):
+            raise measure.MeasureError("a clock has no phase end after its strobe")
+        return edges[index]
+
+    starts = strobes[first:first + count]
+    end_p1 = after(p1_ends, starts) - 1e-9
+    end_p2 = after(p2_ends, end_p1) - 1e-9
+    before = after(p2_ends, strobes[first - 1:first]) - 1e-9 if first > 0 else None
+    if np.any(end_p2 > strobes[first + 1:first + count + 1]):
+        raise measure.MeasureError("a p2 ends after the next strobe")
+
+    def differential(plus, minus, at):
+        return measure.sample(time, data[plus] - data[minus], at)
+
+    def common(plus, minus, at):
+        return measure.sample(time, (data[plus] + data[minus]) / 2, at)
+
+    at = strobes[first - 1 if first else 0:first + count] + 0.75 / FS
+    bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
+    samples = {"y": bits[-count:], "y_last": np.concatenate(([bits[0] if first else 1], bits[-count:][:-1])),
+               "u": differential(*inputs, end_p1)}
+    for stage in (1, 2):
+        outputs = (f"v(xdut.o{stage}p)", f"v(xdut.o{stage}n)")
+        summing = (f"v(xdut.xint{stage}.xp)", f"v(xdut.xint{stage}.xn)")
+        samples[f"vo{stage}_p1"] = differential(*outputs, end_p1)
+        samples[f"vx{stage}_p1"] = differential(*summing, end_p1)
+        samples[f"vo{stage}"] = differential(*outputs, end_p2)
+        samples[f"vx{stage}"] = differential(*summing, end_p2)
+        samples[f"cm{stage}"] = common(*outputs, end_p2)
+        if before is not None:
+            samples[f"vo{stage}_before"] = float(differential(*outputs, before)[0])
+            samples[f"vx{stage}_before"] = float(differential(*summing, before)[0])
+    return samples
+
+
+def _excursion(vo, cm, vmid):
+    return np.abs(vo) / 2 + abs(cm - vmid)
+
+
+def _solve(columns, target, names, what):
+    matrix = np.column_stack(columns)
+    if matrix.shape[0] < 3 * matrix.shape[1]:
+        raise measure.MeasureError(f"{what}: {matrix.shape[0]} clocks are too few for {matrix.shape[1]} terms")
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not np.all(np.isfinite(solution)):
+        raise measure.MeasureError(f"{what}: the fit did not converge")
+    residual = target - matrix @ solution
+    return dict(zip(names, solution.tolist())), float(np.sqrt(np.mean(residual ** 2)))
+
+
+CURVE = ["offset", "inv_gain", "gain_droop", "gain_bend"]
+SETTLING = ["carry_p2_", "settle_up", "settle_down", "carry_p1_", "kick"]
+
+
+def curve_columns(vo, cm, vmid):
+    """Columns of the settled curve vx = offset - vo (inv_gain + gain_droop w^2 + gain_bend w^4),
+    with w the larger single-ended excursion from mid-rail."""
+    square = _excursion(np.asarray(vo, float), cm, vmid) ** 2
+    return np.column_stack([np.ones_like(square), -np.asarray(vo, float), -vo * square, -vo * square ** 2])
+
+
+def fit_curve(vo, vx, cm, vmid, stage, limit=0.5):
+    """Settled curve of one amplifier from a DC sweep, over outputs up to `limit` differential."""
+    vo, vx = np.asarray(vo, float), np.asarray(vx, float)
+    inside = np.abs(vo) <= limit
+    if inside.sum() < 12 or vo[inside].max() < 0.8 * limit or vo[inside].min() > -0.8 * limit:
+        raise measure.MeasureError(f"stage {stage}: the DC sweep does not reach +-{0.8 * limit:g} V at the output")
+    curve, rms = _solve(list(curve_columns(vo[inside], cm, vmid).T), vx[inside], CURVE, f"stage {stage} DC curve")
+    return curve, rms
+
+
+def _settling(error1, error2, last_error2, up, down, load, stage):
+    """The unsettled terms, linear once the curve is known."""
+    phase2, rms2 = _solve([error1, up, down], error2, SETTLING[:3], f"stage {stage} p2 settling")
+    phase1, rms1 = _solve([last_error2, load], error1, SETTLING[3:], f"stage {stage} p1 settling")
+    return {**phase2, **phase1}, rms2, rms1
+
+
+def _joint_fit(phases, up, down, load, cm, vmid, stage, rounds):
+    """Settled curve and unsettled terms together, by Gauss-Newton from the pooled curve."""
+    vo1, vx1, vo2, vx2, last_vo2, last_vx2 = phases
+    size = len(CURVE)
+    zeros = np.zeros_like(vo2)
+
+    def columns(vo):
+        return curve_columns(vo, cm, vmid)
+
+    def residuals(theta):
+        curve, (carry2, settle_up, settle_down, carry1, kick) = theta[:size], theta[size:]
+        error1, error2, last_error2 = (vx1 - columns(vo1) @ curve, vx2 - columns(vo2) @ curve,
+                                       last_vx2 - columns(last_vo2) @ curve)
+        r2 = error2 - carry2 * error1 - settle_up * up - settle_down * down
+        r1 = error1 - carry1 * last_error2 - kick * load
+        jacobian2 = np.column_stack([-columns(vo2) + carry2 * columns(vo1), -error1, -up, -down, zeros, zeros])
+        jacobian1 = np.column_stack([-columns(vo1) + carry1 * columns(last_vo2), zeros, zeros, zeros, -last_error2, -load])
+        return np.concatenate((r2, r1)), np.vstack((jacobian2, jacobian1))
+
+    pooled, _ = _solve(list(columns(np.concatenate((vo1, vo2))).T), np.concatenate((vx1, vx2)), CURVE,
+                       f"stage {stage} settled curve")
+    theta = np.array(list(pooled.values()) + [0.0] * len(SETTLING))
+
+    # A parameter that the record barely sets can wander while the fit no longer improves, so
+    # the fit stops once a round takes less than a millionth off the squared residual.
+    cost = np.inf
+    for _ in range(rounds):
+        residual, jacobian = residuals(theta)
+        previous, cost = cost, float(np.sum(residual ** 2))
+        if previous - cost <= 1e-6 * cost:
+            break
+        change, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
+        shrink = 1.0
+        while shrink > 1e-4 and np.sum(residuals(theta + shrink * change)[0] ** 2) > cost:
+            shrink /= 2
+        theta = theta + shrink * change
+    else:
+        raise measure.MeasureError(f"stage {stage}: the settling fit still improves after {rounds} rounds")
+    if not np.all(np.isfinite(theta)):
+        raise measure.MeasureError(f"stage {stage}: the settling fit did not converge")
+    residual, _ = residuals(theta)
+    rms2, rms1 = (float(np.sqrt(np.mean(part ** 2))) for part in np.split(residual, 2))
+    return dict(zip(CURVE, theta[:size].tolist())), dict(zip(SETTLING, theta[size:].tolist())), rms2, rms1
+
+
+def fit_stage(samples, stage, c, vfs, vmid, curve=None, swing=None, rounds=40):
+    """One stage's amplifier and charge terms from per-clock samples of a transient.
+
+    The charge balance of both phases gives the summing node's parasitic, the leak, the drift and
+    the charge-transfer error. The amplifier need not settle in either phase, so what each phase
+    leaves unsettled is fitted against the settled curve: the one given (from a DC sweep), or
+    else one fitted together with it from the same record. The output limit is the one given, or
+    else the rails (vdd differential, taken as 2 vmid), which the record does not reach.
+    """
+    y, y_last = samples["y"], samples["y_last"]
+    cm = float(np.mean(samples[f"cm{stage}"]))
+    x = samples["u"] if stage == 1 else samples["vo1_p1"]
+    step = c * (x - vfs * y)
+    vo1, vx1 = samples[f"vo{stage}_p1"], samples[f"vx{stage}_p1"]
+    vo2, vx2 = samples[f"vo{stage}"], samples[f"vx{stage}"]
+    last_vo2 = np.concatenate(([samples[f"vo{stage}_before"]], vo2[:-1]))
+    last_vx2 = np.concatenate(([samples[f"vx{stage}_before"]], vx2[:-1]))
+
+    # Charge balance of both phases. In p1 the summing node is isolated, so the output moves
+    # 1 + Cp/CI times as far as it does. In p2 Cs joins it, and what stays unexplained is the
+    # leak, drift and charge-transfer error. Where the amplifier settles, the summing node moves
+    # little in p1, so Cp is fitted over both phases at once.
+    zeros = np.zeros_like(vo2)
+    target = np.concatenate((vo1 - last_vo2 - (vx1 - last_vx2), vo2 - vo1 - step - (1 + c) * vx2 + vx1))
+    columns = [np.concatenate((vx1 - last_vx2, vx2 - vx1)), np.concatenate((zeros, -vo1)),
+               np.concatenate((zeros, np.ones_like(vo2))), np.concatenate((zeros, step))]
+    balance, balance_rms = _solve(columns, target, ["parasitic", "leak", "drift", "transfer"], f"stage {stage} charge balance")
+
+    # what each phase leaves unsettled
+    load = last_vo2 - vfs * y_last
+    up, down = np.maximum(step, 0), np.minimum(step, 0)
+    if curve is None:
+        curve, settling, rms2, rms1 = _joint_fit((vo1, vx1, vo2, vx2, last_vo2, last_vx2), up, down, load, cm, vmid,
+                                                 stage, rounds)
+    else:
+        values = np.array([curve[name] for name in CURVE])
+        errors = [vx - curve_columns(vo, cm, vmid) @ values for vo, vx in ((vo1, vx1), (vo2, vx2), (last_vo2, last_vx2))]
+        settling, rms2, rms1 = _settling(*errors, up, down, load, stage)
+
+    terms = {**{name: curve[name] for name in CURVE}, **settling, **balance, "cm": cm,
+             "swing": swing or 2 * vmid}
+    params = {f"{name}{stage}": value for name, value in terms.items()}
+    quality = {f"balance_rms{stage}": balance_rms,
+               f"p2_settling_rms{stage}": rms2, f"p1_settling_rms{stage}": rms1}
+    return params, quality
+
+
+def fit(samples, caps, vfs, vmid, vn_ktc, vn_amp, curves=None, swings=None):
+    """Every model parameter from the samples of one transient and the netlist's capacitors, with
+    each amplifier's settled curve and output limit from `curves` and `swings` (by stage) where given."""
+    params = {"vfs": vfs, "vmid": vmid, **caps, "vn_ktc": vn_ktc, "vn_amp": vn_amp, "osr": OSR}
+    quality = {}
+    for stage, (cs, ci) in ((1, ("cs1", "ci1")), (2, ("cs2", "ci2"))):
+        found, rms = fit_stage(samples, stage, caps[cs] / caps[ci], vfs, vmid, (curves or {}).get(stage),
+                               (swings or {}).get(stage))
+        params.update(found)
+        quality.update(rms)
+    return params, quality
+
+
+def write_fit(samples, path, caps, vfs):
+    """Per clock and stage: output, summing node and step, the data behind the gain curve."""
+    lines = ["stage,clock,vo_p1,vx_p1,vo_p2,vx_p2,step"]
+    for stage, (cs, ci) in ((1, ("cs1", "ci1")), (2, ("cs2", "ci2"))):
+        x = samples["u"] if stage == 1 else samples["vo1_p1"]
+        step = caps[cs] / caps[ci] * (x - vfs * samples["y"])
+        for clock in range(step.size):
+            lines.append(f"{stage},{clock},{samples[f'vo{stage}_p1'][clock]:.6g},{samples[f'vx{stage}_p1'][clock]:.6g},"
+                         f"{samples[f'vo{stage}'][clock]:.6g},{samples[f'vx{stage}'][clock]:.6g},{step[clock]:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def gain_db(params, stage, vo=0.0):
+    """Amplifier gain at a differential output vo from the fitted settled curve."""
+    excursion = abs(vo) / 2 + abs(params[f"cm{stage}"] - params["vmid"])
+    inverse = (params[f"inv_gain{stage}"] + params[f"gain_droop{stage}"] * excursion ** 2
+               + params[f"gain_bend{stage}"] * excursion ** 4)
+    if inverse <= 0:
+        raise measure.MeasureError(f"stage {stage}: the fitted gain is not positive")
+    return -20 * math.log10(inverse)
+
+
+def environment_corner():
+    """Temperature, supply and references of the sign-off corner, or typical for a run by hand."""
+    return {"temp": float(os.environ.get("SIGNOFF_TEMP", "27")), "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2")),
+            "vfs": float(os.environ.get("SIGNOFF_VREFP", "0.9")) - float(os.environ.get("SIGNOFF_VREFN", "0.3"))}
+
+
+# capacitors of the netlist
+
+# Each integrator twice: with every switch open and the output driven, the summing node takes
+# CI's current, and with p2 and d high and vrefp driven, it takes Cs's through the switches.
+# The summing nodes and amplifier inputs are held by sources, so nothing else reaches them.
+_CAPACITORS = """
+.include "{root}/spice/pulmira.spice"
+vdd vdd 0 {{vdd}}
+vhigh high 0 {{vdd}}
+vmid mid 0 {{vcm}}
+vrn vrefn 0 {{vrefn}}
+vrp vrefp 0 {{vrefp}}
+vdrive_ci drive_ci 0 dc {{vcm}} ac 1
+vdrive_cs drive_cs 0 dc {{vrefp}} ac 1
+
+* CI1, CI2: phases low, output driven
+xci1 mid mid drive_ci mid 0 high 0 high 0 high 0 high 0 high vrefp vrefn mid mid vdd 0 sum_ci1 mid mid mid mid integ1_core
+vsum_ci1 sum_ci1 0 {{vcm}}
+xci2 mid mid drive_ci mid sum_ci2 mid 0 high 0 high 0 high 0 high 0 high vrefp vrefn mid vdd 0 integ2_network
+vsum_ci2 sum_ci2 0 {{vcm}}
+
+* Cs1, Cs2: p2, p2d and d high, vrefp driven
+xcs1 mid mid mid mid high 0 0 high 0 high high 0 high 0 drive_cs vrefn mid mid vdd 0 sum_cs1 mid mid mid mid integ1_core
+vsum_cs1 sum_cs1 0 {{vcm}}
+xcs2 mid mid mid mid sum_cs2 mid high 0 0 high 0 high high 0 high 0 drive_cs vrefn mid vdd 0 integ2_network
+vsum_cs2 sum_cs2 0 {{vcm}}
+"""
+
+
+def capacitor_deck():
+    control = [".control", "ac lin 1 100k 100k"]
+    control += [f"let {name} = abs(imag(i(vsum_{name})))/(2*pi*100e3)" for name in ("ci1", "ci2", "cs1", "cs2")]
+    control += ["print ci1 ci2 cs1 cs2", ".endc", ".end", ""]
+    from . import spice
+    return "\n".join(["* capacitors of both integrators at this corner", spice.netlist(ROOT, CELLS),
+                      _CAPACITORS.format(root=ROOT), spice.header(), *control])
+
+
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
+
+
+def capacitors(folder):
+    """Cs1, CI1, Cs2 and CI2 in farads, simulated from the netlist at this corner."""
+    from . import spice
+    log = spice.run(capacitor_deck(), folder, "capacitors", minutes=5)
+    caps = {}
+    for name in ("cs1", "ci1", "cs2", "ci2"):
+        found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not found:
+            raise measure.MeasureError(f"the capacitor run printed no {name}")
+        caps[name] = float(found.group(1))
+        if not 1e-13 < caps[name] < 1e-10:
+            raise measure.MeasureError(f"{name} of {caps[name]:g} F is not a capacitor of this design")
+    return caps

@@ -1,0 +1,207 @@
+"""Real-number model: known answers, its parameter file, and the fit from a transient."""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from pulmira import measure, model
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def dc_level(params, din, clocks=8192, settle=64):
+    bits = model.simulate(params, np.full(clocks + settle, din))
+    return float(np.mean(bits[settle:]))
+
+
+@pytest.mark.parametrize("din", [0.3, -0.3, 0.5])
+def test_finite_gain_leaves_din_over_a(din):
+    params = model.ideal()
+    params["inv_gain1"] = params["inv_gain2"] = 1 / 31.6
+    error = din - dc_level(params, din)
+    assert error == pytest.approx(din / 31.6, rel=0.1)
+
+
+def test_ideal_loop_has_no_gain_error():
+    assert dc_level(model.ideal(), 0.3) == pytest.approx(0.3, abs=0.001)
+
+
+def test_ideal_loop_reaches_its_sqnr():
+    bits = model.simulate(model.ideal(), model.tone(65536))
+    assert measure.sndr(bits, tone=2187.5) == pytest.approx(77.3, abs=0.5)
+
+
+def test_ideal_model_is_the_reference_loop():
+    u = model.tone(4096)
+    assert np.array_equal(model.simulate(model.ideal(), u), measure.ideal_modulator(u))
+
+
+def test_ci2_at_a_tenth_breaks_the_loop_once_the_outputs_saturate():
+    # A one-bit quantizer sees only the sign of v2, so c2 alone scales v2 and changes no bit
+    # until the second amplifier runs out of swing.
+    u = model.tone(65536)
+    params = dict(model.ideal(), ci2=0.25e-12)
+    assert np.array_equal(model.simulate(params, u), model.simulate(model.ideal(), u))
+    limited = dict(params, swing1=0.7, swing2=0.7)
+    assert measure.sndr(model.simulate(limited, u), tone=2187.5) < 50
+    assert measure.sndr(model.simulate(dict(model.ideal(), swing1=0.7, swing2=0.7), u), tone=2187.5) > 77
+
+
+def test_noise_is_seeded_and_lowers_the_sndr():
+    params = model.ideal()
+    params["vn_ktc"] = 100e-6
+    u = model.tone(65536)
+    first, second = model.simulate(params, u, seed=3), model.simulate(params, u, seed=3)
+    assert np.array_equal(first, second)
+    # 100 uV rms in band against a 212 mV rms tone is 66.5 dB, beside 77.3 dB of quantization
+    assert measure.sndr(first, tone=2187.5) == pytest.approx(66.1, abs=1.0)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no parameter file"):
+        model.simulate(tmp_path / "absent.txt", np.zeros(16))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("params_garbled.txt", "is not a number"),
+    ("params_short.txt", "lacks"),
+    ("params_unknown.txt", "has no parameter"),
+])
+def test_bad_parameter_file_fails(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        model.read_params(CASES / case)
+
+
+@pytest.mark.parametrize("case", ["params_garbled.txt", "params_short.txt", "params_unknown.txt"])
+def test_model_itself_refuses_a_bad_parameter_file(case, tmp_path):
+    (tmp_path / "input.txt").write_text("0.1\n")
+    done = subprocess.run(["vvp", "-n", str(model.build()), f"+params={CASES / case}",
+                           f"+input={tmp_path / 'input.txt'}", f"+bits={tmp_path / 'bits.txt'}"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "FATAL" in done.stdout + done.stderr
+
+
+def test_garbled_input_fails(tmp_path):
+    params = tmp_path / "params.txt"
+    model.write_params(model.ideal(), params)
+    (tmp_path / "input.txt").write_text("0.1\n0.2\nnothing\n")
+    done = subprocess.run(["vvp", "-n", str(model.build()), f"+params={params}", f"+input={tmp_path / 'input.txt'}",
+                           f"+bits={tmp_path / 'bits.txt'}"], capture_output=True, text=True)
+    assert done.returncode != 0 and "line 3" in done.stdout + done.stderr
+
+
+def synthetic(params, amplitude, vfs=0.6, vmid=0.6, clocks=256):
+    """Samples of a loop that follows the model's own equations, for the fit's known answers."""
+    c = {1: 0.2, 2: 0.4}
+
+    def settled(vo, stage):
+        square = (abs(vo) / 2 + abs(params[f"cm{stage}"] - vmid)) ** 2
+        return params[f"offset{stage}"] - vo * (params[f"inv_gain{stage}"] + params[f"gain_droop{stage}"] * square
+                                                + params[f"gain_bend{stage}"] * square ** 2)
+
+    u = amplitude * np.sin(2 * np.pi * np.arange(clocks) / 97)
+    samples = {"u": u, "y": np.zeros(clocks, int), "y_last": np.zeros(clocks, int)}
+    state = {stage: [0.0, settled(0.0, stage)] for stage in (1, 2)}
+    for stage in (1, 2):
+        samples[f"vo{stage}_before"], samples[f"vx{stage}_before"] = state[stage]
+        for name in ("vo", "vx", "vo_p1", "vx_p1"):
+            samples[name[:2] + str(stage) + name[2:]] = np.zeros(clocks)
+        samples[f"cm{stage}"] = np.full(clocks, params[f"cm{stage}"])
+    y_last = 1
+    for n in range(clocks):
+        y = 1 if state[2][0] >= 0 else -1
+        samples["y"][n], samples["y_last"][n] = y, y_last
+        for stage in (1, 2):
+            vo, vx = state[stage]
+            error = params[f"carry_p1_{stage}"] * (vx - settled(vo, stage)) + params[f"kick{stage}"] * (vo - vfs * y_last)
+            new = vo
+            for _ in range(40):
+                new_vx = settled(new, stage) + error
+                new = vo + (1 + params[f"parasitic{stage}"]) * (new_vx - vx)
+            state[stage] = [new, new_vx]
+            samples[f"vo{stage}_p1"][n], samples[f"vx{stage}_p1"][n] = state[stage]
+        for stage in (1, 2):
+            vo, vx = state[stage]
+            x = u[n] if stage == 1 else samples["vo1_p1"][n]
+            step = c[stage] * (x - vfs * y)
+            parasitic = params[f"parasitic{stage}"]
+            charge = (vo - (1 + parasitic) * vx + (1 + params[f"transfer{stage}"]) * step - params[f"leak{stage}"] * vo
+                      + params[f"drift{stage}"])
+            error = (params[f"carry_p2_{stage}"] * (vx - settled(vo, stage))
+                     + (params[f"settle_up{stage}"] if step > 0 else params[f"settle_down{stage}"]) * step)
+            new = vo + step
+            for _ in range(40):
+                new_vx = settled(new, stage) + error
+                new = charge + (1 + c[stage] + parasitic) * new_vx
+            state[stage] = [new, new_vx]
+            samples[f"vo{stage}"][n], samples[f"vx{stage}"][n] = state[stage]
+        y_last = y
+    return samples
+
+
+KNOWN = {"offset1": 2e-4, "inv_gain1": 0.02, "gain_droop1": 0.05, "gain_bend1": 0.3, "parasitic1": 0.1,
+         "carry_p2_1": 0.2, "settle_up1": 0.03, "settle_down1": 0.01, "carry_p1_1": 0.1, "kick1": 0.002,
+         "leak1": 0.002, "drift1": 1e-5, "transfer1": -0.004, "cm1": 0.62,
+         "offset2": -1e-4, "inv_gain2": 0.01, "gain_droop2": 0.02, "gain_bend2": 0.1, "parasitic2": 0.2,
+         "carry_p2_2": 0.05, "settle_up2": 0.005, "settle_down2": 0.02, "carry_p1_2": 0.3, "kick2": -0.001,
+         "leak2": 0.004, "drift2": -2e-5, "transfer2": 0.003, "cm2": 0.59}
+CAPS = {"cs1": 2e-12, "ci1": 10e-12, "cs2": 1e-12, "ci2": 2.5e-12}
+
+
+def curve_of(stage, values=KNOWN):
+    return {name: values[f"{name}{stage}"] for name in model.CURVE}
+
+
+def test_fit_recovers_known_terms_given_the_curve():
+    samples = synthetic(KNOWN, 0.3)
+    params, quality = model.fit(samples, CAPS, 0.6, 0.6, 8e-6, 10e-6, {1: curve_of(1), 2: curve_of(2)})
+    for name, value in KNOWN.items():
+        assert params[name] == pytest.approx(value, rel=0.01, abs=1e-8), name
+    assert max(quality.values()) < 1e-8
+    assert params["vn_ktc"] == 8e-6 and params["vn_amp"] == 10e-6
+
+
+def test_joint_fit_recovers_the_curve_too():
+    params, quality = model.fit(synthetic(KNOWN, 0.3), CAPS, 0.6, 0.6, 0, 0)
+    for name in ("inv_gain1", "inv_gain2", "carry_p2_1", "settle_up1", "settle_down1", "leak1", "parasitic2"):
+        assert params[name] == pytest.approx(KNOWN[name], rel=0.05, abs=1e-6), name
+    assert max(quality.values()) < 1e-6
+
+
+def test_fit_tells_the_step_directions_apart():
+    swapped = dict(KNOWN, settle_up1=KNOWN["settle_down1"], settle_down1=KNOWN["settle_up1"])
+    params, _ = model.fit(synthetic(swapped, 0.3), CAPS, 0.6, 0.6, 0, 0, {1: curve_of(1), 2: curve_of(2)})
+    assert params["settle_up1"] == pytest.approx(0.01, rel=0.01)
+    assert params["settle_down1"] == pytest.approx(0.03, rel=0.01)
+
+
+def test_fit_refuses_too_few_clocks():
+    with pytest.raises(measure.MeasureError, match="too few"):
+        model.fit(synthetic(KNOWN, 0.3, clocks=3), CAPS, 0.6, 0.6, 0, 0)
+
+
+def test_curve_from_a_dc_sweep():
+    vo = np.linspace(-0.6, 0.6, 49)
+    vx = model.curve_columns(vo, 0.62, 0.6) @ np.array([curve_of(1)[name] for name in model.CURVE])
+    found, rms = model.fit_curve(vo, vx, 0.62, 0.6, 1)
+    for name in model.CURVE:
+        assert found[name] == pytest.approx(curve_of(1)[name], rel=1e-6, abs=1e-12), name
+    with pytest.raises(measure.MeasureError, match="does not reach"):
+        model.fit_curve(vo / 4, vx / 4, 0.62, 0.6, 1)
+
+
+def test_gain_from_fit():
+    params = dict(model.ideal(), inv_gain1=0.01, gain_droop1=0.0)
+    assert model.gain_db(params, 1) == pytest.approx(40.0)
+    # at 0.4 V out the excursion is 0.2 V, so 0.01 + 0.25 * 0.04 halves the gain
+    assert model.gain_db(dict(params, gain_droop1=0.25), 1, vo=0.4) == pytest.approx(40.0 - 6.02, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        model.gain_db(dict(params, inv_gain1=-0.01), 1)
+
+
+def test_ktc_noise_known_answer():
+    # 4kT/(Cs1 OSR) at 300 K and 2 pF is 8.04 uV rms
+    assert model.ktc_noise(2e-12, 26.85) == pytest.approx(8.04e-6, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        model.ktc_noise(0, 27)
