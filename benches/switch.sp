@@ -30,6 +30,15 @@ vdb dbs 0 pulse({vdd} 0 {tper/2 + 20n} 1n 1n {tper - 1n} {2*tper})
 rd ds d 100
 rdb dbs db 100
 
+* on-resistance of the sampling path at vcm
+* A copy of its two switches in series (input to bottom plate, top plate to r), held on from
+* the supply, carries 1 uA from its own vcm source. Extraction adds capacitance only, so the
+* copy has the drawn path's DC resistance. Its nodes start at vcm, so it stays static.
+vron ronlo 0 {vcm}
+iron 0 ronhi 1u
+xronb ronlo ronmid vdd 0 vdd 0 tgate_wide
+xront ronmid ronhi vdd 0 vdd 0 tgate_wide
+
 xbias vcm bias vdd 0 cmbias
 xi1 inp inn o1p o1n d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd 0 integ1
 
@@ -38,6 +47,7 @@ xcl2p o1p 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcl2n o1n 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 .ic v(o1p)=0.6 v(o1n)=0.6 v(xi1.xp)=0.6 v(xi1.xn)=0.6 v(xi1.cm)=0.6 v(bias)=0.6
+.ic v(ronmid)={vcm} v(ronhi)={vcm}
 
 .control
 tran 1n 5.5u uic
@@ -59,5 +69,10 @@ meas tran vref find v(xi1.xcore.r) at=$&tsample
 let residual = abs((sp - tp) - (sn - tn))/2
 let settle_db = 20*log10(residual/0.3)
 print settle_db
+
+meas tran ronhi find v(ronhi) at=$&tsample
+meas tran ronlo find v(ronlo) at=$&tsample
+let ron_kohm = (ronhi - ronlo)/1e-6/1e3
+print ron_kohm
 .endc
 .end
