@@ -107,10 +107,10 @@ are in doc/crossings.rst.
 Switches without a clock booster
 --------------------------------
 
-The original clocked its transmission gates at 1.2 V through a clock booster, because at 1 V the
-180 nm devices leave the gate nearly off at mid-rail (Section 4). With sg13_lv at 1.14 V both
-devices of a gate still conduct at mid-rail, so Pulmira drives every switch from the clock
-generator at vdd and has no booster. Mid-rail is the worst point. One 8/16 um gate at slow reads
+The original clocked its transmission gates at 1.2 V through a clock booster, because at 1 V its
+180 nm switches would otherwise have to be large to conduct at mid-rail (Section 4). With sg13_lv
+at 1.14 V both devices of a gate still conduct at mid-rail, so Pulmira drives every switch from
+the clock generator at vdd and has no booster. Mid-rail is the worst point. One 8/16 um gate at slow reads
 3.03 kohm at 0.6 V, 1.9 kohm 50 mV either side and 0.2 to 0.3 kohm at the reference levels (hand
 DC sweep of tgate_wide with 1 uA through it, slow, schematic).
 
@@ -161,7 +161,8 @@ doc/design_review.rst). We re-chose the devices for the new thresholds.
   That lowers the inverters' overdrive toward moderate inversion and gives cm authority over the
   trip point.
 * The tail gates are not at vdd/2. The CMFB sets cm, with its bias from the cmbias replica, and
-  cm settles at 0.51 V at tt, 0.48 V at slow and 0.60 V at fast.
+  cm settles at 0.51 to 0.52 V at tt, 0.48 to 0.49 V at slow and 0.60 to 0.61 V at fast (loop
+  runs below).
 
 The loop deck holds both amplifiers' inputs and cm at the levels that a transient of the running
 modulator reaches at the end of a long p2 (about 965 ns, after the clock stops), and prints the
