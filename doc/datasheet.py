@@ -302,7 +302,7 @@ def read_fit(path):
     return stages
 
 
-def gain_curve(samples, width=0.1, least=16):
+def gain_curve(samples, width=0.2, least=8):
     """Gain in dB against the differential output, fitted in windows of 'width' volts of vo."""
     vo = samples["vo"]
     centres = np.arange(vo.min() + width / 2, vo.max() - width / 2 + 1e-9, width / 2)
@@ -369,21 +369,25 @@ def plot_amplitude(curves, path):
     plt.close(figure)
 
 
-def plot_gain(stages, path):
+def plot_gain(stages, params, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from pulmira import model
 
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=90)
-    for stage, samples in stages.items():
+    for (stage, samples), colour in zip(stages.items(), ("tab:red", "tab:blue")):
         centre, gain = zip(*gain_curve(samples))
-        axes.plot(centre, gain, "o-", ms=3, lw=1, label=f"amplifier {stage}")
+        axes.plot(centre, gain, "o", ms=4, color=colour, label=f"amplifier {stage}, transient, 0.2 V windows")
+        swing = np.linspace(-0.44, 0.44, 89)
+        axes.plot(swing, [model.gain_db(params, stage, vo) for vo in swing], "-", lw=1, color=colour,
+                  label=f"amplifier {stage}, model's settled curve")
     axes.axhline(30, color="k", ls="--", lw=0.8)
     axes.set_xlabel("Differential output at the end of p2 (V)")
     axes.set_ylabel("Gain (dB)")
-    axes.set_title("Fitted from the convert transient at typical (model bench)", fontsize=9)
+    axes.set_title("Model bench at typical, extracted first integrator", fontsize=9)
     axes.grid(True, lw=0.3, alpha=0.5)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     save_png(figure, path)
     plt.close(figure)
@@ -444,7 +448,11 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
     sweep = read_dcsweep()
     power = read_power()
     try:
+        from pulmira import model
         stages = read_fit(model_file(model_run, "fit.csv"))
+        params = model.read_params(model_file(model_run, "params.txt"))
+    except ImportError as error:
+        raise DatasheetError(f"the real-number model is missing ({error})") from None
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from None
     for name in ("tone_spectrum.png", "dc_error.png"):
@@ -462,7 +470,7 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
               ("Reference design", REFERENCE["power_w"], REFERENCE["sndr_db"])]
 
     plot_amplitude(curves, FIGURES / "sndr_amplitude.png")
-    plot_gain(stages, FIGURES / "gain_swing.png")
+    plot_gain(stages, params, FIGURES / "gain_swing.png")
     verdict = re.search(r'"verdict":\s*"(\w+)"', (run / "report.json").read_text()) if (run / "report.json").is_file() else None
     run_name = f"the sign-off run in ``{shown(run)}``" + (
         f" (verdict {verdict[1]})" if verdict else "")
@@ -515,8 +523,10 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
              f"SNDR against input amplitude comes from the model at each corner (doc/records/sndr_amplitude.csv), "
              "with the 70 dB row marked.\n",
              ".. image:: datasheet/sndr_amplitude.png\n",
-             f"Amplifier gain against output swing is fitted from the per-clock samples that the model bench at "
-             f"typical takes from its convert transient ({model_name}), in windows of 0.1 V of output.\n",
+             f"Amplifier gain against output swing at typical comes from the model bench ({model_name}). The points "
+             "are incremental gains fitted in windows of 0.2 V of output to the per-clock samples of its "
+             "transient, and the lines are the settled curves (vo over vx) that the model uses, fitted to DC "
+             "sweeps of the integrating phase.\n",
              ".. image:: datasheet/gain_swing.png\n",
              f"The decoded DC error on transistors at typical, with the extracted first integrator, stays within "
              f"{worst_dc:.4f} of full scale from -0.5 to 0.5 (doc/records/dcsweep.csv). It grows with the input, "
