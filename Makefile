@@ -67,5 +67,9 @@ signoff: netlists
 crossings: netlists $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py $(if $(filter 0,$(CONVERT)),--no-convert)
 
+# SNDR against amplitude on the model at each corner, recorded in doc/records/sndr_amplitude.csv
+amplitude: netlists layout model $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/amplitude.py
+
 clean:
 	rm -rf build

@@ -261,20 +261,22 @@ def _joint_fit(phases, up, down, load, cm, vmid, stage, rounds):
     theta = np.array(list(pooled.values()) + [0.0] * len(SETTLING))
 
     # A parameter that the record barely sets can wander while the fit no longer improves, so
-    # the fit stops once a round takes less than a millionth off the squared residual.
-    cost = np.inf
+    # the fit stops once a round takes less than a millionth off the squared residual, and a fit
+    # that still creeps at the end stands if its last ten rounds took off under a thousandth.
+    costs = [np.inf]
     for _ in range(rounds):
         residual, jacobian = residuals(theta)
-        previous, cost = cost, float(np.sum(residual ** 2))
-        if previous - cost <= 1e-6 * cost:
+        costs.append(float(np.sum(residual ** 2)))
+        if costs[-2] - costs[-1] <= 1e-6 * costs[-1]:
             break
         change, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
         shrink = 1.0
-        while shrink > 1e-4 and np.sum(residuals(theta + shrink * change)[0] ** 2) > cost:
+        while shrink > 1e-4 and np.sum(residuals(theta + shrink * change)[0] ** 2) > costs[-1]:
             shrink /= 2
         theta = theta + shrink * change
     else:
-        raise measure.MeasureError(f"stage {stage}: the settling fit still improves after {rounds} rounds")
+        if len(costs) < 12 or costs[-11] - costs[-1] > 1e-3 * costs[-1]:
+            raise measure.MeasureError(f"stage {stage}: the settling fit still improves after {rounds} rounds")
     if not np.all(np.isfinite(theta)):
         raise measure.MeasureError(f"stage {stage}: the settling fit did not converge")
     residual, _ = residuals(theta)
@@ -282,7 +284,7 @@ def _joint_fit(phases, up, down, load, cm, vmid, stage, rounds):
     return dict(zip(CURVE, theta[:size].tolist())), dict(zip(SETTLING, theta[size:].tolist())), rms2, rms1
 
 
-def fit_stage(samples, stage, c, vfs, vmid, curve=None, swing=None, rounds=40):
+def fit_stage(samples, stage, c, vfs, vmid, curve=None, swing=None, rounds=200):
     """One stage's amplifier and charge terms from per-clock samples of a transient.
 
     The charge balance of both phases gives the summing node's parasitic, the leak, the drift and

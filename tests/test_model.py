@@ -205,3 +205,15 @@ def test_ktc_noise_known_answer():
     assert model.ktc_noise(2e-12, 26.85) == pytest.approx(8.04e-6, rel=0.01)
     with pytest.raises(measure.MeasureError):
         model.ktc_noise(0, 27)
+
+
+def test_dynamic_range_from_the_small_signal_line():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("amplitude", CASES.parent.parent / "benches/amplitude.py")
+    amplitude = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(amplitude)
+    levels = np.array([-100, -90, -80, -70, -10])
+    # 82 dB of range: SNDR = level + 82 where small, flattening at the top
+    assert amplitude.dynamic_range(levels, [-18, -8, 2, 12, 70]) == pytest.approx(82.0)
+    with pytest.raises(measure.MeasureError):
+        amplitude.dynamic_range(levels, [-18, -8, -2, 50, 70])
