@@ -151,3 +151,81 @@ Quantizer
 The quantizer is a plain NMOS-input preamplifier with diode and cross-coupled PMOS loads (gain
 about 4, 1 uA), a StrongARM latch that is reset while p1 is low, and a NAND SR latch. It decides
 within 3 ns at every corner (quant bench, schematic).
+
+Real-number model
+-----------------
+The model (model/pulmira.sv, run with Icarus) steps the loop once a clock. Its state is each
+integrator's differential output vo and summing-node voltage vx at the end of p2, and each phase
+is a charge balance of one summing node. In p1 the summing node is isolated, so vo - (1 + cp) vx
+holds while the amplifier settles. In p2, with c = Cs/CI and cp = Cp/CI,
+
+    vo' - (1 + c + cp) vx' = vo - (1 + cp) vx + (1 + transfer) c (x - vfs y) - leak vo + drift
+
+and vx' is the amplifier's settled curve plus what it has not settled yet. The settled curve is
+vx = offset - vo (inv_gain + gain_droop w^2 + gain_bend w^4), with w the larger single-ended
+excursion from mid-rail (the output common mode cm shifts it), and the output stops at the
+amplifier's swing. What is not settled is a share of the previous phase's error plus a residual
+of the p2 step, fitted apart for steps up and down, and in p1 a kick from the next stage's
+sampling (its Cs2 leaves the last DAC level for vo1). The second integrator samples the first one's
+output at the end of p1, and the quantizer reads v2 at the end of p2. Input-referred noise (kT/C of
+Cs1 plus the first amplifier's in-band noise) is added to the input from a seeded Gaussian source.
+With every term off the model gives the ideal loop's bits exactly, 77.3 dB at -6 dBFS.
+
+Every parameter comes from the corner that the model is judged at, through the model bench
+(benches/model.py):
+
+- Cs1, CI1, Cs2 and CI2 from an AC run of both integrators' netlists, with the switches of one
+  phase closed. A CI2 drawn at a tenth of its size reads as c2 = 3.98 and fails sndr.
+- The settled curve and the swing of each amplifier from DC sweeps of the frozen p2 copy
+  (benches/static_p2.inc), held at the levels that a transient reaches, over +-12 mV at its input.
+- cp, leak, drift, transfer and the settling terms from a 96-clock transient of the whole
+  modulator on a -6 dBFS sine at fs/96, after 24 clocks, which then stops in a long p2.
+- The amplifier noise from .noise of the frozen copy at those levels (as the noise bench), and
+  kT/C from the simulated Cs1 at the corner's temperature.
+
+convert runs the same model at its own din and decodes it as it decodes the transistors. There the
+settled curve and the settling terms are fitted together from the transient's own 128 decoded
+clocks, since that record already holds them, and the amplifier noise is left out (it moves a
+128-tap decode by about 3e-5 of full scale). The output limit there is the rails.
+
+Before the DC sweeps, the settled curve came from the ends of p1 alone. At slow the first
+amplifier has not settled there either, so the fit read a gain of 30 dB with a strong droop and
+the model gave 55 dB. The frozen copy reads 39.0 dB at slow, flat to 0.4 V of output, and the
+model now gives 74.3 dB there (doc/failures.rst).
+
+The model bench's figures (signoff sim of the model bench at each corner, extracted first integrator,
+the transient's parameters from transistors and the SNDR from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c1, c2
+     - Gain 1, 2 at zero swing (dB)
+     - Swing 1, 2 (V differential)
+     - Noise (uV)
+     - sndr_db (model)
+   * - tt
+     - 0.2003, 0.4005
+     - 38.4, 38.5
+     - 0.64, 0.63
+     - 13.9
+     - 77.9
+   * - slow
+     - 0.2003, 0.4004
+     - 39.0, 39.3
+     - 0.68, 0.66
+     - 13.3
+     - 74.3
+   * - fast
+     - 0.2003, 0.4005
+     - 37.1, 36.8
+     - 0.55, 0.53
+     - 15.4
+     - 72.1
+
+At fast the outputs have the least room, and the gain at 0.44 V of output (the first integrator's
+largest swing on the -6 dBFS tone) is down to about 35 dB, so distortion sets the figure there.
+The seed moves the SNDR by up to about 0.8 dB (76.7 to 78.3 dB at tt over seeds 1 to 3, model
+runs by hand), and at tt noise dithers the ideal loop's tones, which is why 77.9 dB reads above
+the noiseless 77.3 dB.

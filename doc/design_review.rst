@@ -19,12 +19,16 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - Blocks
      - Tails work in triode as near-switches, so the inverters stay class AB. Amplifier 1 is three
        units in parallel. Its settling at slow is not met yet (signoff/pending).
-     - convert at slow (err_fs). The model's settling term is pending with the model.
+     - convert at slow (err_fs). The model carries each amplifier's settling residual against the
+       step of either sign, fitted from the model bench's transient at every corner.
    * - The SNDR budget did not close: 30 dB gains, 17.4 uV of noise and -72 dBc of distortion
        add to 69.8 dB.
      - Likely miss
-     - Gain target of 36 dB at slow and a distortion budget of -80 dBc.
-     - model.sndr_db at every corner (pending with the model).
+     - Gain target of 36 dB at slow and a distortion budget of -80 dBc. The model adds kT/C noise
+       at its input.
+     - model.sndr_db at every corner: 77.9 dB at tt, 74.3 dB at slow and 72.1 dB at fast (model,
+       parameters from the extracted first integrator at each corner). The 8192-clock
+       transistor tone at typical against the model is a make target (make tone).
    * - With the CMFB bias tied to vcm the output common mode lands near vdd/2, 30 mV off at each
        supply end before process.
      - Likely miss
@@ -45,8 +49,10 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - startup at rail 0 and 1 at every corner.
    * - CI2 drawn at 0.25 pF leaves every transistor row met while the loop's SQNR falls to 32 dB.
      - Blocks
-     - The model reads Cs1, CI1, Cs2 and CI2 from the simulated netlist.
-     - A planted CI2 fault against model.sndr_db (pending with the model).
+     - The model reads Cs1, CI1, Cs2 and CI2 from the simulated netlist, and limits each output at
+       the swing of its amplifier's DC sweep, without which a one-bit loop does not see c2.
+     - The [[fault]] tests/faults/ci2_tenth.patch must fail spec:sndr (c2 reads 3.98 and the model
+       gives -22 dB at tt, hand run in a patched copy), and a model test.
    * - The offset share of the DC error held only at 1 sigma, and no corner row carries mismatch.
      - Likely miss
      - Amplifier 1 input devices of 6.5 um2 (three units) and the offset budgeted at 3 sigma.
@@ -76,7 +82,8 @@ run that now covers it. A later reading of the plan added the two cases at the e
    * - The 0.01 FS agreement limit passes a model without finite gain.
      - Risk
      - The model's own tests check its DC error against din/A.
-     - A model test at A = 31.6 (pending with the model).
+     - tests/test_model.py: at A = 31.6 the DC error is din/A within 10 % for din = 0.3, -0.3
+       and 0.5, and with every term off the error is under 0.001.
    * - Triode tails give the CMFB little control. About 1 V on cm moves the trip point by
        0.06 V, so a 100 mV common-mode error on CI1 decays by about 1 % a clock, and an input
        common-mode error of Cs2 rails the second integrator's output common mode.

@@ -271,3 +271,37 @@ integrator), against the 40 uW limit, and the extracted wiring needs more still.
 the half-size units and the re-sizing for slow (above), this is the third attempt at the 34 ns
 time constant, and it shows that the inverter pair's current spread between slow and typical
 (1.80 against 4.33 uA a unit) must shrink before the row can be met at this power.
+
+The model's settled curve from the ends of p1 read 30 dB at slow
+----------------------------------------------------------------
+The first model bench fitted each amplifier's settled curve to the summing-node voltage at the end
+of p1, when the node is isolated and the amplifier was taken to have settled. At slow the first
+amplifier has not settled by then either (its step bench leaves 11.1 % at the end of p2), so the
+fit read a negative inverse gain with a large droop, 3 to 5 mV rms of error, and the model fell to
+38 dB, then to 55 dB once the settled curve and the settling terms were fitted together. DC sweeps
+of the frozen p2 copy at the transient's held levels now give the settled curve: 39.0 dB at slow,
+flat to 0.4 V of output. The transient gives only what is not settled, and the model reads
+74.3 dB at slow (model bench, signoff sim at slow, extracted first integrator).
+
+A CI2 at a tenth of its size left the ideal model's bits unchanged
+------------------------------------------------------------------
+The model test of the planted CI2 fault found the same 77.25 dB with c2 = 4 as with c2 = 0.4. A
+one-bit quantizer reads only the sign of v2, and c2 scales v2 and nothing else, so in a model with
+no output limit every bit is the same. The transistors' second amplifier saturates instead. Each
+stage now has a hard output limit, the largest output of its DC sweep, and the fault drops the
+model to -22 dB at tt (model bench in a patched copy, signoff sim at tt). The model test checks
+both, the bits unchanged without the limit and under 50 dB with a 0.7 V limit.
+
+ngspice numbers its plots across analyses
+-----------------------------------------
+The model bench's static deck ran 66 operating points before its .noise analysis, whose plots
+ngspice then named noise67 and noise68, so 'setplot noise1' failed and the run stopped. The noise
+analysis now runs first.
+
+The joint fit of the convert transient crept past 40 rounds
+-----------------------------------------------------------
+At fast with din = -0.3, the Gauss-Newton fit of the second stage's settled curve and settling
+terms on the convert transient still took more than a millionth off its squared residual in each
+of 40 rounds, as the two carry terms traded against each other. It settles in about 100 rounds.
+The fit now allows 200 and, past them, accepts a fit whose last ten rounds took off less than a
+thousandth.

@@ -72,6 +72,8 @@ Everything is set up and run by two commands on a fresh machine with the tools b
 | `make png` | renders doc/integ1_layout.png from the drawn core |
 | `make crossings` | runs the shortest benches at the crossing corners of benches/crossings.toml and writes doc/crossings.rst |
 | `python3 benches/power.py` | power at typical by block, from one supply a block |
+| `make model` | compiles the real-number model (model/pulmira.sv) with Icarus into build/model |
+| `make amplitude` | runs the model bench at each corner, then the model over input amplitudes, and writes doc/records/sndr_amplitude.csv |
 
 `bash .ci/run` does what CI does: it installs the Python packages into build/venv, builds the netlists
 and the layout, runs the tests and then `signoff run` on every configuration in signoff/, after
@@ -79,7 +81,7 @@ printing signoff/pending.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, KLayout (for the layout picture), Python 3.11 with numpy and pytest, the IHP SG13G2 kit under
+The project needs ngspice 45, xschem, Magic, Icarus Verilog 13 (for the model), KLayout (for the layout picture), Python 3.11 with numpy and pytest, the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` is our sign-off: it runs the
 benches at the typical, slow and fast corners and in mismatch, holds every figure to the
 specification, and plants the faults listed in signoff/pulmira.toml. Only a run whose last line is
@@ -94,7 +96,8 @@ signoff/pending, which is the one list of what is not met yet.
 | spice/ | hand-written levels above them: integ1_core (the drawn core), integ1, integ2, quant, pulmira |
 | layout/ | the Magic script that draws integ1_core, and the script of its picture |
 | benches/ | sign-off decks and the Python drivers of the command benches |
-| pulmira/ | measurements (decoder, SNDR, common mode, power) and bench reductions |
+| pulmira/ | measurements (decoder, SNDR, common mode, power), bench reductions, and the model's runner and parameter fits |
+| model/ | the real-number SystemVerilog model of the loop |
 | tests/ | pytest tests, with our own inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configurations (pulmira, and integ1 for the drawn core), the locked limits and the pending list |
-| doc/ | design notes, the design review table and the record of design failures |
+| doc/ | design notes, the porting note from the 1 V original (doc/porting.rst), the design review table, the record of design failures, and the records of the longer runs (doc/records) |
