@@ -22,10 +22,11 @@ RECORD = ROOT / "doc/records/sndr_amplitude.csv"
 
 def parameters(corner):
     """The model bench's parameters at a corner, from its sign-off run, made when missing."""
-    path = RUNS / "spec/model" / corner / "params.txt"
+    path = RUNS / corner / "spec/model" / corner / "params.txt"
     if not path.exists():
+        # one output folder a corner, since the runs go side by side
         done = subprocess.run(["signoff", "sim", "signoff/pulmira.toml", "model", "--corner", corner, "--samples", "0",
-                               "--out", str(RUNS), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+                               "--out", str(RUNS / corner), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
         if done.returncode != 0 or not path.exists():
             raise measure.MeasureError(f"the model bench at {corner} failed: {done.stdout}{done.stderr}")
     return path

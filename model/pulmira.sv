@@ -4,8 +4,9 @@
 // Each phase is the charge balance of one summing node, with the amplifier's summing-node voltage
 // given by its settled curve (offset, gain falling with swing, a hard output limit) plus what is
 // not yet settled: the p2 step of either sign, and the load that the next stage's sampling puts
-// on it in p1, each carried in part into the next phase. Parameters come from a "name = value" file (+params=FILE),
-// the input from one value a clock (+input=FILE, volts differential), and the bits go to +bits=FILE.
+// on it in p1, each carried in part into the next phase. Parameters come from a "name = value"
+// file (+params=FILE), the input from one value a clock (+input=FILE, volts differential), and the
+// bits go to +bits=FILE.
 
 module pulmira_model;
 
@@ -13,10 +14,10 @@ module pulmira_model;
   localparam int COUNT = 39;
   string names [COUNT] = '{
     "vfs", "vmid", "cs1", "ci1", "cs2", "ci2",
-    "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic1", "carry_p2_1", "settle_up1", "settle_down1", "carry_p1_1",
-    "kick1", "leak1", "drift1", "transfer1", "cm1", "swing1",
-    "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic2", "carry_p2_2", "settle_up2", "settle_down2", "carry_p1_2",
-    "kick2", "leak2", "drift2", "transfer2", "cm2", "swing2",
+    "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic1", "carry_p2_1", "settle_up1",
+    "settle_down1", "carry_p1_1", "kick1", "leak1", "drift1", "transfer1", "cm1", "swing1",
+    "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic2", "carry_p2_2", "settle_up2",
+    "settle_down2", "carry_p1_2", "kick2", "leak2", "drift2", "transfer2", "cm2", "swing2",
     "vn_ktc", "vn_amp", "osr"
   };
   real values [COUNT];

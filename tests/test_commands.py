@@ -259,6 +259,7 @@ def test_signoff_run_prints_only_figures_after_a_rerun(tmp_path, monkeypatch, ca
 
     monkeypatch.setattr(convert.spice, "run", run)
     monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
+    monkeypatch.setattr(convert, "against_model", lambda data, din, vdd, decoded, folder: {"model_fs": 0.29, "diff_fs": 0.01})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIN", "0.3")
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -266,5 +267,6 @@ def test_signoff_run_prints_only_figures_after_a_rerun(tmp_path, monkeypatch, ca
     out, err = capsys.readouterr()
     assert calls == [False, True]
     assert err == ""
-    assert [line.split(" = ")[0] for line in out.splitlines()] == ["decoded_fs", "err_fs", "cm_mv", "power_uw"]
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["decoded_fs", "err_fs", "cm_mv", "power_uw",
+                                                                   "model_fs", "diff_fs"]
     assert "full guard" in (tmp_path / "convert_rerun.txt").read_text()

@@ -217,3 +217,42 @@ def test_dynamic_range_from_the_small_signal_line():
     assert amplitude.dynamic_range(levels, [-18, -8, 2, 12, 70]) == pytest.approx(82.0)
     with pytest.raises(measure.MeasureError):
         amplitude.dynamic_range(levels, [-18, -8, -2, 50, 70])
+
+
+def _phased_record(clocks, vdd=1.2, period=1 / 2.56e6):
+    """Phases as the modulator makes them, every waveform a staircase that steps each half clock,
+    so that a sample names the half clock it was taken in."""
+    time = np.arange(0, (clocks + 2) * period, 1e-9)
+    phase = (time / period) % 1
+    half = np.floor(2 * time / period)
+    p1 = np.where((phase > 0.5) & (phase < 0.98), vdd, 0.0)
+    p2 = np.where((phase > 0.01) & (phase < 0.48) & (time > period), vdd, 0.0)
+    decided = np.floor(time / period - 0.53).astype(int)
+    d = np.where((decided >= 0) & (decided % 3 == 0), vdd, 0.0)
+    record = {"time": time, "v(xdut.p1)": p1, "v(xdut.p2)": p2, "v(d)": d, "v(db)": vdd - d,
+              "v(inp)": 0.6 + 1e-3 * half, "v(inn)": 0.6 - 1e-3 * half}
+    for stage in (1, 2):
+        record[f"v(xdut.o{stage}p)"] = 0.6 + stage * 1e-3 * half
+        record[f"v(xdut.o{stage}n)"] = 0.6 - stage * 1e-3 * half
+        record[f"v(xdut.xint{stage}.xp)"] = 0.6 + stage * 1e-5 * half
+        record[f"v(xdut.xint{stage}.xn)"] = 0.6
+    return record
+
+
+def test_clock_samples_take_each_phase_end():
+    samples = model.clock_samples(_phased_record(20), 1.2, 4, 8)
+    clocks = np.arange(4, 12)
+    # strobe k opens p1 in half clock 2k + 1, whose p2 is half clock 2k + 2
+    assert np.allclose(samples["u"], 2e-3 * (2 * clocks + 1))
+    assert np.allclose(samples["vo2_p1"], 4e-3 * (2 * clocks + 1))
+    assert np.allclose(samples["vo1"], 2e-3 * (2 * clocks + 2))
+    assert np.allclose(samples["vx2"], 2e-5 * (2 * clocks + 2))
+    assert samples["vo1_before"] == pytest.approx(2e-3 * (2 * 3 + 2))
+    assert np.allclose(samples["cm1"], 0.6)
+    assert list(samples["y"]) == [1 if clock % 3 == 0 else -1 for clock in clocks]
+    assert list(samples["y_last"]) == [1 if clock % 3 == 0 else -1 for clock in clocks - 1]
+
+
+def test_clock_samples_refuse_a_short_record():
+    with pytest.raises(measure.MeasureError, match="strobes"):
+        model.clock_samples(_phased_record(10), 1.2, 4, 8)
