@@ -67,6 +67,10 @@ signoff: netlists
 crossings: netlists $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/crossings.py $(if $(filter 0,$(CONVERT)),--no-convert)
 
+# SNDR against amplitude on the model at each corner, recorded in doc/records/sndr_amplitude.csv
+amplitude: netlists layout model $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/amplitude.py
+
 # long records and the datasheet, by hand and not in CI
 # The records simulate the cells and the typical header of a sign-off convert run at tt, so the
 # first integrator is its extraction. The header's own din is dropped so that each deck's din holds.
