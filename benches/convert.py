@@ -104,21 +104,41 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     return {"decoded_fs": decoded, "err_fs": abs(decoded - din), "cm_mv": cm, "power_uw": power * 1e6}
 
 
+class FitError(measure.MeasureError):
+    """The model's parameters could not be fitted to the transient."""
+
+
 def against_model(data, din, vdd, decoded, folder):
     """The model at the same corner and din, with its parameters from this transient's own decoded
     window and the netlist's capacitors, decoded the same way."""
     folder = Path(folder)
     corner = model.environment_corner()
     caps = model.capacitors(folder)
-    samples = model.clock_samples(data, vdd, SETTLE, TAPS)
-    # The amplifier's own noise is not in a transient, and it moves a 128-tap decode by about
-    # 3e-5 of full scale, so only Cs1's kT/C goes in.
-    params, quality = model.fit(samples, caps, corner["vfs"], vdd / 2, model.ktc_noise(caps["cs1"], corner["temp"]), 0.0)
+    try:
+        samples = model.clock_samples(data, vdd, SETTLE, TAPS)
+        # The amplifier's own noise is not in a transient, and it moves a 128-tap decode by about
+        # 3e-5 of full scale, so only Cs1's kT/C goes in.
+        params, quality = model.fit(samples, caps, corner["vfs"], vdd / 2,
+                                    model.ktc_noise(caps["cs1"], corner["temp"]), 0.0)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
     model.write_params(params, folder / "params.txt", comment=f"convert at din = {din}, fitted from its own transient\n"
                        + " ".join(f"{name}={value:.3g}" for name, value in quality.items()))
     bits = model.simulate(folder / "params.txt", np.full(SETTLE + TAPS, din), seed=1, folder=folder)
     decoded_model = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
     return {"model_fs": decoded_model, "diff_fs": abs(decoded_model - decoded)}
+
+
+def compared(data, din, vdd, decoded, folder):
+    """against_model, or where the model cannot be fitted to this transient, a diff_fs of one full
+    scale, which fails the agreement row, with the reason in model_failed.txt. A circuit fault
+    that runs the loop away can leave no model to fit, and the transistors' own figures must still
+    be printed for it to be caught. A simulation that fails still fails the run."""
+    try:
+        return against_model(data, din, vdd, decoded, folder)
+    except FitError as error:
+        (Path(folder) / "model_failed.txt").write_text(f"{error}\n")
+        return {"diff_fs": 1.0}
 
 
 def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
@@ -140,7 +160,7 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
                           folder, lambda text: report(f"{name}: {text}"))
             data = measure.read_wrdata(folder / "convert.dat", VECTORS)
             results[din] = reduce(data, din, 1.2)
-            results[din].update(against_model(data, din, 1.2, results[din]["decoded_fs"], folder))
+            results[din].update(compared(data, din, 1.2, results[din]["decoded_fs"], folder))
             report(f"{name}: done in {cpu:.0f} s of CPU")
         except measure.MeasureError as error:
             results[din] = error
@@ -225,7 +245,7 @@ def main():
                 lambda text: (folder / "convert_rerun.txt").write_text(text + "\n"))
         data = measure.read_wrdata(folder / "convert.dat", VECTORS)
         figures = reduce(data, din, vdd)
-        figures.update(against_model(data, din, vdd, figures["decoded_fs"], folder))
+        figures.update(compared(data, din, vdd, figures["decoded_fs"], folder))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return

@@ -18,7 +18,7 @@ import noise  # noqa: E402
 from pulmira import measure, model, spice  # noqa: E402
 
 PERIOD = 390.625e-9
-SETTLE, FIT = 24, 96
+SETTLE, FIT = 16, 64
 CLOCKS = 65536
 TONE = 2187.5
 AMPLITUDE = 0.5
@@ -33,8 +33,8 @@ VECTORS = convert.VECTORS + ["v(xdut.xint1.cm)", "v(xdut.xint2.cm)"]
 SINE = ("vip ips 0 sin({{vcm}} {{0.3*{amplitude}}} {frequency} 0)\n"
         "vin ins 0 sin({{vcm}} {{-0.3*{amplitude}}} {frequency} 0)")
 
-# The second integrator's frozen copy alone, held at the levels of the transient's last, long p2.
-NOISE_FIXTURE = """
+# Both integrators' frozen p2 copy alone, held at the levels of the transient's last, long p2.
+STATIC_FIXTURE = """
 .include "{root}/spice/pulmira.spice"
 .param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
 vdd vdd 0 {{vdd}}
@@ -79,7 +79,7 @@ def static_deck(levels):
         control += [f"alter vh{stage}p dc = {plus:.7f}", f"alter vh{stage}n dc = {minus:.7f}"]
     control += [".endc", ".end", ""]
     return "\n".join(["* amplifier curves and noise at this corner", spice.netlist(ROOT, convert.CELLS),
-                      NOISE_FIXTURE.format(root=ROOT, **{name: f"{value:.6f}" for name, value in levels.items()}),
+                      STATIC_FIXTURE.format(root=ROOT, **{name: f"{value:.6f}" for name, value in levels.items()}),
                       spice.header(), *control])
 
 

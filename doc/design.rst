@@ -178,8 +178,8 @@ Every parameter comes from the corner that the model is judged at, through the m
   phase closed. A CI2 drawn at a tenth of its size reads as c2 = 3.98 and fails sndr.
 - The settled curve and the swing of each amplifier from DC sweeps of the frozen p2 copy
   (benches/static_p2.inc), held at the levels that a transient reaches, over +-12 mV at its input.
-- cp, leak, drift, transfer and the settling terms from a 96-clock transient of the whole
-  modulator on a -6 dBFS sine at fs/96, after 24 clocks, which then stops in a long p2.
+- cp, leak, drift, transfer and the settling terms from a 64-clock transient of the whole
+  modulator on a -6 dBFS sine at fs/64, after 16 clocks, which then stops in a long p2.
 - The amplifier noise from .noise of the frozen copy at those levels (as the noise bench), and
   kT/C from the simulated Cs1 at the corner's temperature.
 

@@ -150,6 +150,12 @@ def clock_samples(data, vdd, first, count, inputs=("v(inp)", "v(inn)")):
     Returns a dict of arrays of `count` clocks, and the state before the first clock (the end of
     the p2 before its strobe).
     """
+    needed = ["time", "v(xdut.p1)", "v(xdut.p2)", "v(d)", "v(db)", *inputs]
+    needed += [f"v(xdut.{node})" for stage in (1, 2)
+               for node in (f"o{stage}p", f"o{stage}n", f"xint{stage}.xp", f"xint{stage}.xn")]
+    missing = [name for name in needed if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the record lacks {', '.join(missing)}")
     time = data["time"]
     strobes = benches.strobes(time, data["v(xdut.p1)"], vdd)
     if strobes.size < first + count + 1:
@@ -375,8 +381,9 @@ def environment_corner():
 # capacitors of the netlist
 
 # Each integrator twice: with every switch open and the output driven, the summing node takes
-# CI's current, and with p2 and d high and vrefp driven, it takes Cs's through the switches.
-# The summing nodes and amplifier inputs are held by sources, so nothing else reaches them.
+# CI's current, and with p2 high and both reference pins driven, it takes Cs's through the
+# switches, whichever level the DAC picks. The summing nodes and amplifier inputs are held by
+# sources, so nothing else reaches them.
 _CAPACITORS = """
 .include "{root}/spice/pulmira.spice"
 vdd vdd 0 {{vdd}}
@@ -385,7 +392,7 @@ vmid mid 0 {{vcm}}
 vrn vrefn 0 {{vrefn}}
 vrp vrefp 0 {{vrefp}}
 vdrive_ci drive_ci 0 dc {{vcm}} ac 1
-vdrive_cs drive_cs 0 dc {{vrefp}} ac 1
+vdrive_cs drive_cs 0 dc {{vcm}} ac 1
 
 * CI1, CI2: phases low, output driven
 xci1 mid mid drive_ci mid 0 high 0 high 0 high 0 high 0 high vrefp vrefn mid mid vdd 0 sum_ci1 mid mid mid mid integ1_core
@@ -393,10 +400,10 @@ vsum_ci1 sum_ci1 0 {{vcm}}
 xci2 mid mid drive_ci mid sum_ci2 mid 0 high 0 high 0 high 0 high 0 high vrefp vrefn mid vdd 0 integ2_network
 vsum_ci2 sum_ci2 0 {{vcm}}
 
-* Cs1, Cs2: p2, p2d and d high, vrefp driven
-xcs1 mid mid mid mid high 0 0 high 0 high high 0 high 0 drive_cs vrefn mid mid vdd 0 sum_cs1 mid mid mid mid integ1_core
+* Cs1, Cs2: p2, p2d and d high, both references driven
+xcs1 mid mid mid mid high 0 0 high 0 high high 0 high 0 drive_cs drive_cs mid mid vdd 0 sum_cs1 mid mid mid mid integ1_core
 vsum_cs1 sum_cs1 0 {{vcm}}
-xcs2 mid mid mid mid sum_cs2 mid high 0 0 high 0 high high 0 high 0 drive_cs vrefn mid vdd 0 integ2_network
+xcs2 mid mid mid mid sum_cs2 mid high 0 0 high 0 high high 0 high 0 drive_cs drive_cs mid vdd 0 integ2_network
 vsum_cs2 sum_cs2 0 {{vcm}}
 """
 

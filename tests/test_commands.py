@@ -270,3 +270,32 @@ def test_signoff_run_prints_only_figures_after_a_rerun(tmp_path, monkeypatch, ca
     assert [line.split(" = ")[0] for line in out.splitlines()] == ["decoded_fs", "err_fs", "cm_mv", "power_uw",
                                                                    "model_fs", "diff_fs"]
     assert "full guard" in (tmp_path / "convert_rerun.txt").read_text()
+
+
+def test_convert_prints_a_failing_agreement_when_the_model_cannot_be_fitted(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(convert.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
+    monkeypatch.setattr(convert.model, "capacitors", lambda folder: {"cs1": 2e-12, "ci1": 1e-11, "cs2": 1e-12, "ci2": 2.5e-12})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIN", "0.3")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    # the record has no summing nodes, so the fit cannot be made
+    convert.main()
+    out, _ = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["diff_fs"]) == 1.0 and float(figures["err_fs"]) < 0.02
+    assert (tmp_path / "model_failed.txt").read_text().strip()
+
+
+def test_convert_fails_when_the_capacitor_run_fails(tmp_path, monkeypatch):
+    def broken(folder):
+        raise MeasureError("ngspice failed on capacitors.sp: Error")
+
+    monkeypatch.setattr(convert.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
+    monkeypatch.setattr(convert.model, "capacitors", broken)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIN", "0.3")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        convert.main()
