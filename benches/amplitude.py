@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from pulmira import measure, model  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
-AMPLITUDES = np.arange(-100, 0.1, 5.0)
+AMPLITUDES = np.sort(np.concatenate((np.arange(-100, 0.1, 5.0), [-6.0, -3.0])))
 CLOCKS, TONE = 65536, 2187.5
 RUNS = ROOT / "build/records/model"
 RECORD = ROOT / "doc/records/sndr_amplitude.csv"
