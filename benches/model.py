@@ -59,21 +59,23 @@ def transient(folder):
     return measure.read_wrdata(Path(folder) / "params.dat", VECTORS)
 
 
-# far enough to saturate either amplifier at every corner, fine enough for the curve inside 0.5 V
-SWEEP = np.arange(-12e-3, 12.01e-3, 0.75e-3)
+# Differential inputs about zero, dense where the output stays inside 0.5 V and far enough out to
+# saturate either amplifier at every corner.
+SWEEP = np.concatenate(([-12e-3, -9.5e-3, -7.5e-3], np.arange(-6e-3, 6.01e-3, 0.75e-3), [7.5e-3, 9.5e-3, 12e-3]))
 
 
 def static_deck(levels):
     """The first amplifier's noise at the held levels, then DC sweeps of each frozen amplifier's
-    differential input about them."""
+    differential input about zero, at the held input common mode."""
     # noise first, since ngspice numbers its plots across analyses
     control = [".control", "op", "print v(so1p) v(so1n)", "option itl1=1000 itl2=1000",
                "noise v(g1p,g1n) vsin dec 40 10 1g", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                "wrdata noise.dat onoise_spectrum"]
     for stage in (1, 2):
         plus, minus = levels[f"x{stage}p"], levels[f"x{stage}n"]
+        middle = (plus + minus) / 2
         for offset in SWEEP:
-            control += [f"alter vh{stage}p dc = {plus + offset / 2:.7f}", f"alter vh{stage}n dc = {minus - offset / 2:.7f}", "op",
+            control += [f"alter vh{stage}p dc = {middle + offset / 2:.7f}", f"alter vh{stage}n dc = {middle - offset / 2:.7f}", "op",
                         f"let vx = v(s{stage}p) - v(s{stage}n)", f"let vo = v(so{stage}p) - v(so{stage}n)",
                         f"echo sweep{stage} $&vx $&vo"]
         control += [f"alter vh{stage}p dc = {plus:.7f}", f"alter vh{stage}n dc = {minus:.7f}"]

@@ -177,7 +177,9 @@ Every parameter comes from the corner that the model is judged at, through the m
 - Cs1, CI1, Cs2 and CI2 from an AC run of both integrators' netlists, with the switches of one
   phase closed. A CI2 drawn at a tenth of its size reads as c2 = 3.98 and fails sndr.
 - The settled curve and the swing of each amplifier from DC sweeps of the frozen p2 copy
-  (benches/static_p2.inc), held at the levels that a transient reaches, over +-12 mV at its input.
+  (benches/static_p2.inc), held at the levels that a transient reaches, over +-12 mV of
+  differential input about zero. A sweep that does not saturate the output only lowers the swing
+  that the model allows.
 - cp, leak, drift, transfer and the settling terms from a 64-clock transient of the whole
   modulator on a -6 dBFS sine at fs/64, after 16 clocks, which then stops in a long p2.
 - The amplifier noise from .noise of the frozen copy at those levels (as the noise bench), and
@@ -190,11 +192,11 @@ clocks, since that record already holds them, and the amplifier noise is left ou
 
 Before the DC sweeps, the settled curve came from the ends of p1 alone. At slow the first
 amplifier has not settled there either, so the fit read a gain of 30 dB with a strong droop and
-the model gave 55 dB. The frozen copy reads 39.0 dB at slow, flat to 0.4 V of output, and the
-model now gives 74.3 dB there (doc/failures.rst).
+the model gave 55 dB. The frozen copy reads 39.0 dB at slow, flat to 0.4 V of output
+(doc/failures.rst).
 
-The model bench's figures (signoff sim of the model bench at each corner, extracted first integrator,
-the transient's parameters from transistors and the SNDR from the model):
+The model bench's figures below come from signoff sim of the model bench at each corner on the
+committed sources (extracted first integrator for every transistor run, SNDR from the model):
 
 .. list-table::
    :header-rows: 1
@@ -206,26 +208,35 @@ the transient's parameters from transistors and the SNDR from the model):
      - Noise (uV)
      - sndr_db (model)
    * - tt
-     - 0.2003, 0.4005
-     - 38.4, 38.5
-     - 0.64, 0.63
+     - 0.2005, 0.4005
+     - 38.5, 38.6
+     - 0.61, 0.62
      - 13.9
-     - 77.9
+     - 77.0
    * - slow
-     - 0.2003, 0.4004
+     - 0.2004, 0.4004
      - 39.0, 39.3
-     - 0.68, 0.66
+     - 0.64, 0.65
      - 13.3
-     - 74.3
+     - 74.7
    * - fast
-     - 0.2003, 0.4005
-     - 37.1, 36.8
-     - 0.55, 0.53
-     - 15.4
-     - 72.1
+     - 0.2005, 0.4005
+     - 37.3, 37.2
+     - 0.52, 0.52
+     - 15.3
+     - 71.9
 
-At fast the outputs have the least room, and the gain at 0.44 V of output (the first integrator's
-largest swing on the -6 dBFS tone) is down to about 35 dB, so distortion sets the figure there.
-The seed moves the SNDR by up to about 0.8 dB (76.7 to 78.3 dB at tt over seeds 1 to 3, model
-runs by hand), and at tt noise dithers the ideal loop's tones, which is why 77.9 dB reads above
-the noiseless 77.3 dB.
+At fast the outputs have the least room, and the first amplifier's gain at 0.44 V of output (the
+first integrator's largest swing on the -6 dBFS tone) is down to about 35 dB. The figure also
+depends on the record that the settling terms are fitted to and on the sweep: with 96 fitted
+clocks after 24 and the sweep centred on the held input, the same bench read 77.9, 74.3 and
+72.1 dB, and with 64 clocks 77.8, 73.4 and 73.5 dB (signoff sim at each corner), and the
+seed moves the SNDR by up to about 0.8 dB (76.7 to 78.3 dB at tt over seeds 1 to 3, model runs by
+hand with the 96-clock parameters). At tt noise dithers the ideal loop's tones, which is why the
+figure can read above the noiseless 77.3 dB.
+
+SNDR against input amplitude on the model at each corner is recorded by `make amplitude` in
+doc/records/sndr_amplitude.csv. It peaks at 77.6 dB (tt, -6 dBFS), 74.9 dB (slow, -5 dBFS) and
+73.3 dB (fast, -6 dBFS), and the small-signal line gives a dynamic range of 77.8, 73.4 and
+73.1 dB. Its -6 dBFS points are 0.501 of full scale, not the bench's 0.5, and read 77.6, 74.1 and
+73.3 dB. At 0 dBFS the loop overloads (46, 52 and 30 dB).

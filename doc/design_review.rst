@@ -26,8 +26,9 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - Likely miss
      - Gain target of 36 dB at slow and a distortion budget of -80 dBc. The model adds kT/C noise
        at its input.
-     - model.sndr_db at every corner: 77.9 dB at tt, 74.3 dB at slow and 72.1 dB at fast (model,
-       parameters from the extracted first integrator at each corner). The 8192-clock
+     - model.sndr_db at every corner: 77.0 dB at tt, 74.7 dB at slow and 71.9 dB at fast (model,
+       parameters from the extracted first integrator at each corner, signoff sim of the model
+       bench). The 8192-clock
        transistor tone at typical against the model is a make target (make tone).
    * - With the CMFB bias tied to vcm the output common mode lands near vdd/2, 30 mV off at each
        supply end before process.
@@ -52,7 +53,7 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - The model reads Cs1, CI1, Cs2 and CI2 from the simulated netlist, and limits each output at
        the swing of its amplifier's DC sweep, without which a one-bit loop does not see c2.
      - The [[fault]] tests/faults/ci2_tenth.patch must fail spec:sndr (c2 reads 3.98 and the model
-       gives -22 dB at tt, hand run in a patched copy), and a model test.
+       gives -22, 45 and -22 dB at tt, slow and fast, signoff sim in a patched copy), and a model test.
    * - The offset share of the DC error held only at 1 sigma, and no corner row carries mismatch.
      - Likely miss
      - Amplifier 1 input devices of 6.5 um2 (three units) and the offset budgeted at 3 sigma.

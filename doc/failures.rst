@@ -281,7 +281,7 @@ fit read a negative inverse gain with a large droop, 3 to 5 mV rms of error, and
 38 dB, then to 55 dB once the settled curve and the settling terms were fitted together. DC sweeps
 of the frozen p2 copy at the transient's held levels now give the settled curve: 39.0 dB at slow,
 flat to 0.4 V of output. The transient gives only what is not settled, and the model reads
-74.3 dB at slow (model bench, signoff sim at slow, extracted first integrator).
+74.3 dB at slow (model bench with 96 fitted clocks, signoff sim at slow, extracted first integrator).
 
 A CI2 at a tenth of its size left the ideal model's bits unchanged
 ------------------------------------------------------------------
@@ -305,3 +305,17 @@ terms on the convert transient still took more than a millionth off its squared 
 of 40 rounds, as the two carry terms traded against each other. It settles in about 100 rounds.
 The fit now allows 200 and, past them, accepts a fit whose last ten rounds took off less than a
 thousandth.
+
+Two planted faults stopped the benches instead of failing a row
+---------------------------------------------------------------
+The first whole CI with the model found both planted faults uncaught, because the benches exited
+instead of printing a failing figure, and the sign-off tool counts that as an error, not as a
+catch. With the second DAC swapped, the capacitor run drove vrefp with d high and so reached Cs2
+through no switch (cs2 read 1e-22 F), and convert stopped before printing err_fs. The capacitor run
+now drives both reference pins, and a model that cannot be fitted to a runaway transient gives
+diff_fs = 1 with its reason in model_failed.txt, while a failed simulation still stops the run.
+With CI2 at a tenth, the frozen second amplifier held at the levels of a saturated loop gained only
+about 16 dB about those levels, so its DC sweep never reached 0.4 V and the model bench refused the
+curve. The sweep now runs about zero differential input at the held common mode, the curve is
+fitted over what the sweep covers, and the model's output stops at the sweep's largest output.
+The fault now reads -22, 45 and -22 dB at tt, slow and fast (signoff sim in a patched copy).

@@ -227,11 +227,14 @@ def curve_columns(vo, cm, vmid):
 
 
 def fit_curve(vo, vx, cm, vmid, stage, limit=0.5):
-    """Settled curve of one amplifier from a DC sweep, over outputs up to `limit` differential."""
+    """Settled curve of one amplifier from a DC sweep, over outputs up to `limit` differential.
+    A sweep that does not reach the limit is fitted over what it covers; the model's output stops
+    at the largest output of the sweep, so a short sweep only makes the model more pessimistic."""
     vo, vx = np.asarray(vo, float), np.asarray(vx, float)
     inside = np.abs(vo) <= limit
-    if inside.sum() < 12 or vo[inside].max() < 0.8 * limit or vo[inside].min() > -0.8 * limit:
-        raise measure.MeasureError(f"stage {stage}: the DC sweep does not reach +-{0.8 * limit:g} V at the output")
+    if inside.sum() < 12:
+        raise measure.MeasureError(f"stage {stage}: {inside.sum()} points of the DC sweep lie within "
+                                   f"+-{limit:g} V at the output, 12 are needed")
     curve, rms = _solve(list(curve_columns(vo[inside], cm, vmid).T), vx[inside], CURVE, f"stage {stage} DC curve")
     return curve, rms
 

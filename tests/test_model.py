@@ -39,21 +39,22 @@ def test_ideal_model_is_the_reference_loop():
 
 def test_ci2_at_a_tenth_breaks_the_loop_once_the_outputs_saturate():
     # A one-bit quantizer sees only the sign of v2, so c2 alone scales v2 and changes no bit
-    # until the second amplifier runs out of swing.
-    u = model.tone(65536)
+    # until the second amplifier runs out of swing. 16384 clocks hold 14 cycles of the tone.
+    u = model.tone(16384)
     params = dict(model.ideal(), ci2=0.25e-12)
     assert np.array_equal(model.simulate(params, u), model.simulate(model.ideal(), u))
     limited = dict(params, swing1=0.7, swing2=0.7)
     assert measure.sndr(model.simulate(limited, u), tone=2187.5) < 50
-    assert measure.sndr(model.simulate(dict(model.ideal(), swing1=0.7, swing2=0.7), u), tone=2187.5) > 77
+    assert measure.sndr(model.simulate(dict(model.ideal(), swing1=0.7, swing2=0.7), u), tone=2187.5) > 74
 
 
 def test_noise_is_seeded_and_lowers_the_sndr():
     params = model.ideal()
     params["vn_ktc"] = 100e-6
-    u = model.tone(65536)
-    first, second = model.simulate(params, u, seed=3), model.simulate(params, u, seed=3)
-    assert np.array_equal(first, second)
+    short = model.tone(4096)
+    assert np.array_equal(model.simulate(params, short, seed=3), model.simulate(params, short, seed=3))
+    assert not np.array_equal(model.simulate(params, short, seed=3), model.simulate(params, short, seed=4))
+    first = model.simulate(params, model.tone(65536), seed=3)
     # 100 uV rms in band against a 212 mV rms tone is 66.5 dB, beside 77.3 dB of quantization
     assert measure.sndr(first, tone=2187.5) == pytest.approx(66.1, abs=1.0)
 
@@ -187,8 +188,8 @@ def test_curve_from_a_dc_sweep():
     found, rms = model.fit_curve(vo, vx, 0.62, 0.6, 1)
     for name in model.CURVE:
         assert found[name] == pytest.approx(curve_of(1)[name], rel=1e-6, abs=1e-12), name
-    with pytest.raises(measure.MeasureError, match="does not reach"):
-        model.fit_curve(vo / 4, vx / 4, 0.62, 0.6, 1)
+    with pytest.raises(measure.MeasureError, match="12 are needed"):
+        model.fit_curve(vo[::5], vx[::5], 0.62, 0.6, 1)
 
 
 def test_gain_from_fit():

@@ -74,6 +74,9 @@ Everything is set up and run by two commands on a fresh machine with the tools b
 | `python3 benches/power.py` | power at typical by block, from one supply a block |
 | `make model` | compiles the real-number model (model/pulmira.sv) with Icarus into build/model |
 | `make amplitude` | runs the model bench at each corner, then the model over input amplitudes, and writes doc/records/sndr_amplitude.csv |
+| `make dcsweep` | convert at typical over DC inputs from -0.5 to +0.5 of full scale, written to doc/records/dcsweep.csv |
+| `make tone` | 8192 clocks of the -6 dBFS tone on transistors at typical (about 2.7 CPU hours), then the model over the same record, written to doc/records/tone.csv |
+| `make datasheet` | writes doc/datasheet.rst and its plots from a sign-off run (SIGNOFF_RUN, default build/signoff/pulmira) and the records |
 
 `bash .ci/run` does what CI does: it installs the Python packages into build/venv, builds the netlists
 and the layout, runs the tests and then `signoff run` on every configuration in signoff/, after
