@@ -68,15 +68,14 @@ def deck(din, clocks, full=False, inputs=None, pulses=0, stop=None, name="conver
         ".end", ""])
 
 
-def reduce(data, din, vdd, clocks=SETTLE + TAPS):
-    """err_fs, cm_mv and power_uw of one run, from its waveforms."""
+def decisions(data, clocks, vdd):
+    """The strobes and the bit of each of the first `clocks` strobes, read in the middle of the
+    next p2, refused where a decision goes against the second integrator."""
     time = data["time"]
     strobes = benches.strobes(time, data["v(xdut.p1)"], vdd)
     if strobes.size < clocks + 1:
         raise measure.MeasureError(f"only {strobes.size} strobes in the record, {clocks + 1} needed")
     strobes = strobes[:clocks + 1]
-
-    # decisions, read in the middle of the next p2
     at = strobes[:clocks] + 0.75 * PERIOD
     bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
 
@@ -86,6 +85,13 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
     if wrong.size:
         raise measure.MeasureError(f"{wrong.size} of {clocks} strobes decide against v2, the first at "
                                    f"{strobes[wrong[0]] * 1e6:.3f} us with v2 = {v2[wrong[0]] * 1e3:+.0f} mV")
+    return strobes, bits
+
+
+def reduce(data, din, vdd, clocks=SETTLE + TAPS):
+    """err_fs, cm_mv and power_uw of one run, from its waveforms."""
+    time = data["time"]
+    strobes, bits = decisions(data, clocks, vdd)
     decoded = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
 
     # common mode 1 ns before each phase ends, over the decoded window, once the

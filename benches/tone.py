@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import convert  # noqa: E402
-from pulmira import benches, measure  # noqa: E402
+from pulmira import measure  # noqa: E402
 
 FS, BAND = 2.56e6, 10e3
 AMPLITUDE, FREQUENCY = 0.5, 2187.5
@@ -63,21 +63,7 @@ def deck(clocks, guard="basic", amplitude=AMPLITUDE, frequency=FREQUENCY, reltol
 
 def decisions(data, clocks, vdd=1.2):
     """The bits of a run, read as convert.reduce reads them, with its check against v2."""
-    time = data["time"]
-    strobes = benches.strobes(time, data["v(xdut.p1)"], vdd)
-    if strobes.size < clocks + 1:
-        raise measure.MeasureError(f"only {strobes.size} strobes in the record, {clocks + 1} needed")
-    strobes = strobes[:clocks + 1]
-
-    at = strobes[:clocks] + 0.75 * convert.PERIOD
-    bits = measure.bits_from_levels(measure.sample(time, data["v(d)"], at), measure.sample(time, data["v(db)"], at), vdd)
-
-    v2 = measure.sample(time, data["v(xdut.o2p)"] - data["v(xdut.o2n)"], strobes[:clocks] - 1e-9)
-    wrong = benches.wrong_decisions(v2, bits)
-    if wrong.size:
-        raise measure.MeasureError(f"{wrong.size} of {clocks} strobes decide against v2, the first at "
-                                   f"{strobes[wrong[0]] * 1e6:.3f} us with v2 = {v2[wrong[0]] * 1e3:+.0f} mV")
-    return bits
+    return convert.decisions(data, clocks, vdd)[1]
 
 
 def write_bits(path, bits, what):
