@@ -19,46 +19,56 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-The figures below come from the clean-clone CI run of c817837 (`bash .ci/run`, one `signoff run`
-of each configuration), and a sign-off run on this machine of the commit before gave the same
-figures. Every modulator bench simulates the first integrator's core extracted from
-its drawn layout (capacitance only), with the rest of the circuit as schematics with estimated
-wire loads, so the modulator figures are tagged extracted. The real-number model is not built, so
-no figure is from the model.
+The figures below come from the clean-clone CI run of 2da8bbe (`bash .ci/run`, one `signoff run`
+of each configuration). Every transistor bench simulates the first integrator's core extracted
+from its drawn layout (capacitance only), with the rest of the circuit as schematics with
+estimated wire loads, so those figures are tagged extracted. The sign-off tool's own table says
+"on the schematic" for every row, since it names the rest of the circuit. sndr comes from the
+real-number model, whose parameters come from transistor runs of the same corner (extracted).
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0036 / 0.0041 | | | met |
-| convert, the same at every corner | 0.02 FS | 0.0036 / 0.0041 | 0.0109 / 0.0109 | 0.0041 / 0.0041 | met |
-| cm, output common mode through the conversion | 60 mV | 11.5 | 24.5 | 7.6 | met |
-| cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 18.3 worst of 10 | | | met |
-| power, supply and references | 40 uW | 36.3 | (19.1) | (55.6) | met |
-| gain1, first amplifier's DC gain | 30 dB | 38.4 | no figure | 37.7 | open (slow) |
-| gain2, second amplifier's DC gain | 30 dB | 38.8 | 37.6 | 37.6 | met |
-| pm1, first integrator's phase margin | 60 deg | 89.1 | 94.3 | 87.6 | met |
-| pm2, second integrator's phase margin | 45 deg | 88.4 | 94.9 | 86.9 | met |
-| cmfb, error 20 clocks after a 100 mV step | 5 mV | 10.0 | 13.4 | 9.1 | open |
-| startup, clocks from rail 0 / rail 1 | 64 | 2 / 27 | 2 / 27 | 1 / 26 | met |
-| noise, in-band input-referred at 85 C (estimate) | 20 uV | 15.3 | 15.7 | 15.3 | met |
-| switch, Cs1 sampling residual at slow | -80 dB | | -95.3 | | met |
-| step_residual, first integrator at the end of p2 | 0.5 % | | 11.1 | | open |
-| step_peak, peak over quiescent current at the step | 3 | | 1.36 | | open |
-| sndr and agree | 70 dB, 0.01 FS | | | | open (model not built) |
+| Row | Limit | tt | slow | fast | Tag | Status |
+|---|---|---|---|---|---|---|
+| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0036 / 0.0041 | | | extracted | met |
+| convert, the same at every corner | 0.02 FS | 0.0036 / 0.0041 | 0.0109 / 0.0109 | 0.0041 / 0.0041 | extracted | met |
+| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 77.0 | 74.7 | 71.9 | model | met |
+| sndr_stretch | 76 dB | 77.0 | 74.7 | 71.9 | model | stretch, met at tt only |
+| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0 / 0.0005 | 0.0005 / 0 | 0.0005 / 0 | model and extracted | met |
+| cm, output common mode through the conversion | 60 mV | 11.5 | 24.5 | 7.6 | extracted | met |
+| cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 18.3 worst of 10 | | | extracted | met |
+| power, supply and references | 40 uW | 36.3 | (19.1) | (55.6) | extracted | met |
+| gain1, first amplifier's DC gain | 30 dB | 38.4 | no figure | 37.7 | extracted | open (slow) |
+| gain2, second amplifier's DC gain | 30 dB | 38.8 | 37.6 | 37.6 | extracted | met |
+| pm1, first integrator's phase margin | 60 deg | 89.1 | 94.3 | 87.6 | extracted | met |
+| pm2, second integrator's phase margin | 45 deg | 88.4 | 94.9 | 86.9 | extracted | met |
+| cmfb, error 20 clocks after a 100 mV step | 5 mV | 10.0 | 13.4 | 9.1 | extracted | open |
+| startup, clocks from rail 0 / rail 1 | 64 | 2 / 27 | 2 / 27 | 1 / 26 | extracted | met |
+| noise, in-band input-referred at 85 C (estimate) | 20 uV | 15.3 | 15.7 | 15.3 | extracted | met |
+| switch, Cs1 sampling residual at slow | -80 dB | | -95.3 | | extracted | met |
+| step_residual, first integrator at the end of p2 | 0.5 % | | 11.1 | | extracted | open |
+| step_peak, peak over quiescent current at the step | 3 | | 1.36 | | extracted | open |
 
 Power in brackets is printed for information; the row holds at typical. The drawn core
 (signoff/integ1.toml) signs off: DRC clean, LVS matched, 131,865 um2, and pm1 of 88.9 (tt), 92.4
 (slow) and 87.6 deg (fast) on its own loop bench, extracted. Its planted fault (one CI1 unit's top
-plate left unwired) fails LVS. The clock generator's rows and the quantizer's are met at every
-corner (own rows in signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst.
-Everything that is not met is listed, with its reason, in signoff/pending.
+plate left unwired) fails LVS. In signoff/pulmira.toml the swapped second DAC fails convert_tt, and
+CI2 drawn at a tenth of its size fails sndr (the model reads c2 = 3.98 from the netlist). The
+clock generator's rows and the quantizer's are met at every corner (own rows in
+signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst. Everything that is not
+met is listed, with its reason, in signoff/pending. The model, its parameters and its records are
+described in doc/design.rst (Real-number model), the changes from the 1 V original in
+doc/porting.rst, and the IP's figures in doc/datasheet.rst.
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
 One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
-inputs, gear integration), against the 3 CPU minutes that the plan allows. The whole `.ci/run` on
-a clean clone of c817837 with an empty HOME took 4,326 s of user and sys CPU (758 s wall on 8
-cores, which is about 36 minutes on 2 cores by its CPU time) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN
-for signoff/pulmira.toml, whose open rows are all in signoff/pending.
+inputs, gear integration), against the 3 CPU minutes that the plan allows, and one model bench
+run about 90 s. The whole `.ci/run` on a clean clone of 2da8bbe with an empty HOME took 6,470 s
+of user and sys CPU (1,156 s wall on 8 cores, while one 8192-clock transistor run of `make tone`
+shared the machine). The same CI on fef9e59, whose benches differ only in a shared decision
+reader, took 5,844 s under the same load, so the figure moves by about 10 % from run to run on
+this machine. Both stay under the 7,000 s limit, with little margin. Each exited 0: SIGNOFF PASS
+for signoff/integ1.toml and SIGNOFF OPEN for signoff/pulmira.toml, whose open rows are all in
+signoff/pending.
 
 ## Getting started
 
