@@ -240,3 +240,10 @@ doc/records/sndr_amplitude.csv. It peaks at 77.6 dB (tt, -6 dBFS), 74.9 dB (slow
 73.3 dB (fast, -6 dBFS), and the small-signal line gives a dynamic range of 77.8, 73.4 and
 73.1 dB. Its -6 dBFS points are 0.501 of full scale, not the bench's 0.5, and read 77.6, 74.1 and
 73.3 dB. At 0 dBFS the loop overloads (46, 52 and 30 dB).
+
+The 8192-clock transistor tone at typical (`make tone`, extracted first integrator, 10,160 s of
+one core with a timestep guard every 0.25 ns from 2 to 16 ns after each rising clock edge) reads
+76.7 dB, and the model over the same record and tone 77.7 dB (doc/records/tone.csv). A record
+this short holds 32 in-band bins, so both figures are coarse. Two earlier attempts at this run,
+with the fixture's guard and with convert's full guard, stopped with "timestep too small" at clocks
+2930 and 828.
