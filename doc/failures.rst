@@ -319,3 +319,11 @@ about 16 dB about those levels, so its DC sweep never reached 0.4 V and the mode
 curve. The sweep now runs about zero differential input at the held common mode, the curve is
 fitted over what the sweep covers, and the model's output stops at the sweep's largest output.
 The fault now reads -22, 45 and -22 dB at tt, slow and fast (signoff sim in a patched copy).
+
+The 8192-clock transistor tone stopped twice
+--------------------------------------------
+The first two runs of `make tone` stopped with "timestep too small" during the latch's
+regeneration, 8 to 9 ns after a rising clock edge: with the fixture's guard at clock 2930 and with
+convert's full guard at clock 828. The tone deck now puts a breakpoint every 0.25 ns from 2 to 16 ns
+after each rising edge, and the third run went through all 8192 clocks (10,160 s of one core,
+76.7 dB, doc/records/tone.csv).
