@@ -195,8 +195,9 @@ amplifier has not settled there either, so the fit read a gain of 30 dB with a s
 the model gave 55 dB. The frozen copy reads 39.0 dB at slow, flat to 0.4 V of output
 (doc/failures.rst).
 
-The model bench's figures below come from signoff sim of the model bench at each corner on the
-committed sources (extracted first integrator for every transistor run, SNDR from the model):
+The model bench's figures below come from signoff sim of the model bench at each corner, and the
+clean-clone CI run of 2da8bbe gave the same sndr_db (extracted first integrator for every
+transistor run, SNDR from the model):
 
 .. list-table::
    :header-rows: 1

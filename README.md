@@ -62,7 +62,7 @@ doc/porting.rst, and the IP's figures in doc/datasheet.rst.
 
 One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
 inputs, gear integration), against the 3 CPU minutes that the plan allows, and one model bench
-run about 90 s. The whole `.ci/run` on a clean clone of 2da8bbe with an empty HOME took 6,470 s
+run under 100 s (92 s by hand with the earlier 96-clock fit). The whole `.ci/run` on a clean clone of 2da8bbe with an empty HOME took 6,470 s
 of user and sys CPU (1,156 s wall on 8 cores, while one 8192-clock transistor run of `make tone`
 shared the machine). The same CI on fef9e59, whose benches differ only in a shared decision
 reader, took 5,844 s under the same load, so the figure moves by about 10 % from run to run on
