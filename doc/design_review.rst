@@ -158,7 +158,7 @@ found.
        startup runs of 128 clocks, a timestep guard only across the latch's regeneration, and
        steps of up to 20 ns in the convert deck. One convert run at slow takes about 120 s of CPU
        (hand runs of the sign-off decks), one model bench run about 90 s, and the clean-clone CI
-       5,844 to 6,470 s with the model and its fault (README).
+       5,844 to 6,470 s with the model and its fault (README, 6,212 s on fa391eb).
      - CPU of one slow convert run and of the whole CI, in the README.
    * - The drawn cell would have had no port for cm, so the frozen loop copy could not hold it.
      - Blocks

@@ -62,13 +62,14 @@ doc/porting.rst, and the IP's figures in doc/datasheet.rst.
 
 One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
 inputs, gear integration), against the 3 CPU minutes that the plan allows, and one model bench
-run under 100 s (92 s by hand with the earlier 96-clock fit). The whole `.ci/run` on a clean clone of 2da8bbe with an empty HOME took 6,470 s
-of user and sys CPU (1,156 s wall on 8 cores, while one 8192-clock transistor run of `make tone`
-shared the machine). The same CI on fef9e59, whose benches differ only in a shared decision
-reader, took 5,844 s under the same load, so the figure moves by about 10 % from run to run on
-this machine. Both stay under the 7,000 s limit, with little margin. Each exited 0: SIGNOFF PASS
-for signoff/integ1.toml and SIGNOFF OPEN for signoff/pulmira.toml, whose open rows are all in
-signoff/pending.
+run under 100 s (92 s by hand with the earlier 96-clock fit). The whole `.ci/run` on a clean
+clone of fa391eb (the figures above, with test inputs and docs updated) with an empty HOME took
+6,212 s of user and sys CPU (1,027 s wall on 8 cores, nothing else running) and exited 0:
+SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for signoff/pulmira.toml, whose open rows
+are all in signoff/pending, with both planted faults caught. Earlier clean-clone runs of 2da8bbe
+and fef9e59 took 6,470 s and 5,844 s with a long transistor run sharing the machine, so the
+figure moves by about 10 % from run to run here and stays under the 7,000 s limit with little
+margin.
 
 ## Getting started
 
