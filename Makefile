@@ -33,7 +33,7 @@ build/layout/integ1_core.gds: layout/integ1.tcl
 	@grep -q '^integ1_core:' build/layout/integ1.log && test -s $@ || { tail -20 build/layout/integ1.log; rm -f $@; exit 1; }
 
 # the schematic that LVS compares against: the core with the leaves it instantiates
-build/netlist/integ1_core.spice: spice/integ1_core.spice build/netlist/amp.spice build/netlist/cmfb.spice build/netlist/tgate.spice build/netlist/tgate_wide.spice
+build/netlist/integ1_core.spice: spice/integ1_core.spice build/netlist/amp.spice build/netlist/cmfb.spice build/netlist/tgate.spice build/netlist/tgate_wide.spice build/netlist/tgate_small.spice
 	cat $^ >$@
 
 # doc/integ1_layout.png is generated from the drawn layout by this rule

@@ -17,7 +17,7 @@ from pulmira import benches, measure, model, spice  # noqa: E402
 
 PERIOD = 390.625e-9
 SETTLE, TAPS = 64, 128
-CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
            "v(vdd)", "i(vdd)", "v(vrps)", "i(vrp)", "v(vrns)", "i(vrn)", "v(vcms)", "i(vcm)",
            "v(inp)", "v(inn)", "v(xdut.xint1.xp)", "v(xdut.xint1.xn)", "v(xdut.xint2.xp)", "v(xdut.xint2.xn)"]

@@ -23,7 +23,7 @@ from pulmira import measure, spice  # noqa: E402
 BOLTZMANN = 1.380649e-23
 OSR = 128
 BAND = (10.0, 10e3)
-CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 
 
 def sampling_caps(path=ROOT / "spice/integ1_core.spice"):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from pulmira import measure, spice  # noqa: E402
 
 PERIOD = 390.625e-9
-CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 BLOCKS = ["integ1", "integ2", "quant", "clkgen", "cmbias"]
 SETTLE, WINDOW = 64, 64
 

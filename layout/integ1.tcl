@@ -1,18 +1,19 @@
 # integ1_core drawn from the kit's device generators, run by `make layout`
 
-# device sizes as in xschem/amp.sch, cmfb.sch, tgate.sch and tgate_wide.sch:
+# device sizes as in xschem/amp.sch, cmfb.sch, tgate.sch, tgate_wide.sch and tgate_small.sch:
 # total W (um), L (um), fingers
 set size {
-    tail_p   {1.5  1    1}
-    tail_n   {0.45 1    1}
-    input_p  {8    3    1}
-    input_n  {2.4  7.2  1}
+    tail_p   {4    1    1}
+    input_p  {16   3    1}
+    input_n  {1.2  10.8 1}
     switch_n {4    0.13 1}
     switch_p {8    0.13 1}
     wide_n   {8    0.13 1}
     wide_p   {16   0.13 1}
     cmfb_n   {0.3  0.13 1}
     cmfb_p   {0.6  0.13 1}
+    small_n  {0.5  0.13 1}
+    small_p  {1    0.13 1}
 }
 # The reasons for these sizes are given beside each device in its schematic; a change there
 # is copied here, and the generators follow.
@@ -21,9 +22,10 @@ set size {
 set unit_side 25.8
 set sense_side 8.1
 set flying_side 5.7
+set cx_side 16.3
 set cs_units 2
 set ci_units 10
-set cc_units 2
+set cc_units 4
 
 set ports {inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
     xp xn gp gn cm}
@@ -35,10 +37,11 @@ set ports {inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vc
 # order of the two sides mirrors about r, which is held at vcm in p2. A vss in the track order
 # that falls between two of a channel's nets is drawn there as a shield.
 set spine {p1 p1b p1d p1db p2 p2b p2d p2db d db vdd inp inn vrefp vrefn dacp dacn vcm r
-    vss sp vss sn vss ap vss an vss tp vss tn vss gp vss gn vss oap iap ian oan vss bias vss cm
-    vss - xp - vss - xn - vss - outp - vss - outn - vss}
-set tracks {p1 p1b p1d p1db d vdd inp vrefp dacp outp ap sp xp tp vss gp oap iap vss bias vss r
-    vss cm vss ian oan gn vss tn xn sn an outn dacn vrefn inn vcm db p2db p2d p2b p2}
+    vss sp vss sn vss ap vss an vss tp vss tn vss xbpp xbpn xbnp xbnn vss xtp vss xtn vss gp vss gn
+    vss oap iap ian oan vss bias vss cm vss - xp - vss - xn - vss - outp - vss - outn - vss}
+set tracks {p1 p1b p1d p1db d vdd inp vrefp dacp outp ap sp xp tp vss xbpp xbpn xtp vss gp oap iap
+    vss bias vss r vss cm vss ian oan gn vss xtn xbnn xbnp vss tn xn sn an outn dacn vrefn inn vcm db
+    p2db p2d p2b p2}
 
 set spine_pitch 1.0
 set pitch 1.0
@@ -82,7 +85,7 @@ array set made {}
 proc narrow {key} {
     global size
     lassign [dict get $size $key] w l fingers
-    return [expr {$w / double($fingers) < 1.0}]
+    return [expr {$w / double($fingers) <= 1.0}]
 }
 
 # The fingers' gate contacts are joined, since apart they are closer than metal1 allows.
@@ -478,11 +481,11 @@ load integ1_core
 set x0 [expr {[llength $spine] * $spine_pitch + 2.0}]
 set y 0
 
-# CMFB capacitors, mirrored about the row's middle
+# CMFB and Cx capacitors, mirrored about the row's middle
 set row {}
 set x $x0
-foreach {side top bottom} [list $flying_side iap oap $sense_side cm outp \
-        $sense_side cm outn $flying_side ian oan] {
+foreach {side top bottom} [list $cx_side xtp xbpp $cx_side xtp xbpn $flying_side iap oap \
+        $sense_side cm outp $sense_side cm outn $flying_side ian oan $cx_side xtn xbnn $cx_side xtn xbnp] {
     lappend row [list [expr {$x + $side / 2.0 + 0.6}] $side $top $bottom]
     set x [expr {$x + $side + 3.0}]
 }
@@ -491,10 +494,10 @@ set y [capacitor_rows cmfb_caps $y [list $row]]
 # amplifier units and CMFB switches in one row, dummies around the units
 set dummy {input_p {vdd vdd vdd} input_n {vss vss vss}}
 set columns [list $dummy]
-foreach unit {1 2 3} {
-    lappend columns [list input_p [list outn gn top$unit] input_n [list outn gn bottom$unit]]
-    lappend columns [list tail_p [list top$unit cm vdd] tail_n [list bottom$unit cm vss]]
-    lappend columns [list input_p [list outp gp top$unit] input_n [list outp gp bottom$unit]]
+foreach unit {1 2} {
+    lappend columns [list input_p [list outn gn top$unit] input_n [list outn gn vss]]
+    lappend columns [list tail_p [list top$unit cm vdd]]
+    lappend columns [list input_p [list outp gp top$unit] input_n [list outp gp vss]]
 }
 lappend columns $dummy
 foreach {a b phase} {oap vcm p1 iap bias p1 oap outp p2 iap cm p2
@@ -511,13 +514,22 @@ foreach {a b en enb} {sp inp p1d p1db tp r p1 p1b tp xp p2 p2b sp dacp p2d p2db
 }
 lassign [transistor_row sampling $x0 $y $pitch $columns] right y
 
-# DAC and common-mode switches
+# DAC and common-mode switches, the DAC's wide since they carry Cs1's integrating charge
 set columns {}
 foreach {a b en enb} {dacp vrefp d db dacp vrefn db d ap outp p1d p1db ap vcm p2d p2db
         r vcm p2 p2b an vcm p2d p2db an outn p1d p1db dacn vrefp db d dacn vrefn d db} {
-    lappend columns [tgate $a $b $en $enb]
+    lappend columns [tgate $a $b $en $enb [expr {[string match dac* $a] ? "wide" : "switch"}]]
 }
 lassign [transistor_row dac $x0 $y $pitch $columns] right y
+
+# Cx switches, the n side mirroring the p side
+set columns {}
+foreach {a b en enb} {xtp gp p1 p1b xtp vcm p2 p2b xbpp outp p1d p1db xbpp vcm p2d p2db
+        xbpn outn p1d p1db xbpn vcm p2d p2db xbnn vcm p2d p2db xbnn outn p1d p1db
+        xbnp vcm p2d p2db xbnp outp p1d p1db xtn vcm p2 p2b xtn gn p1 p1b} {
+    lappend columns [tgate $a $b $en $enb small]
+}
+lassign [transistor_row common $x0 $y $pitch $columns] right y
 
 # capacitor array
 # Pairs of places point-symmetric about the centre are filled from the centre out: Cs1 first,

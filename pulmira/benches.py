@@ -105,6 +105,22 @@ def settling_error_mv(levels, step, after=20, settled=10):
     return abs(levels[step + after] - levels[-settled:].mean()) * 1e3
 
 
+def asymptote(levels, first, spacing=8, width=4):
+    """Level that a geometric settling tends to, from three windows of 'width' levels starting at
+    'first', 'first + spacing' and 'first + 2 spacing' (Aitken's extrapolation). A tail that has
+    stopped moving gives its last window's mean; one that does not decay raises."""
+    levels = np.asarray(levels, float)
+    if first < 0 or first + 2 * spacing + width > levels.size:
+        raise MeasureError(f"{levels.size} levels are too few for three windows from {first} spaced {spacing}")
+    x0, x1, x2 = (levels[first + k * spacing:first + k * spacing + width].mean() for k in range(3))
+    if abs(x2 - x1) < 1e-5:
+        return x2
+    curve = (x2 - x1) - (x1 - x0)
+    if (x2 - x1) * (x1 - x0) <= 0 or abs(x2 - x1) >= abs(x1 - x0):
+        raise MeasureError(f"the levels do not decay towards a settled value ({x0:.4f}, {x1:.4f}, {x2:.4f} V)")
+    return x2 - (x2 - x1) ** 2 / curve
+
+
 def startup_clocks(cm1, cm2, v1, v2, decided, cm_limit=0.06, v1_limit=0.44, v2_limit=0.35, target=0.6):
     """First clock from which every later clock holds all conditions; len + 1 if none does."""
     arrays = [np.asarray(values, float) for values in (cm1, cm2, v1, v2)]

@@ -420,7 +420,7 @@ def capacitor_deck():
                       _CAPACITORS.format(root=ROOT), spice.header(), *control])
 
 
-CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
+CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 
 
 def capacitors(folder):

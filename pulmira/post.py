@@ -16,12 +16,14 @@ from .measure import MeasureError, read_wrdata, sample
 PROBES = {"p1": "v(xdut.p1)", "p2": "v(xdut.p2)", "d": "v(d)", "db": "v(db)",
           "o1p": "v(xdut.o1p)", "o1n": "v(xdut.o1n)", "o2p": "v(xdut.o2p)", "o2n": "v(xdut.o2n)",
           "x1p": "v(xdut.xint1.xp)", "x1n": "v(xdut.xint1.xn)", "x2p": "v(xdut.xint2.xp)", "x2n": "v(xdut.xint2.xn)"}
-CLOCKS = {"amp": 72, "cmfb": 88, "startup": 128}
+CLOCKS = {"amp": 72, "cmfb": 104, "startup": 128}
 AMP_LEAD = 12
-STEP_CLOCK = 24
+STEP_CLOCK = 64
 KICK_CLOCKS = 6
 STEP_MV = 100
 STEP_SPREAD_MV = 10
+SETTLED_CLOCKS = 8
+SETTLED_SHARE = 0.02
 
 
 def load(path, names):
@@ -52,10 +54,14 @@ def amp(data, vdd):
 
 
 def cmfb(data, vdd):
-    """err_mv of the first integrator's output common mode 20 clocks after the step, and step_mv.
+    """err_mv of the first integrator's output common mode 20 clocks after the step, its decay a
+    clock over those 20 clocks, and step_mv. The settled level is the asymptote of the
+    decay from clock 10 after the kick on.
 
     The deck sizes its kick from a trial run, so the step itself must land within STEP_SPREAD_MV
-    of STEP_MV. The error is the one measured, not scaled.
+    of STEP_MV, and the common mode must have moved by at most SETTLED_SHARE of the step over the
+    SETTLED_CLOCKS before the kick, so that start-up is over. The error is the one measured, not
+    scaled.
     """
     strobes, _, p2_ends = benches.clocks(data, vdd, CLOCKS["cmfb"])
     check_decisions(data, strobes, vdd)
@@ -65,7 +71,16 @@ def cmfb(data, vdd):
     if abs(step_mv - STEP_MV) > STEP_SPREAD_MV:
         raise MeasureError(f"the kick moved the common mode by {step_mv:.1f} mV, "
                            f"not {STEP_MV} +- {STEP_SPREAD_MV} mV")
-    return {"err_mv": benches.settling_error_mv(cm, last, after=20, settled=10), "step_mv": step_mv}
+    drift_mv = abs(cm[STEP_CLOCK - 1] - cm[STEP_CLOCK - 1 - SETTLED_CLOCKS]) * 1e3
+    if drift_mv > SETTLED_SHARE * step_mv:
+        raise MeasureError(f"the common mode still moved by {drift_mv:.1f} mV over the {SETTLED_CLOCKS} clocks "
+                           f"before the kick, so start-up had not settled")
+    after = 20
+    settled = benches.asymptote(cm, last + 10)
+    err_mv = abs(cm[last + after] - settled) * 1e3
+    start_mv = abs(cm[last] - settled) * 1e3
+    decay = (err_mv / start_mv) ** (1 / after) if start_mv > 0 else 0.0
+    return {"err_mv": err_mv, "decay": decay, "step_mv": step_mv}
 
 
 def startup(data, vdd):

@@ -1,4 +1,4 @@
-* First integrator as drawn: amplifier units, CMFB, switches and the Cs1:CI1:Cc array
+* First integrator as drawn: amplifier units, CMFB, switches, the Cs1:CI1:Cc array and Cx
 
 * The summing nodes leave the cell twice (xp xn at the array, gp gn at the amplifier
 * inputs) and cm is a port, so the loop and noise benches can open the loop on the
@@ -6,11 +6,10 @@
 .subckt integ1_core inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
 + xp xn gp gn cm
 
-* amplifier, three units, and CMFB
+* amplifier, two units, and CMFB
 * gp drives the inverter whose output is outp, so the stage is non-inverting from xp to outp.
 xamp1 gn gp outp outn cm vdd vss amp
 xamp2 gn gp outp outn cm vdd vss amp
-xamp3 gn gp outp outn cm vdd vss amp
 xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
 
 * Cs1, two 1 pF units a side
@@ -56,23 +55,52 @@ xtxp tp xp p2 p2b vdd vss tgate_wide
 xtxn tn xn p2 p2b vdd vss tgate_wide
 
 * DAC levels, d = 1 puts vrefp on the p side
-xdpp dacp vrefp d db vdd vss tgate
-xdpn dacp vrefn db d vdd vss tgate
-xdnp dacn vrefn d db vdd vss tgate
-xdnn dacn vrefp db d vdd vss tgate
+* Wide gates, since Cs1's integrating charge runs through them and the bottom-plate switch in series.
+xdpp dacp vrefp d db vdd vss tgate_wide
+xdpn dacp vrefn db d vdd vss tgate_wide
+xdnp dacn vrefn d db vdd vss tgate_wide
+xdnn dacn vrefp db d vdd vss tgate_wide
 
 * common-mode path through the top plates
 * Cc from each output to r in p1, both plates at vcm in p2. r then sits at vcm plus
 * Cc/(Cs1 + Cc) of the output common-mode error, and Cs1 carries that common-mode charge
 * into CI1 in p2. No capacitor of this path touches a summing node, so the differential
-* integration keeps only Cs1's own finite-gain leak.
+* integration keeps only Cs1's own finite-gain leak. It removes (Cs1/CI1) Cc/(Cs1 + Cc), about
+* 0.13 of the error a clock with Cc = 4 pF, and never more than Cs1/CI1.
 xccp1 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xccp2 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xccp3 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xccp4 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xccn1 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xccn2 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xccn3 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xccn4 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcap ap outp p1d p1db vdd vss tgate
 xcan an outn p1d p1db vdd vss tgate
 xrap ap vcm p2d p2db vdd vss tgate
 xran an vcm p2d p2db vdd vss tgate
 xrr r vcm p2 p2b vdd vss tgate
+
+* common-mode path through the summing nodes
+* In p1 each summing node meets both outputs through a 0.4 pF Cx, and in p2 every plate is
+* reset to vcm, so each clock takes 2 Cx times the summing node's offset from the output common
+* mode off CI1. That adds 2 Cx/CI1 = 0.08 of decay a clock, which the top-plate path alone cannot
+* reach. The differential outputs cancel in each pair, and what is left is 2 Cx/(Cs1 A) of gain
+* error, about 0.3 % at 41 dB.
+xcxpp xtp xbpp cap_cmim w=16.3e-6 l=16.3e-6 m=1
+xcxpn xtp xbpn cap_cmim w=16.3e-6 l=16.3e-6 m=1
+xcxnp xtn xbnp cap_cmim w=16.3e-6 l=16.3e-6 m=1
+xcxnn xtn xbnn cap_cmim w=16.3e-6 l=16.3e-6 m=1
+xsxtp xtp gp p1 p1b vdd vss tgate_small
+xsxtn xtn gn p1 p1b vdd vss tgate_small
+xrxtp xtp vcm p2 p2b vdd vss tgate_small
+xrxtn xtn vcm p2 p2b vdd vss tgate_small
+xsxbpp xbpp outp p1d p1db vdd vss tgate_small
+xsxbpn xbpn outn p1d p1db vdd vss tgate_small
+xsxbnp xbnp outp p1d p1db vdd vss tgate_small
+xsxbnn xbnn outn p1d p1db vdd vss tgate_small
+xrxbpp xbpp vcm p2d p2db vdd vss tgate_small
+xrxbpn xbpn vcm p2d p2db vdd vss tgate_small
+xrxbnp xbnp vcm p2d p2db vdd vss tgate_small
+xrxbnn xbnn vcm p2d p2db vdd vss tgate_small
 .ends integ1_core

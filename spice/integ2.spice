@@ -3,10 +3,8 @@
 .subckt integ2 inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
 xnet inp inn outp outn xp xn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm vdd vss integ2_network
 
-* amplifier, two units, and CMFB
-* One unit left 40 mV on the summing nodes at the end of p2 at slow, so the second takes two.
+* amplifier, one unit, and CMFB
 xamp1 xn xp outp outn cm vdd vss amp
-xamp2 xn xp outp outn cm vdd vss amp
 xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
 
 * tail-gate wire, estimate

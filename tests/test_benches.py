@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from pulmira import MeasureError, post
-from pulmira.benches import PERIOD, amp_gain_db, wrong_decisions
+from pulmira.benches import PERIOD, amp_gain_db, asymptote, wrong_decisions
 
 VDD = 1.2
 
@@ -149,20 +149,22 @@ def test_cmfb_fails_on_a_wrong_decision():
 
     assert post.cmfb(_record(v2, bits, cm1), VDD)["err_mv"] == pytest.approx(0, abs=1e-9)
     bits[40] = -bits[40]
-    with pytest.raises(MeasureError, match="1 of 88 strobes decide against v2"):
+    with pytest.raises(MeasureError, match=f"1 of {count} strobes decide against v2"):
         post.cmfb(_record(v2, bits, cm1), VDD)
 
 
 # cmfb
 
-def _kicked(step, decay=0.8):
-    """Levels of cm1 for a step that builds up over the kick's clocks and then decays by 'decay' a clock."""
+def _kicked(step, decay=0.8, drift=0.0):
+    """Levels of cm1 for a step that builds up over the kick's clocks and then decays by 'decay' a
+    clock, on top of a start-up that still falls by 'drift' volts a clock before the kick."""
     count = post.CLOCKS["cmfb"]
-    # p2 of clock k ends before strobe k + 1, so the kick of clock 24 is level 25
+    # p2 of clock k ends before strobe k + 1, so the kick of clock 64 is level 65
     after = np.arange(count + 1) - (post.STEP_CLOCK + 1)
     ramp = np.clip((after + 1) / post.KICK_CLOCKS, 0, 1)
     fall = decay ** np.maximum(after - post.KICK_CLOCKS + 1, 0)
-    return 0.601 + step * ramp * fall
+    start = drift * np.minimum(after, 0)
+    return 0.601 + start + step * ramp * fall
 
 
 @pytest.mark.parametrize("step", [0.1, -0.095, 0.108])
@@ -175,6 +177,25 @@ def test_cmfb_error_unscaled(step):
 
     assert figures["step_mv"] == pytest.approx(abs(step) * 1e3, rel=1e-6)
     assert figures["err_mv"] == pytest.approx(abs(step) * 1e3 * 0.8**20, rel=1e-3)
+    assert figures["decay"] == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("decay", [0.9, 0.83])
+def test_cmfb_decay_known(decay):
+    count = post.CLOCKS["cmfb"]
+    v2 = np.resize([0.2, -0.2], count + 1)
+    figures = post.cmfb(_record(v2, np.sign(v2[:count]).astype(int), _kicked(-0.1, decay)), VDD)
+    assert figures["decay"] == pytest.approx(decay, rel=1e-3)
+    assert figures["err_mv"] == pytest.approx(100 * decay**20, rel=2e-3)
+
+
+def test_cmfb_rejects_an_unsettled_start():
+    count = post.CLOCKS["cmfb"]
+    v2 = np.resize([0.2, -0.2], count + 1)
+    bits = np.sign(v2[:count]).astype(int)
+    assert post.cmfb(_record(v2, bits, _kicked(0.1, drift=2e-4)), VDD)["step_mv"] == pytest.approx(100, abs=1)
+    with pytest.raises(MeasureError, match="start-up had not settled"):
+        post.cmfb(_record(v2, bits, _kicked(0.1, drift=4e-4)), VDD)
 
 
 @pytest.mark.parametrize("step", [0.085, -0.089, 0.115, 0.2])
@@ -190,6 +211,21 @@ def test_cmfb_rejects_a_missing_kick():
     v2 = np.resize([0.2, -0.2], count + 1)
     with pytest.raises(MeasureError, match="moved the common mode by 0.0 mV"):
         post.cmfb(_record(v2, np.sign(v2[:count]).astype(int)), VDD)
+
+
+@pytest.mark.parametrize("decay", [0.93, 0.7])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_asymptote_of_a_geometric_tail(decay, sign):
+    levels = 0.6 + sign * 0.05 * decay ** np.arange(40)
+    assert asymptote(levels, 5) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_asymptote_refuses_what_does_not_settle():
+    with pytest.raises(MeasureError, match="do not decay"):
+        asymptote(0.6 + 0.001 * np.arange(40), 5)
+    with pytest.raises(MeasureError, match="too few"):
+        asymptote(np.full(20, 0.6), 5)
+    assert asymptote(np.full(40, 0.6), 5) == 0.6
 
 
 # startup

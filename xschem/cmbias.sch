@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Replica bias for the CMFB} -400 -380 0 0 0.3 0.3 {}
-T {One side of an amplifier unit at half width, its output tied to its own tail gates.} -400 -350 0 0 0.2 0.2 {}
+T {One side of an amplifier unit at half width, its output tied to its own tail gate.} -400 -350 0 0 0.2 0.2 {}
 T {It settles where the inverter's trip point sits at vcm, so bias follows that tail level over corners.} -400 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MTP
-l=2u
-w=0.75u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -19,10 +19,10 @@ C {devices/lab_pin.sym} 80 -300 0 0 {name=l1 lab=bias}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l4 lab=top}
-T {half of one side's share of the unit's MTP (1.5/1 over two sides), as 0.75/2} 170 -310 0 0 0.2 0.2 {}
+T {half of one side's share of the unit's MTP (4/1 over two sides)} 170 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -170 0 0 {name=MP
 l=3u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 120 -170 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l8 lab=bias}
 T {half of the unit's MP1} 170 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -30 0 0 {name=MN
-l=7.2u
-w=1.2u
+l=10.8u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -44,21 +44,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 80 -30 0 0 {name=l9 lab=vcm}
 C {devices/lab_pin.sym} 120 -60 0 1 {name=l10 lab=bias}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l12 lab=bottom}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l12 lab=vss}
 T {half of the unit's MN1} 170 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MTN
-l=2.2u
-w=0.225u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l13 lab=bias}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l14 lab=bottom}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l16 lab=vss}
-T {half of one side's share of the unit's MTN (0.45/1 over two sides), 2.2 u long so bias lands within 15 mV of the tail level at every corner} 170 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -30 0 0 {name=CD
 model=cap_cmim
 w=25.8e-6
