@@ -91,7 +91,10 @@ def main():
         figures[name] = float(found.group(1)) * 1e6
     for name, value in figures.items():
         print(f"{name}_uw = {value:.4g}")
-    print(f"total_uw = {sum(figures.values()):.4g}")
+
+    # vrefn sinks the DAC's charge, and the buffer that holds it dissipates that power, so every
+    # source counts by its magnitude
+    print(f"total_uw = {sum(abs(value) for value in figures.values()):.4g}")
 
 
 if __name__ == "__main__":

@@ -174,10 +174,12 @@ def _waveform_list(waves, what):
 
 
 def average_power(time, terms, start, stop):
-    """Average power in W delivered over [start, stop] by sources given as (v, i) pairs.
+    """Average power in W over [start, stop] of sources given as (v, i) pairs, each source's
+    average counted by its magnitude.
 
-    Currents follow ngspice, positive into the source's positive terminal,
-    so a source delivers -v*i.
+    Currents follow ngspice, positive into the source's positive terminal, so a source delivers
+    -v*i. A reference that sinks current absorbs power, and the buffer that holds it in a real
+    system dissipates that power, so it adds to the total and never offsets the supply.
     """
     time = _record(time)
     if not time[0] <= start < stop <= time[-1]:
@@ -187,7 +189,9 @@ def average_power(time, terms, start, stop):
     if not terms:
         raise MeasureError("no sources given")
 
-    power = np.zeros_like(time)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    total = 0.0
     for index, term in enumerate(terms):
         try:
             voltage, current = term
@@ -196,15 +200,13 @@ def average_power(time, terms, start, stop):
         voltage = _finite_array(voltage, f"source {index} voltage")
         current = _finite_array(current, f"source {index} current")
         try:
-            power -= np.broadcast_to(voltage, time.shape) * np.broadcast_to(current, time.shape)
+            power = -np.broadcast_to(voltage, time.shape) * np.broadcast_to(current, time.shape)
         except ValueError:
             raise MeasureError(f"source {index} does not match the {time.size} time points") from None
-
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, power)
-    energy = 0.5 * np.sum((values[1:] + values[:-1]) * np.diff(grid))
-    return float(energy / (stop - start))
+        values = np.interp(grid, time, power)
+        energy = 0.5 * np.sum((values[1:] + values[:-1]) * np.diff(grid))
+        total += abs(energy)
+    return float(total / (stop - start))
 
 
 # bitstreams

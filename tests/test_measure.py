@@ -139,7 +139,39 @@ def test_average_power_constant_supply():
     reference = (np.full(101, 0.9), np.full(101, 1e-6))
 
     assert average_power(time, [supply], 0.2e-6, 0.8e-6) == pytest.approx(12e-6, rel=1e-12)
-    assert average_power(time, [supply, reference], 0, 1e-6) == pytest.approx(11.1e-6, rel=1e-12)
+    assert average_power(time, [supply, reference], 0, 1e-6) == pytest.approx(12.9e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_average_power_absorbing_source_adds(order):
+    time = np.linspace(0, 1e-6, 101)
+    supply = (np.full(101, 1.2), np.full(101, -30e-6))
+    # vrefn sinks 2 uA at 0.3 V
+    sink = (np.full(101, 0.3), np.full(101, 2e-6))
+
+    assert average_power(time, [supply, sink][::order], 0, 1e-6) == pytest.approx(36.6e-6, rel=1e-12)
+    assert average_power(time, [sink], 0, 1e-6) == pytest.approx(0.6e-6, rel=1e-12)
+
+
+def test_average_power_takes_each_source_over_the_window_first():
+    # a reference that delivers for half a period and sinks as much for the other half averages to nothing
+    time = np.linspace(0, 1e-6, 101)
+    reference = (np.full(101, 0.9), 1e-6 * np.sin(2 * np.pi * time / 1e-6))
+    supply = (np.full(101, 1.2), np.full(101, -10e-6))
+    assert abs(average_power(time, [reference], 0, 1e-6)) < 1e-15
+    assert average_power(time, [reference, supply], 0, 1e-6) == pytest.approx(12e-6, rel=1e-9)
+
+
+def test_average_power_bad_source():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="pair"):
+        average_power(time, [(np.ones(11),)], 0, 1e-6)
+    with pytest.raises(MeasureError, match="NaN"):
+        average_power(time, [(np.ones(11), np.full(11, np.nan))], 0, 1e-6)
+    with pytest.raises(MeasureError, match="time points"):
+        average_power(time, [(np.ones(11), np.ones(7))], 0, 1e-6)
+    with pytest.raises(MeasureError, match="no sources"):
+        average_power(time, [], 0, 1e-6)
 
 
 def test_average_power_ramp_window_between_samples():
