@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test convert signoff crossings clean layout png model amplitude tone tone-spice tone-model dcsweep datasheet
+.PHONY: all netlists test convert signoff crossings clean layout png model amplitude tone tone-spice tone-model dcsweep datasheet inputcm
 
 all: netlists
 
@@ -53,9 +53,13 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
 
-# the whole modulator at the typical corner, by hand, both inputs side by side
-convert: netlists $(PYTHON)
+# the whole modulator at the typical corner, by hand, both inputs side by side, on the first
+# integrator's core extracted from its layout as sign-off simulates it
+convert: netlists build/extracted/integ1_core.spice $(PYTHON)
 	$(PYTHON) benches/convert.py 0.3 -0.3
+
+build/extracted/integ1_core.spice: build/layout/integ1_core.gds build/netlist/integ1_core.spice
+	signoff extract signoff/integ1.toml integ1_core
 
 test: netlists model $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -72,8 +76,9 @@ amplitude: netlists layout model $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/amplitude.py
 
 # long records and the datasheet, by hand and not in CI
-# The records simulate the cells and the typical header of a sign-off convert run at tt, so the
-# first integrator is its extraction. The header's own din is dropped so that each deck's din holds.
+# dcsweep and the power record simulate the cells and the typical header of a sign-off convert run
+# at tt, so the first integrator is its extraction. The header's own din is dropped so that each
+# deck's din holds. tone and inputcm set up the same view by hand at their corner.
 RECORDS := build/records
 TYPICAL := $(RECORDS)/convert_tt/spec/convert/tt_din_0.3
 RECORD_ENV := SIGNOFF_NETLIST=$(abspath $(TYPICAL))/cells.spice SIGNOFF_HEADER=$(abspath $(RECORDS))/typical.spice
@@ -89,29 +94,41 @@ $(RECORDS)/typical.spice: $(NETLISTS) build/layout/integ1_core.gds | $(PYTHON)
 		|| { tail -20 $(RECORDS)/convert_tt.log; exit 1; }
 	grep -v '^\.param din=' $(TYPICAL)/header.spice >$@
 
-# the model bench at tt leaves the parameters and the gain fit that the records use
-$(MODEL_RUN)/done: signoff/pulmira.toml $(NETLISTS) $(wildcard model/*.sv pulmira/model.py) | $(PYTHON)
+# the model bench at a corner leaves the parameters and the gain fit that the records use
+$(RECORDS)/model_%/done: signoff/pulmira.toml $(NETLISTS) $(wildcard model/*.sv pulmira/model.py) | $(PYTHON)
 	$(MAKE) model
-	rm -rf $(MODEL_RUN) && mkdir -p $(RECORDS)
-	-$(SIGNOFF_TOOL) sim signoff/pulmira.toml model --corner tt --samples 0 --out $(MODEL_RUN) -j 2 \
-		>$(MODEL_RUN).log 2>&1
-	@cat $(MODEL_RUN).log
-	@grep -q 'sndr_db' $(MODEL_RUN).log && find $(MODEL_RUN) -name params.txt | grep -q . \
-		&& find $(MODEL_RUN) -name fit.csv | grep -q . \
-		|| { echo "the model bench printed no sndr_db or left no params.txt or fit.csv under $(MODEL_RUN)"; exit 1; }
+	rm -rf $(RECORDS)/model_$* && mkdir -p $(RECORDS)
+	-$(SIGNOFF_TOOL) sim signoff/pulmira.toml model --corner $* --samples 0 --out $(RECORDS)/model_$* -j 2 \
+		>$(RECORDS)/model_$*.log 2>&1
+	@cat $(RECORDS)/model_$*.log
+	@grep -q 'sndr_db' $(RECORDS)/model_$*.log && find $(RECORDS)/model_$* -name params.txt | grep -q . \
+		&& find $(RECORDS)/model_$* -name fit.csv | grep -q . \
+		|| { echo "the model bench printed no sndr_db or left no params.txt or fit.csv under $(RECORDS)/model_$*"; exit 1; }
 	touch $@
 
-# 8192 clocks of a -6 dBFS tone on transistors take about 2.7 hours of one core with the
-# tone's fine timestep guard
-tone: tone-spice
-	$(MAKE) tone-model
+# 8192 clocks of a -6 dBFS tone on transistors take about 2.7 hours of one core at tt with the
+# tone's fine timestep guard. The model half runs even when the transistor half fails, so that
+# the record holds the failure, and then make fails.
+CORNER ?= tt
+TONE_RUN := $(RECORDS)/tone_$(CORNER)
 
-tone-spice: $(RECORDS)/typical.spice
-	$(RECORD_ENV) $(PYTHON) benches/tone.py spice
+tone:
+	-$(MAKE) tone-spice CORNER=$(CORNER)
+	$(MAKE) tone-model CORNER=$(CORNER)
 
-# the model half alone, on the bits that tone-spice left
-tone-model: $(MODEL_RUN)/done
-	$(PYTHON) benches/tone.py model --model-run $(MODEL_RUN)
+tone-spice: netlists build/extracted/integ1_core.spice | $(PYTHON)
+	rm -f $(TONE_RUN)/spice.txt $(TONE_RUN)/bits.txt
+	$(PYTHON) benches/tone.py spice --corner $(CORNER)
+
+# the model half alone, on what tone-spice left
+tone-model: $(RECORDS)/model_$(CORNER)/done
+	$(PYTHON) benches/tone.py model --corner $(CORNER) --model-run $(RECORDS)/model_$(CORNER)
+
+# convert at din = +0.3 with the inputs centred at 0.55 V and 0.65 V, at typical and slow
+INPUTCM_RUN ?= $(RECORDS)/inputcm
+
+inputcm: netlists build/extracted/integ1_core.spice $(PYTHON)
+	$(PYTHON) benches/inputcm.py --folder $(INPUTCM_RUN)
 
 dcsweep: $(RECORDS)/typical.spice
 	$(RECORD_ENV) $(PYTHON) benches/dcsweep.py

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """convert bench: decoded DC error, output common mode and power of the whole modulator."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -147,26 +148,30 @@ def compared(data, din, vdd, decoded, folder):
         return {"diff_fs": 1.0}
 
 
-def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
+def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1, input_cm=None):
     """Runs one deck for each din side by side, reporting starts, progress and ends, and returns
-    the figures of each run by din."""
+    the figures of each run by din. input_cm moves the input common mode off vcm, in V."""
     lock = threading.Lock()
     results = {}
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    sources = None
+    if input_cm is not None:
+        sources = f"vip ips 0 {{{input_cm:g} + 0.3*din}}\nvin ins 0 {{{input_cm:g} - 0.3*din}}"
 
     def report(text):
         with lock:
             say(text, flush=True)
 
     def one(din):
-        folder = root / ("plus" if din >= 0 else "minus")
+        folder = Path(root) / ("plus" if din >= 0 else "minus")
         name = f"din = {din:+g}"
         try:
-            cpu = retried(lambda full: watch(deck(din, SETTLE + TAPS, full), folder,
+            cpu = retried(lambda full: watch(deck(din, SETTLE + TAPS, full, inputs=sources), folder,
                                               lambda text: report(f"{name}: {text}"), every),
                           folder, lambda text: report(f"{name}: {text}"))
             data = measure.read_wrdata(folder / "convert.dat", VECTORS)
-            results[din] = reduce(data, din, 1.2)
-            results[din].update(compared(data, din, 1.2, results[din]["decoded_fs"], folder))
+            results[din] = reduce(data, din, vdd)
+            results[din].update(compared(data, din, vdd, results[din]["decoded_fs"], folder))
             report(f"{name}: done in {cpu:.0f} s of CPU")
         except measure.MeasureError as error:
             results[din] = error
@@ -178,6 +183,20 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
     for thread in threads:
         thread.join()
     return results
+
+
+def view(corner="tt", folder=ROOT / "build/convert", say=print):
+    """Sets up a run by hand on the view that sign-off simulates, unless the environment already
+    names one (the records' runs), and says which view it is."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        if corner != "tt" or not os.environ.get("SIGNOFF_HEADER"):
+            raise measure.MeasureError("SIGNOFF_NETLIST and SIGNOFF_HEADER name the view, so give no --corner with them")
+        say(f"convert: cells of {os.environ['SIGNOFF_NETLIST']}, header {os.environ['SIGNOFF_HEADER']}", flush=True)
+        return
+    os.environ.update(spice.signed_off_view(ROOT, CELLS, corner, folder))
+    drawn = ", ".join(f"build/extracted/{cell}.spice" for cell in spice.drawn(ROOT))
+    say(f"convert: {corner} corner on transistors, drawn cells extracted from their layout ({drawn}), "
+        "the rest as schematics", flush=True)
 
 
 def retried(run, folder, report):
@@ -256,10 +275,17 @@ def main():
             print(f"{name} = {value:.6g}")
         return
 
-    inputs = [float(value) for value in sys.argv[1:]] or [0.3]
+    parser = argparse.ArgumentParser(description="convert by hand, both inputs side by side")
+    parser.add_argument("inputs", nargs="*", type=float, default=[0.3], help="din, as a share of full scale")
+    parser.add_argument("--corner", default="tt", help="a corner of signoff/pulmira.limits.toml")
+    parser.add_argument("--input-cm", type=float, help="input common mode in V, vcm if not given")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build/convert")
+    arguments = parser.parse_args()
+    inputs = arguments.inputs
     if len(set(value >= 0 for value in inputs)) != len(inputs):
         raise measure.MeasureError("give at most one din of each sign, since each sign has its own folder")
-    results = by_hand(inputs)
+    view(arguments.corner, arguments.folder)
+    results = by_hand(inputs, root=arguments.folder, input_cm=arguments.input_cm)
     failed = False
     for din in inputs:
         print(f"din = {din:+g}")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .measure import MeasureError
@@ -45,10 +46,88 @@ def header(lines=None):
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return f'.include "{given}"'
+    return corner_header(corner("tt", Path(__file__).resolve().parent.parent), lines)
+
+
+# corners of the locked limits, for runs by hand
+
+def corner(name, root):
+    """One [[corner]] of signoff/pulmira.limits.toml, with its parameters."""
+    path = Path(root, "signoff/pulmira.limits.toml")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read the corners of {path}: {error}") from None
+    found = [entry for entry in table.get("corner", []) if entry.get("name") == name]
+    if len(found) != 1:
+        known = ", ".join(entry.get("name", "?") for entry in table.get("corner", []))
+        raise MeasureError(f"{path} has no corner {name!r} (it has {known})")
+    entry = found[0]
+    missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+    missing += [key for key in ("vrefp", "vrefn", "vcm") if key not in entry.get("params", {})]
+    if missing:
+        raise MeasureError(f"corner {name} of {path} gives no {', '.join(missing)}")
+    return entry
+
+
+def corner_header(entry, lines=None):
+    """Models, options, temperature and parameters of one corner, as the sign-off header sets them."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-    return "\n".join([f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerCAP.lib cap_typ",
-                      f".lib {models}/cornerRES.lib res_typ", f".option {OPTIONS}", ".temp 27", ".param vdd=1.2",
-                      ".param vrefp=0.9 vrefn=0.3 vcm=0.6", *(lines or [])])
+    process = entry["process"]
+    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+    params = entry["params"]
+    return "\n".join([f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerCAP.lib cap_{cap}",
+                      f".lib {models}/cornerRES.lib res_{res}", f".option {OPTIONS}", f".temp {entry['temp']:g}",
+                      f".param vdd={entry['vdd']:g}",
+                      f".param vrefp={params['vrefp']:g} vrefn={params['vrefn']:g} vcm={params['vcm']:g}",
+                      *(lines or [])])
+
+
+def drawn(root):
+    """Cells that signoff/pulmira.toml gives a layout, whose extraction sign-off simulates."""
+    path = Path(root, "signoff/pulmira.toml")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    return [entry["name"] for entry in table.get("cell", []) if "layout" in entry]
+
+
+def signed_off_view(root, cells, corner_name, folder):
+    """The cells and header that a sign-off run at this corner hands a command bench, written into
+    folder for a run by hand, as the environment that the benches read.
+
+    A drawn cell is its extraction under build/extracted, which `make convert` writes with
+    `signoff extract`. An extraction older than its layout is refused, since it would be
+    simulated in place of what is drawn.
+    """
+    root, folder = Path(root).resolve(), Path(folder).resolve()
+    drawn_cells = drawn(root)
+    includes = []
+    for cell in cells:
+        if cell in drawn_cells:
+            path = root / "build/extracted" / f"{cell}.spice"
+            layout = root / "build/layout" / f"{cell}.gds"
+            if not path.is_file():
+                raise MeasureError(f"{path} is missing: make convert extracts it "
+                                   f"(signoff extract signoff/integ1.toml {cell})")
+            if layout.is_file() and layout.stat().st_mtime > path.stat().st_mtime:
+                raise MeasureError(f"{path} is older than {layout}, so extract it again (make convert)")
+        else:
+            path = root / "build/netlist" / f"{cell}.spice"
+            if not path.is_file():
+                raise MeasureError(f"{path} is missing, so build the netlists (make netlists)")
+        includes.append(f'.include "{path}"')
+
+    entry = corner(corner_name, root)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text("\n".join(includes) + "\n")
+    (folder / "header.spice").write_text(f"* {corner_name} by hand\n" + corner_header(entry) + "\n")
+    params = entry["params"]
+    return {"SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_HEADER": str(folder / "header.spice"),
+            "SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": f"{entry['vdd']:g}", "SIGNOFF_TEMP": f"{entry['temp']:g}",
+            "SIGNOFF_VREFP": f"{params['vrefp']:g}", "SIGNOFF_VREFN": f"{params['vrefn']:g}",
+            "SIGNOFF_VCM": f"{params['vcm']:g}"}
 
 
 def netlist(root, cells):

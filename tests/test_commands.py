@@ -63,8 +63,8 @@ def test_convert_error_and_power_known_answers():
     bits = ideal_modulator(np.full(192, 0.3))
     figures = convert.reduce(_record(bits, supply_current=-25e-6), 0.15, VDD)
     assert figures["err_fs"] == pytest.approx(0.15, abs=0.005)
-    # 1.2 V x 25 uA from vdd, plus 0.9 V x 1 uA delivered by vrefp, less 0.3 V x 1 uA taken by vrefn
-    assert figures["power_uw"] == pytest.approx(30.6, rel=1e-3)
+    # 1.2 V x 25 uA from vdd, 0.9 V x 1 uA delivered by vrefp and 0.3 V x 1 uA taken by vrefn
+    assert figures["power_uw"] == pytest.approx(31.2, rel=1e-3)
 
 
 @pytest.mark.parametrize("levels", [(0.64, 0.6), (0.6, 0.64), (0.56, 0.6), (0.6, 0.56)])
@@ -198,6 +198,18 @@ def test_by_hand_runs_both_inputs_side_by_side(tmp_path, monkeypatch):
     assert all(isinstance(results[din], MeasureError) for din in (0.3, -0.3))
     assert sorted(line.split(":")[0] for line in lines if "started" in line) == ["din = +0.3", "din = -0.3"]
     assert (tmp_path / "plus/convert.sp").exists() and (tmp_path / "minus/convert.sp").exists()
+
+
+def test_by_hand_moves_the_input_common_mode(tmp_path, monkeypatch):
+    tools = _fake_ngspice(tmp_path / "bin", "exit 3\n")
+    monkeypatch.setenv("PATH", tools + ":" + os.environ["PATH"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    convert.by_hand([0.3], tmp_path / "moved", say=lambda text, flush: None, input_cm=0.55)
+    convert.by_hand([0.3], tmp_path / "plain", say=lambda text, flush: None)
+    moved, plain = ((tmp_path / name / "plus/convert.sp").read_text() for name in ("moved", "plain"))
+    assert "vip ips 0 {0.55 + 0.3*din}\nvin ins 0 {0.55 - 0.3*din}" in moved
+    assert "{vcm + 0.3*din}" not in moved
+    assert "vip ips 0 {vcm + 0.3*din}\nvin ins 0 {vcm - 0.3*din}" in plain
 
 
 # convert's rerun with the full guard
