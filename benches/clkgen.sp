@@ -2,58 +2,62 @@ Pulmira clock generator bench with switch loads
 
 .param vdd=1.2
 .param period=390.6n
-.param start={4*period-100n}
+.param start={4.5*period-100n}
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../build/netlist/clkgen.spice
 .include ../build/netlist/tgate.spice
+.include ../build/netlist/tgate_wide.spice
+.include ../build/netlist/cmfb.spice
+.include ../build/netlist/latch.spice
 
 * supplies, clock and bias
 Vdd vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
-Vclk clk_source 0 PULSE(0 {vdd} 0 1n 1n {period/2-1n} {period})
+Vclk clk_source 0 PULSE(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 100
 Vbias bias_source 0 {vdd/2}
 Rbias bias_source bias 10
 
 Xgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 
-* switch loads, two more on p1 for the comparator clock
-* The switch wells sit on their own supply, so that Vdd carries the generator alone.
-Xswitch_p1_1 bias hold_p1_1 p1 p1b vdd_load 0 tgate
+* defined start
+* The clock is held low for the first half period, which is p2 in the modulator, and the
+* generator's nodes are given that state. Without it the operating point of the
+* generator's cross-coupled gates fails at slow and ngspice falls back to a transient one.
+.ic v(clk)=0 v(xgen.clkb)={vdd} v(xgen.stack1)={vdd} v(xgen.nor1)=0 v(xgen.fall1)={vdd}
++ v(p1)=0 v(p1b)={vdd} v(xgen.lag1)={vdd} v(xgen.square1)=0 v(p1db)={vdd} v(xgen.delay1)={vdd} v(p1d)=0
++ v(xgen.late1)=0 v(xgen.stack2)={vdd} v(xgen.nor2)={vdd} v(xgen.fall2)=0
++ v(p2)={vdd} v(p2b)=0 v(xgen.lag2)=0 v(xgen.square2)={vdd} v(p2db)=0 v(xgen.delay2)=0 v(p2d)={vdd}
++ v(xgen.late2)={vdd}
+
+* switch loads, as the modulator puts them on each phase
+* A tgate puts 4 um of NMOS gate on its phase and 8 um of PMOS gate on the complement,
+* tgate_wide twice that, and each CMFB switch 0.3 um and 0.6 um. Per phase:
+*   p1   integ1 top plates 2 wide, integ2 top plates 2, both CMFBs, the latch's clock
+*   p1d  integ1 inputs 2 wide and Cc 2, integ2 inputs 2 and Cc 2
+*   p2   integ1 top plates 2 wide and r 1, integ2 top plates 2 and r 1, both CMFBs
+*   p2d  integ1 DAC 2 wide and Cc reset 2, integ2 DAC 2 and Cc reset 2
+* In tgate equivalents: p1 6.6 and the latch (2 um NMOS and 2 um PMOS on p1 alone), p1d 10,
+* p2 8.6 and p2d 10. The switch wells sit on their own supply, so that Vdd carries the
+* generator alone.
+
+* p1
+Xswitch_p1_1 bias hold_p1_1 p1 p1b vdd_load 0 tgate_wide
 Xhold_p1_1 hold_p1_1 bias cap_cmim w=18u l=18u
-Xswitch_p1_2 bias hold_p1_2 p1 p1b vdd_load 0 tgate
+Xswitch_p1_2 bias hold_p1_2 p1 p1b vdd_load 0 tgate_wide
 Xhold_p1_2 hold_p1_2 bias cap_cmim w=18u l=18u
 Xswitch_p1_3 bias hold_p1_3 p1 p1b vdd_load 0 tgate
 Xhold_p1_3 hold_p1_3 bias cap_cmim w=18u l=18u
 Xswitch_p1_4 bias hold_p1_4 p1 p1b vdd_load 0 tgate
 Xhold_p1_4 hold_p1_4 bias cap_cmim w=18u l=18u
-Xswitch_p1_5 bias hold_p1_5 p1 p1b vdd_load 0 tgate
-Xhold_p1_5 hold_p1_5 bias cap_cmim w=18u l=18u
-Xswitch_p1_6 bias hold_p1_6 p1 p1b vdd_load 0 tgate
-Xhold_p1_6 hold_p1_6 bias cap_cmim w=18u l=18u
-Xswitch_p1_7 bias hold_p1_7 p1 p1b vdd_load 0 tgate
-Xhold_p1_7 hold_p1_7 bias cap_cmim w=18u l=18u
-Xswitch_p1_8 bias hold_p1_8 p1 p1b vdd_load 0 tgate
-Xhold_p1_8 hold_p1_8 bias cap_cmim w=18u l=18u
-Xswitch_p1_9 bias hold_p1_9 p1 p1b vdd_load 0 tgate
-Xhold_p1_9 hold_p1_9 bias cap_cmim w=18u l=18u
-Xswitch_p1_10 bias hold_p1_10 p1 p1b vdd_load 0 tgate
-Xhold_p1_10 hold_p1_10 bias cap_cmim w=18u l=18u
-Xswitch_p1_11 bias hold_p1_11 p1 p1b vdd_load 0 tgate
-Xhold_p1_11 hold_p1_11 bias cap_cmim w=18u l=18u
-Xswitch_p1_12 bias hold_p1_12 p1 p1b vdd_load 0 tgate
-Xhold_p1_12 hold_p1_12 bias cap_cmim w=18u l=18u
-Xswitch_p1_13 bias hold_p1_13 p1 p1b vdd_load 0 tgate
-Xhold_p1_13 hold_p1_13 bias cap_cmim w=18u l=18u
-Xswitch_p1_14 bias hold_p1_14 p1 p1b vdd_load 0 tgate
-Xhold_p1_14 hold_p1_14 bias cap_cmim w=18u l=18u
 
-Xswitch_p1d_1 bias hold_p1d_1 p1d p1db vdd_load 0 tgate
+* p1d
+Xswitch_p1d_1 bias hold_p1d_1 p1d p1db vdd_load 0 tgate_wide
 Xhold_p1d_1 hold_p1d_1 bias cap_cmim w=18u l=18u
-Xswitch_p1d_2 bias hold_p1d_2 p1d p1db vdd_load 0 tgate
+Xswitch_p1d_2 bias hold_p1d_2 p1d p1db vdd_load 0 tgate_wide
 Xhold_p1d_2 hold_p1d_2 bias cap_cmim w=18u l=18u
 Xswitch_p1d_3 bias hold_p1d_3 p1d p1db vdd_load 0 tgate
 Xhold_p1d_3 hold_p1d_3 bias cap_cmim w=18u l=18u
@@ -63,22 +67,11 @@ Xswitch_p1d_5 bias hold_p1d_5 p1d p1db vdd_load 0 tgate
 Xhold_p1d_5 hold_p1d_5 bias cap_cmim w=18u l=18u
 Xswitch_p1d_6 bias hold_p1d_6 p1d p1db vdd_load 0 tgate
 Xhold_p1d_6 hold_p1d_6 bias cap_cmim w=18u l=18u
-Xswitch_p1d_7 bias hold_p1d_7 p1d p1db vdd_load 0 tgate
-Xhold_p1d_7 hold_p1d_7 bias cap_cmim w=18u l=18u
-Xswitch_p1d_8 bias hold_p1d_8 p1d p1db vdd_load 0 tgate
-Xhold_p1d_8 hold_p1d_8 bias cap_cmim w=18u l=18u
-Xswitch_p1d_9 bias hold_p1d_9 p1d p1db vdd_load 0 tgate
-Xhold_p1d_9 hold_p1d_9 bias cap_cmim w=18u l=18u
-Xswitch_p1d_10 bias hold_p1d_10 p1d p1db vdd_load 0 tgate
-Xhold_p1d_10 hold_p1d_10 bias cap_cmim w=18u l=18u
-Xswitch_p1d_11 bias hold_p1d_11 p1d p1db vdd_load 0 tgate
-Xhold_p1d_11 hold_p1d_11 bias cap_cmim w=18u l=18u
-Xswitch_p1d_12 bias hold_p1d_12 p1d p1db vdd_load 0 tgate
-Xhold_p1d_12 hold_p1d_12 bias cap_cmim w=18u l=18u
 
-Xswitch_p2_1 bias hold_p2_1 p2 p2b vdd_load 0 tgate
+* p2
+Xswitch_p2_1 bias hold_p2_1 p2 p2b vdd_load 0 tgate_wide
 Xhold_p2_1 hold_p2_1 bias cap_cmim w=18u l=18u
-Xswitch_p2_2 bias hold_p2_2 p2 p2b vdd_load 0 tgate
+Xswitch_p2_2 bias hold_p2_2 p2 p2b vdd_load 0 tgate_wide
 Xhold_p2_2 hold_p2_2 bias cap_cmim w=18u l=18u
 Xswitch_p2_3 bias hold_p2_3 p2 p2b vdd_load 0 tgate
 Xhold_p2_3 hold_p2_3 bias cap_cmim w=18u l=18u
@@ -88,22 +81,11 @@ Xswitch_p2_5 bias hold_p2_5 p2 p2b vdd_load 0 tgate
 Xhold_p2_5 hold_p2_5 bias cap_cmim w=18u l=18u
 Xswitch_p2_6 bias hold_p2_6 p2 p2b vdd_load 0 tgate
 Xhold_p2_6 hold_p2_6 bias cap_cmim w=18u l=18u
-Xswitch_p2_7 bias hold_p2_7 p2 p2b vdd_load 0 tgate
-Xhold_p2_7 hold_p2_7 bias cap_cmim w=18u l=18u
-Xswitch_p2_8 bias hold_p2_8 p2 p2b vdd_load 0 tgate
-Xhold_p2_8 hold_p2_8 bias cap_cmim w=18u l=18u
-Xswitch_p2_9 bias hold_p2_9 p2 p2b vdd_load 0 tgate
-Xhold_p2_9 hold_p2_9 bias cap_cmim w=18u l=18u
-Xswitch_p2_10 bias hold_p2_10 p2 p2b vdd_load 0 tgate
-Xhold_p2_10 hold_p2_10 bias cap_cmim w=18u l=18u
-Xswitch_p2_11 bias hold_p2_11 p2 p2b vdd_load 0 tgate
-Xhold_p2_11 hold_p2_11 bias cap_cmim w=18u l=18u
-Xswitch_p2_12 bias hold_p2_12 p2 p2b vdd_load 0 tgate
-Xhold_p2_12 hold_p2_12 bias cap_cmim w=18u l=18u
 
-Xswitch_p2d_1 bias hold_p2d_1 p2d p2db vdd_load 0 tgate
+* p2d
+Xswitch_p2d_1 bias hold_p2d_1 p2d p2db vdd_load 0 tgate_wide
 Xhold_p2d_1 hold_p2d_1 bias cap_cmim w=18u l=18u
-Xswitch_p2d_2 bias hold_p2d_2 p2d p2db vdd_load 0 tgate
+Xswitch_p2d_2 bias hold_p2d_2 p2d p2db vdd_load 0 tgate_wide
 Xhold_p2d_2 hold_p2d_2 bias cap_cmim w=18u l=18u
 Xswitch_p2d_3 bias hold_p2d_3 p2d p2db vdd_load 0 tgate
 Xhold_p2d_3 hold_p2d_3 bias cap_cmim w=18u l=18u
@@ -113,24 +95,19 @@ Xswitch_p2d_5 bias hold_p2d_5 p2d p2db vdd_load 0 tgate
 Xhold_p2d_5 hold_p2d_5 bias cap_cmim w=18u l=18u
 Xswitch_p2d_6 bias hold_p2d_6 p2d p2db vdd_load 0 tgate
 Xhold_p2d_6 hold_p2d_6 bias cap_cmim w=18u l=18u
-Xswitch_p2d_7 bias hold_p2d_7 p2d p2db vdd_load 0 tgate
-Xhold_p2d_7 hold_p2d_7 bias cap_cmim w=18u l=18u
-Xswitch_p2d_8 bias hold_p2d_8 p2d p2db vdd_load 0 tgate
-Xhold_p2d_8 hold_p2d_8 bias cap_cmim w=18u l=18u
-Xswitch_p2d_9 bias hold_p2d_9 p2d p2db vdd_load 0 tgate
-Xhold_p2d_9 hold_p2d_9 bias cap_cmim w=18u l=18u
-Xswitch_p2d_10 bias hold_p2d_10 p2d p2db vdd_load 0 tgate
-Xhold_p2d_10 hold_p2d_10 bias cap_cmim w=18u l=18u
-Xswitch_p2d_11 bias hold_p2d_11 p2d p2db vdd_load 0 tgate
-Xhold_p2d_11 hold_p2d_11 bias cap_cmim w=18u l=18u
-Xswitch_p2d_12 bias hold_p2d_12 p2d p2db vdd_load 0 tgate
-Xhold_p2d_12 hold_p2d_12 bias cap_cmim w=18u l=18u
+
+* both integrators' CMFBs on p1 and p2, every signal pin on bias
+Xcmfb_1 bias bias bias bias bias p1 p1b p2 p2b vdd_load 0 cmfb
+Xcmfb_2 bias bias bias bias bias p1 p1b p2 p2b vdd_load 0 cmfb
+
+* the quantizer's latch strobed by p1, its inputs apart so that it regenerates the same way
+Xlatch bias 0 p1 latch_p latch_n vdd_load 0 latch
 
 .option method=gear reltol=1e-4
 .save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(Vdd)
-.tran 0.1n {6*period+20n}
+.tran 0.1n {6.5*period+20n}
 
-* crossings after four periods of start-up
+* crossings after four periods of start-up, counted from the first clock edge
 .meas tran gap1_s trig v(p1d) val={vdd/2} td={start} fall=1 targ v(p2) val={vdd/2} td={start} rise=1
 .meas tran gap2_s trig v(p2d) val={vdd/2} td={start} fall=1 targ v(p1) val={vdd/2} td={start} rise=1
 .meas tran delay1_s trig v(p1) val={vdd/2} td={start} fall=1 targ v(p1d) val={vdd/2} td={start} fall=1
@@ -149,7 +126,7 @@ Xhold_p2d_12 hold_p2d_12 bias cap_cmim w=18u l=18u
 .meas tran p2d_off_s trig v(p2d) val={vdd/2} td={start} fall=1 targ v(p2db) val={vdd/2} td={start} rise=1
 
 * supply current over two whole periods
-.meas tran vdd_current avg i(Vdd) from={4*period} to={6*period}
+.meas tran vdd_current avg i(Vdd) from={4.5*period} to={6.5*period}
 
 * figures
 .meas tran gap1_ns param='gap1_s*1e9'
