@@ -22,7 +22,9 @@ FS, BAND = 2.56e6, 10e3
 AMPLITUDE, FREQUENCY = 0.5, 2187.5
 SETTLE, CLOCKS = 64, 8192
 VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.o2p)", "v(xdut.o2n)"]
-FOLDER = ROOT / "build/records/tone"
+CORNERS = ["tt", "slow", "fast"]
+FOLDER = ROOT / "build/records"
+COLUMNS = ["source", "netlist", "corner", "clocks", "settle", "amplitude_dbfs", "frequency_hz", "sndr_db", "status", "run"]
 
 
 # Both guards of convert let an 8192-clock tone run stop with "timestep too small", 8 to 9 ns
@@ -98,13 +100,16 @@ def read_figures(path):
     return figures
 
 
-def model_file(run, name):
-    """The one file of that name in a model bench run at tt."""
+def model_file(run, name, corner="tt"):
+    """The one file of that name in a model bench run at that corner."""
     if run is None or not Path(run).is_dir():
         raise measure.MeasureError(f"the model bench run {run} is missing (make tone-model runs it)")
     found = sorted(Path(run).rglob(name))
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} files named {name} under {run}, one expected")
+    # the sign-off tool names each run's folder after its corner
+    if not any(part.split("_")[0] == corner for part in found[0].relative_to(run).parts[:-1]):
+        raise measure.MeasureError(f"{found[0]} is not from a model bench run at {corner}")
     return found[0]
 
 
@@ -112,6 +117,18 @@ def shown(path):
     """A path relative to the project where it lies inside it."""
     path = Path(path).resolve()
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def inside(path):
+    """A path relative to the project, which a record must name its runs by."""
+    path = Path(path).resolve()
+    if not path.is_relative_to(ROOT):
+        raise measure.MeasureError(f"{path} lies outside the project, so a record cannot name it")
+    return str(path.relative_to(ROOT))
+
+
+def run_folder(folder, corner):
+    return Path(folder) / f"tone_{corner}"
 
 
 def spectrum_dbfs(bits):
@@ -124,44 +141,89 @@ def spectrum_dbfs(bits):
         return frequency, 20 * np.log10(magnitude / (count / 4))
 
 
-def transistors(folder, clocks, every, minutes, guard="fine", reltol=None):
-    """The transistor half: runs the deck, then writes bits.txt and spice.txt in folder."""
+def transistors(folder, clocks, every, minutes, guard="fine", reltol=None, corner="tt"):
+    """The transistor half at one corner: runs the deck, then writes bits.txt and spice.txt in
+    folder. A run that fails leaves its reason in spice.txt for the record."""
     folder = Path(folder)
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
-        if not os.environ.get(name) or not Path(os.environ[name]).exists():
-            raise measure.MeasureError(f"{name} must name the extracted cells and the typical header "
-                                       "of a sign-off convert run (make tone-spice sets both)")
+    inside(folder)
 
     def report(text):
-        print(f"{clock.strftime('%H:%M:%S')} tone: {text}", flush=True)
+        print(f"{clock.strftime('%H:%M:%S')} tone {corner}: {text}", flush=True)
 
-    total = SETTLE + clocks
-    # only the fixture's guard is retried, since a failed long run has already cost an hour or more
-    if guard == "basic":
-        cpu = convert.retried(lambda full: convert.watch(deck(total, "full" if full else "basic", reltol=reltol),
-                                                         folder, report, every, minutes), folder, report)
-    else:
-        cpu = convert.watch(deck(total, guard, reltol=reltol), folder, report, every, minutes)
-    report(f"ngspice done in {cpu:.0f} s of CPU, reading the record")
-    data = measure.read_wrdata(folder / "convert.dat", VECTORS)
-    bits = decisions(data, total)[SETTLE:]
-    write_bits(folder / "bits.txt", bits, f"{clocks} decisions after {SETTLE} settling clocks, transistors at typical")
+    try:
+        convert.view(corner, folder / "view", say=lambda text, flush: report(text))
+        total = SETTLE + clocks
+        # only the fixture's guard is retried, since a failed long run has already cost an hour or more
+        if guard == "basic":
+            cpu = convert.retried(lambda full: convert.watch(deck(total, "full" if full else "basic", reltol=reltol),
+                                                             folder, report, every, minutes), folder, report)
+        else:
+            cpu = convert.watch(deck(total, guard, reltol=reltol), folder, report, every, minutes)
+        report(f"ngspice done in {cpu:.0f} s of CPU, reading the record")
+        data = measure.read_wrdata(folder / "convert.dat", VECTORS)
+        bits = decisions(data, total, float(os.environ["SIGNOFF_VDD"]))[SETTLE:]
+    except measure.MeasureError as error:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "spice.txt").write_text("\n".join(["# transistor half of the tone record, written by benches/tone.py",
+                                                     f"corner = {corner}", f"clocks = {clocks}",
+                                                     f"failed = {convert_text(error)}"]) + "\n")
+        raise
+    write_bits(folder / "bits.txt", bits, f"{clocks} decisions after {SETTLE} settling clocks, transistors at {corner}")
 
     lines = ["# transistor half of the tone record, written by benches/tone.py",
-             f"clocks = {clocks}", f"settle = {SETTLE}", f"cpu_s = {cpu:.0f}", f"guard = {guard}",
+             f"corner = {corner}", f"clocks = {clocks}", f"settle = {SETTLE}", f"cpu_s = {cpu:.0f}", f"guard = {guard}",
              f"reltol = {reltol if reltol is not None else 'header'}",
-             f"netlist = {os.environ['SIGNOFF_NETLIST']}", f"header = {os.environ['SIGNOFF_HEADER']}"]
-    if clocks >= 1024:
+             f"netlist = {shown(os.environ['SIGNOFF_NETLIST'])}", f"header = {shown(os.environ['SIGNOFF_HEADER'])}"]
+    if (clocks * FREQUENCY / FS).is_integer():
         figure = measure.sndr(bits, FS, BAND, tone=FREQUENCY)
-        lines.insert(1, f"sndr_db = {figure:.2f}")
+        lines.insert(2, f"sndr_db = {figure:.2f}")
         report(f"SNDR {figure:.2f} dB over {clocks} clocks")
     else:
-        report(f"{clocks} clocks are too few for an SNDR, the decisions alone were checked")
+        report(f"the tone falls between the bins of {clocks} clocks, so the decisions alone were checked")
     (folder / "spice.txt").write_text("\n".join(lines) + "\n")
 
 
+def convert_text(error):
+    """A failure's reason on one line, with the project's paths relative and no commas, as a
+    record field."""
+    return " ".join(str(error).replace(f"{ROOT}/", "").replace(",", ";").split())
+
+
+def read_record(path):
+    """The rows of doc/records/tone.csv, by source and corner."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split(",") != COLUMNS:
+        raise measure.MeasureError(f"{path} does not start with the columns {','.join(COLUMNS)}")
+    rows = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS):
+            raise measure.MeasureError(f"{path}: garbled line {line!r}")
+        row = dict(zip(COLUMNS, fields))
+        rows[(row["source"], row["corner"])] = row
+    return rows
+
+
+def write_record(path, rows):
+    """Every corner's two rows, those not run too, in corner order."""
+    path = Path(path)
+    lines = ["# generated by benches/tone.py (make tone CORNER=...), do not edit", ",".join(COLUMNS)]
+    for corner in CORNERS:
+        for source, netlist in (("transistors", "extracted"), ("model", "model")):
+            row = rows.get((source, corner)) or {"source": source, "netlist": netlist, "corner": corner,
+                                                 "status": "not run"}
+            lines.append(",".join(str(row.get(column, "")) for column in COLUMNS))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def model_half(folder, model_run, csv_path, png_path):
-    """The model half: the model on the same tone, then the record and its figure."""
+    """The model half: the model on the same tone at the transistor half's corner, then that
+    corner's rows of the record and, at typical, its figure. A failed transistor half is
+    recorded as failed, and the model still runs."""
     try:
         from pulmira import model
     except ImportError as error:
@@ -169,34 +231,46 @@ def model_half(folder, model_run, csv_path, png_path):
 
     folder = Path(folder)
     figures = read_figures(folder / "spice.txt")
-    if "sndr_db" not in figures:
+    corner = figures.get("corner")
+    if corner not in CORNERS:
+        raise measure.MeasureError(f"{folder / 'spice.txt'} names no corner of {', '.join(CORNERS)}")
+    clocks = int(figures.get("clocks", CLOCKS))
+    failed = figures.get("failed")
+    if not failed and "sndr_db" not in figures:
         raise measure.MeasureError(f"{folder / 'spice.txt'} has no sndr_db, so the transistor run was a short one")
-    clocks = int(figures["clocks"])
-    spice_bits = read_bits(folder / "bits.txt", clocks)
-    spice_sndr = measure.sndr(spice_bits, FS, BAND, tone=FREQUENCY)
+    common = {"settle": SETTLE, "amplitude_dbfs": f"{20 * np.log10(AMPLITUDE):.2f}", "frequency_hz": f"{FREQUENCY:g}",
+              "corner": corner, "clocks": clocks}
+    rows = read_record(csv_path)
+    if failed:
+        spice_bits, spice_sndr = None, None
+        rows[("transistors", corner)] = {**common, "source": "transistors", "netlist": "extracted", "sndr_db": "",
+                                         "status": f"failed: {failed}", "run": inside(folder)}
+    else:
+        spice_bits = read_bits(folder / "bits.txt", clocks)
+        spice_sndr = measure.sndr(spice_bits, FS, BAND, tone=FREQUENCY)
+        rows[("transistors", corner)] = {**common, "source": "transistors", "netlist": "extracted",
+                                         "sndr_db": f"{spice_sndr:.2f}", "status": "done", "run": inside(folder)}
 
-    params = model.read_params(model_file(model_run, "params.txt"))
+    params = model.read_params(model_file(model_run, "params.txt", corner))
     u = model.tone(SETTLE + clocks, amplitude=AMPLITUDE, frequency=FREQUENCY)
     model_bits = np.asarray(model.simulate(params, u, seed=1, folder=folder / "model"))[SETTLE:]
-    write_bits(folder / "model_bits.txt", model_bits, f"{clocks} model decisions after {SETTLE} settling clocks, typical")
+    write_bits(folder / "model_bits.txt", model_bits, f"{clocks} model decisions after {SETTLE} settling clocks, {corner}")
     model_sndr = measure.sndr(model_bits, FS, BAND, tone=FREQUENCY)
+    rows[("model", corner)] = {**common, "source": "model", "netlist": "model", "sndr_db": f"{model_sndr:.2f}",
+                               "status": "done", "run": inside(model_run)}
+    write_record(csv_path, rows)
 
-    csv_path, png_path = Path(csv_path), Path(png_path)
-    csv_path.parent.mkdir(parents=True, exist_ok=True)
-    csv_path.write_text("\n".join([
-        "# generated by benches/tone.py (make tone), do not edit",
-        "source,netlist,corner,clocks,settle,amplitude_dbfs,frequency_hz,sndr_db,run",
-        f"transistors,extracted,tt,{clocks},{SETTLE},{20 * np.log10(AMPLITUDE):.2f},{FREQUENCY:g},{spice_sndr:.2f},"
-        f"{shown(Path(figures['netlist']).parent)}",
-        f"model,model,tt,{clocks},{SETTLE},{20 * np.log10(AMPLITUDE):.2f},{FREQUENCY:g},{model_sndr:.2f},"
-        f"{shown(model_run)}",
-        ""]))
-    plot(spice_bits, model_bits, spice_sndr, model_sndr, png_path)
-    print(f"tone: transistors {spice_sndr:.2f} dB, model {model_sndr:.2f} dB over {clocks} clocks; "
-          f"wrote {csv_path} and {png_path}")
+    if failed:
+        raise measure.MeasureError(f"the transistor half at {corner} failed ({failed}); the model reads "
+                                   f"{model_sndr:.2f} dB, and both are in {csv_path}")
+    # the datasheet shows the typical spectrum, the other corners keep theirs with the run
+    png_path = Path(png_path) if corner == "tt" else folder / "spectrum.png"
+    plot(spice_bits, model_bits, spice_sndr, model_sndr, png_path, corner)
+    print(f"tone {corner}: transistors {spice_sndr:.2f} dB, model {model_sndr:.2f} dB over {clocks} clocks; "
+          f"wrote {shown(csv_path)} and {shown(png_path)}")
 
 
-def plot(spice_bits, model_bits, spice_sndr, model_sndr, path):
+def plot(spice_bits, model_bits, spice_sndr, model_sndr, path, corner="tt"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -215,7 +289,7 @@ def plot(spice_bits, model_bits, spice_sndr, model_sndr, path):
         axes.set_title(title, fontsize=9)
         axes.grid(True, which="both", lw=0.3, alpha=0.5)
     panels[0].set_ylabel("dBFS (Hann window)")
-    figure.suptitle(f"-6 dBFS {FREQUENCY:g} Hz tone, {len(spice_bits)} clocks at typical, "
+    figure.suptitle(f"-6 dBFS {FREQUENCY:g} Hz tone, {len(spice_bits)} clocks at {corner}, "
                     f"{bins} bins in the band", fontsize=9)
     figure.tight_layout()
     save_png(figure, path)
@@ -240,22 +314,24 @@ def save_png(figure, path, colours=64, source="benches/tone.py"):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("half", choices=["spice", "model"])
+    parser.add_argument("--corner", choices=CORNERS, default="tt")
     parser.add_argument("--clocks", type=int, default=CLOCKS, help="clocks after the 64 settling clocks")
-    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--folder", type=Path, default=FOLDER, help="the run goes into tone_CORNER below it")
     parser.add_argument("--every", type=float, default=0.01, help="share of the run between progress lines")
     parser.add_argument("--minutes", type=float, default=300)
     parser.add_argument("--guard", choices=GUARDS, default="fine", help="timestep guard of the transistor run")
     parser.add_argument("--reltol", type=float, help="reltol in place of the sign-off header's")
-    parser.add_argument("--model-run", type=Path, help="folder of a model bench run at tt")
+    parser.add_argument("--model-run", type=Path, help="folder of a model bench run at the same corner")
     parser.add_argument("--csv", type=Path, default=ROOT / "doc/records/tone.csv")
     parser.add_argument("--png", type=Path, default=ROOT / "doc/datasheet/tone_spectrum.png")
     arguments = parser.parse_args()
 
+    folder = run_folder(arguments.folder, arguments.corner)
     if arguments.half == "spice":
-        transistors(arguments.folder, arguments.clocks, arguments.every, arguments.minutes, arguments.guard,
-                    arguments.reltol)
+        transistors(folder, arguments.clocks, arguments.every, arguments.minutes, arguments.guard,
+                    arguments.reltol, arguments.corner)
     else:
-        model_half(arguments.folder, arguments.model_run, arguments.csv, arguments.png)
+        model_half(folder, arguments.model_run, arguments.csv, arguments.png)
 
 
 if __name__ == "__main__":

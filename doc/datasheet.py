@@ -241,12 +241,14 @@ def number(text, where):
     return value
 
 
-def read_tone(path=RECORDS / "tone.csv"):
-    rows = read_csv_rows(path, ["source", "clocks", "sndr_db", "run"])
-    found = {row["source"]: row for row in rows}
+def read_tone(path=RECORDS / "tone.csv", corner="tt"):
+    rows = read_csv_rows(path, ["source", "corner", "clocks", "sndr_db", "status", "run"])
+    found = {row["source"]: row for row in rows if row["corner"] == corner}
     for source in ("transistors", "model"):
         if source not in found:
-            raise DatasheetError(f"{path} has no {source} row, so run make tone")
+            raise DatasheetError(f"{path} has no {source} row at {corner}, so run make tone CORNER={corner}")
+        if found[source]["status"] != "done":
+            raise DatasheetError(f"{path}: the {source} row at {corner} is {found[source]['status']!r}, not done")
     return {source: {"sndr_db": number(row["sndr_db"], path), "clocks": int(number(row["clocks"], path)),
                      "run": row["run"]} for source, row in found.items()}
 
@@ -273,6 +275,67 @@ def read_power(path=RECORDS / "power.csv"):
     if "total" not in power or len(power) < 2:
         raise DatasheetError(f"{path} needs its blocks and a total")
     return power
+
+
+def read_inputcm(path=RECORDS / "inputcm.csv", rows=None):
+    """The runs of the input common-mode record, each as met or not by (corner, level in V), with
+    every met run checked against the convert and cm rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing, so run make inputcm")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    records = list(csv.DictReader(lines))
+    columns = ["corner", "input_cm_v", "err_fs", "cm_mv", "status", "run"]
+    missing = [column for column in columns if not records or column not in records[0]]
+    if missing:
+        raise DatasheetError(f"{path} has no runs or no column {', '.join(missing)}")
+    limits = {row["name"]: row["max"] for row in (spec_rows() if rows is None else rows)
+              if row.get("name") in ("convert", "cm")}
+    if set(limits) != {"convert", "cm"}:
+        raise DatasheetError("the specification has no convert or cm row with a max")
+
+    runs = {}
+    for record in records:
+        if None in record or None in record.values():
+            raise DatasheetError(f"{path}: garbled line {record}")
+        if record["corner"] not in CORNERS:
+            raise DatasheetError(f"{path}: {record['corner']!r} names no corner of {', '.join(CORNERS)}")
+        key = (record["corner"], number(record["input_cm_v"], path))
+        if key in runs:
+            raise DatasheetError(f"{path} holds {key[0]} at {key[1]:g} V twice")
+        said = record["status"]
+        if said == "met":
+            values = (number(record["err_fs"], path), number(record["cm_mv"], path))
+            if values[0] > limits["convert"] or values[1] > limits["cm"]:
+                raise DatasheetError(f"{path}: {key[0]} at {key[1]:g} V says met, but err_fs {values[0]:g} and "
+                                     f"cm_mv {values[1]:g} are outside the convert and cm rows")
+        elif not said.startswith(("unmet", "failed")):
+            raise DatasheetError(f"{path}: status {said!r} is not met, unmet or failed")
+        runs[key] = said == "met"
+    return runs
+
+
+def inputcm_range(runs, vcm=0.6):
+    """The lowest and highest input common mode in V from which every level up to vcm is met at
+    every corner of the record. vcm itself is sign-off's own point."""
+    corners = sorted({corner for corner, _ in runs})
+    levels = sorted({level for _, level in runs})
+    for corner in corners:
+        for level in levels:
+            if (corner, level) not in runs:
+                raise DatasheetError(f"the input common-mode record has no {corner} run at {level:g} V")
+
+    def reach(side):
+        edge = vcm
+        for level in side:
+            if not all(runs[(corner, level)] for corner in corners):
+                break
+            edge = level
+        return edge
+
+    low = reach(sorted((level for level in levels if level < vcm), reverse=True))
+    high = reach(sorted(level for level in levels if level > vcm))
+    return low, high, corners
 
 
 def read_fit(path):
@@ -447,6 +510,7 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
     curves = read_amplitude()
     sweep = read_dcsweep()
     power = read_power()
+    low, high, cm_corners = inputcm_range(read_inputcm())
     try:
         from pulmira import model
         stages = read_fit(model_file(model_run, "fit.csv"))
@@ -498,10 +562,16 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
                  ("References", "vrefp 0.9 V, vrefn 0.3 V, vcm 0.6 V"),
                  ("Full scale", "0.6 V peak differential (vrefp - vrefn), 0.3 V a side around vcm"),
                  ("Input range", "DC inputs within +-0.5 of full scale, SNDR specified at -6 dBFS"),
+                 ("Input common mode", f"{low:g} V to {high:g} V" if low < high else "vcm, 0.6 V"),
                  ("Source impedance", "1 kohm a side, as in every testbench"),
              ], [30, 70]),
              "The ideal loop keeps the first integrator inside the 0.44 V differential swing that its amplifier "
              "was sized for up to DC inputs of about 0.55 of full scale, so the input range stops at 0.5.\n",
+             f"The input common-mode range is where convert and cm stay met at {' and '.join(cm_corners)} with the "
+             "inputs centred off vcm, from convert by hand at din = +0.3 on transistors with the extracted first "
+             "integrator (make inputcm, doc/records/inputcm.csv). "
+             + ("" if low < high else "Some of those runs are not met, so only vcm itself is given. ")
+             + f"{' and '.join(corner for corner in CORNERS if corner not in cm_corners)} was not run.\n",
              section("Results", "-"),
              f"Every row of the specification is given at each corner from {run_name}. Where a row is measured at "
              "several inputs, the value nearest its limit is shown. The tag says what was simulated: extracted "
@@ -539,7 +609,8 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
              section("Power", "-"),
              "Power by block at typical, on transistors with the extracted first integrator, for din = 0.3 "
              "(doc/records/power.csv). The clock generator's share includes charging every switch gate. The vrefn "
-             "source sinks the DAC's charge, so its share is negative.\n",
+             "source sinks the DAC's charge, so its share is shown negative, and it counts by its magnitude in "
+             "the total because the buffer that holds vrefn dissipates that power.\n",
              list_table(["Block", "Power (uW)"], [(name, f"{value:.3g}") for name, value in power.items()], [50, 50]),
              section("Figures of merit", "-"),
              "The Walden figure of merit is P/(2^ENOB 2 BW) with ENOB = (SNDR - 1.76)/6.02, and the Schreier "

@@ -158,3 +158,44 @@ def test_tone_fine_guard_and_reltol():
     assert text.index("cornerMOSlv.lib") < text.index(".option reltol=0.0001") < text.index(".control")
     with pytest.raises(MeasureError, match="not one of"):
         tone.deck(72, "none")
+
+
+# input common mode
+
+LIMITS = [{"name": "convert", "max": 0.02}, {"name": "cm", "max": 60}]
+
+
+def test_inputcm_range_all_met():
+    runs = datasheet.read_inputcm(CASES / "inputcm_met.csv", LIMITS)
+    assert runs[("slow", 0.55)] and runs[("tt", 0.65)]
+    assert datasheet.inputcm_range(runs) == (0.55, 0.65, ["slow", "tt"])
+
+
+def test_inputcm_range_stops_at_an_unmet_or_failed_run():
+    runs = datasheet.read_inputcm(CASES / "inputcm_slow_low_unmet.csv", LIMITS)
+    assert not runs[("slow", 0.55)] and runs[("tt", 0.55)]
+    assert not runs[("tt", 0.65)] and runs[("slow", 0.65)]
+    assert datasheet.inputcm_range(runs) == (0.6, 0.6, ["slow", "tt"])
+
+
+@pytest.mark.parametrize("failing", [("tt", 0.55), ("slow", 0.55), ("tt", 0.65), ("slow", 0.65)])
+def test_inputcm_range_one_failure_either_side_either_corner(failing):
+    runs = {(corner, level): (corner, level) != failing for corner in ("tt", "slow") for level in (0.55, 0.65)}
+    low, high, _ = datasheet.inputcm_range(runs)
+    assert (low, high) == ((0.6, 0.65) if failing[1] == 0.55 else (0.55, 0.6))
+
+
+def test_inputcm_range_walks_out_from_vcm():
+    runs = {(corner, level): level != 0.5 for corner in ("tt", "slow") for level in (0.5, 0.55, 0.65, 0.7)}
+    assert datasheet.inputcm_range(runs)[:2] == (0.55, 0.7)
+
+
+def test_inputcm_bad_records_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_inputcm(tmp_path / "inputcm.csv", LIMITS)
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_inputcm(CASES / "inputcm_garbled.csv", LIMITS)
+    with pytest.raises(datasheet.DatasheetError, match="outside"):
+        datasheet.read_inputcm(CASES / "inputcm_met_over_limit.csv", LIMITS)
+    with pytest.raises(datasheet.DatasheetError, match="no slow run"):
+        datasheet.inputcm_range({("tt", 0.55): True, ("tt", 0.65): True, ("slow", 0.55): True})
