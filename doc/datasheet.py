@@ -318,7 +318,7 @@ def read_inputcm(path=RECORDS / "inputcm.csv", rows=None):
 def inputcm_range(runs, vcm=0.6):
     """The lowest and highest input common mode in V from which every level up to vcm is met at
     every corner of the record. vcm itself is sign-off's own point."""
-    corners = sorted({corner for corner, _ in runs})
+    corners = [corner for corner in CORNERS if any(name == corner for name, _ in runs)]
     levels = sorted({level for _, level in runs})
     for corner in corners:
         for level in levels:

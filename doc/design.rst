@@ -79,7 +79,42 @@ first path that tied the summing nodes to the outputs doubled that leak (doc/fai
 2 pF a side in the first integrator and 1 pF in the second. Together with the tails the common-mode
 error should shrink by about a fifth every clock.
 
-Note that the input common mode enters the same path, so the inputs must sit at vcm.
+Note that the input common mode enters the same path and moves the output common mode with it.
+`make inputcm` runs convert by hand at din = +0.3 with the inputs centred 50 mV either side of vcm,
+on transistors with the extracted first integrator (doc/records/inputcm.csv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input common mode (V)
+     - err_fs
+     - cm_mv
+     - power_uw
+   * - tt
+     - 0.55
+     - 0.0051
+     - 12.7
+     - 36.2
+   * - tt
+     - 0.65
+     - 0.0031
+     - 35.4
+     - 38.7
+   * - slow
+     - 0.55
+     - 0.0153
+     - 8.2
+     - 19.4
+   * - slow
+     - 0.65
+     - 0.0085
+     - 43.3
+     - 21.8
+
+Convert and cm stay met over 0.55 V to 0.65 V at both corners, which is the range the datasheet
+states. A high input common mode eats into the cm margin and a low one into the convert margin at
+slow, and the fast corner was not run.
 
 Switches and clock
 ------------------
@@ -89,6 +124,37 @@ Cs1's sampling and integrating paths use the wide transmission gate (xschem/tgat
 second-integrator switches use the 4 um / 8 um gate (xschem/tgate.sch). The clock generator is a
 cross-coupled NOR pair with RC gap and lag networks, 38 transistors, whose rows on gaps, delays and
 high times are in signoff/pulmira.toml.
+
+The clkgen bench loads each phase with what the modulator puts on it, counted from
+spice/integ1_core.spice, spice/integ2.spice, the cmfb leaf and the quantizer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Load
+     - Plain-gate equivalents
+   * - p1
+     - two wide and two plain gates, both CMFBs, the latch's clock
+     - 6.6 and the latch
+   * - p1d
+     - two wide and six plain gates
+     - 10
+   * - p2
+     - two wide and four plain gates, both CMFBs
+     - 8.6
+   * - p2d
+     - two wide and six plain gates
+     - 10
+
+A wide gate counts as two plain ones and a CMFB switch (0.3 um / 0.6 um) as 0.075. The latch puts
+2 um of NMOS and 2 um of PMOS gate on p1 alone. We hold the bench clock low for its first half
+period and give the generator's nodes that state with .ic, because the operating point of its
+cross-coupled gates otherwise fails at slow and ngspice falls back to a transient one. With both,
+the logs at tt, slow and fast show a direct operating point. On the schematic
+(`signoff sim signoff/pulmira.toml clkgen --corner C`) the gaps read 5.27 and 5.26 ns at tt, 7.04
+and 7.03 ns at slow and 4.16 ns at fast, the smallest spare is 1.46 ns (fast), the high times are
+at least 185.0 ns and the skew at most 0.21 ns, so every clkgen row is met at every corner.
 
 Power
 -----
@@ -117,8 +183,10 @@ Power at typical by block, from one run of benches/power.py (schematic, din = +0
      - 29.2
 
 The second unit of the second integrator and the clock generator's RC networks add about 6 uW. The
-convert bench reads 36.3 uW at typical (clean-clone CI run, extracted first integrator), under the 40 uW
-limit but above the 30 uW design target.
+convert bench read 36.3 uW at typical (clean-clone CI run, extracted first integrator) with vrefn's
+0.68 uW netted off. Every source now counts by its magnitude, because the buffer that holds vrefn
+dissipates what the DAC sinks into it. That adds about 1.4 uW, and `make convert` at typical stays
+under the 40 uW limit (README, Results) but above the 30 uW design target.
 
 Layout of the first integrator
 ------------------------------

@@ -186,3 +186,25 @@ found.
      - Likely miss
      - As above. The whole CI's CPU time is measured on a clean clone and recorded in the README.
      - CPU of the whole CI, in the README.
+
+Third review: the drawn first integrator and the model
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - vrefn absorbs 0.68 uW at typical and was netted off the power.
+     - Risk
+     - Each source's average power counts by its magnitude, in convert and in benches/power.py.
+     - convert.power_uw, with tests of a sinking source in both orders.
+   * - The top-plate path carries the input common mode onto the output common mode, and the
+       datasheet stated no input common-mode range.
+     - Risk in use
+     - The datasheet states the range over which convert and cm stay met, 0.55 V to 0.65 V at
+       tt and slow.
+     - make inputcm, doc/records/inputcm.csv.

@@ -168,14 +168,14 @@ LIMITS = [{"name": "convert", "max": 0.02}, {"name": "cm", "max": 60}]
 def test_inputcm_range_all_met():
     runs = datasheet.read_inputcm(CASES / "inputcm_met.csv", LIMITS)
     assert runs[("slow", 0.55)] and runs[("tt", 0.65)]
-    assert datasheet.inputcm_range(runs) == (0.55, 0.65, ["slow", "tt"])
+    assert datasheet.inputcm_range(runs) == (0.55, 0.65, ["tt", "slow"])
 
 
 def test_inputcm_range_stops_at_an_unmet_or_failed_run():
     runs = datasheet.read_inputcm(CASES / "inputcm_slow_low_unmet.csv", LIMITS)
     assert not runs[("slow", 0.55)] and runs[("tt", 0.55)]
     assert not runs[("tt", 0.65)] and runs[("slow", 0.65)]
-    assert datasheet.inputcm_range(runs) == (0.6, 0.6, ["slow", "tt"])
+    assert datasheet.inputcm_range(runs) == (0.6, 0.6, ["tt", "slow"])
 
 
 @pytest.mark.parametrize("failing", [("tt", 0.55), ("slow", 0.55), ("tt", 0.65), ("slow", 0.65)])

@@ -47,13 +47,21 @@ real-number model, whose parameters come from transistor runs of the same corner
 | step_residual, first integrator at the end of p2 | 0.5 % | | 11.1 | | extracted | open |
 | step_peak, peak over quiescent current at the step | 3 | | 1.36 | | extracted | open |
 
-Power in brackets is printed for information; the row holds at typical. The drawn core
+Power in brackets is printed for information; the row holds at typical. These power figures
+net off what vrefn sinks (0.68 uW at typical). Every source now counts by its magnitude, and
+`make convert` (typical, transistors with the extracted first integrator, by hand) reads 37.6 uW
+at din = +0.3 and at -0.3, with err_fs 0.0036 and 0.0041 and cm_mv 11.5 and 10.5, as the CI run
+does. The inputs can be centred anywhere from 0.55 V to 0.65 V with convert and cm met at typical
+and slow (`make inputcm`, figures in doc/design.rst). The drawn core
 (signoff/integ1.toml) signs off: DRC clean, LVS matched, 131,865 um2, and pm1 of 88.9 (tt), 92.4
 (slow) and 87.6 deg (fast) on its own loop bench, extracted. Its planted fault (one CI1 unit's top
 plate left unwired) fails LVS. In signoff/pulmira.toml the swapped second DAC fails convert_tt, and
 CI2 drawn at a tenth of its size fails sndr (the model reads c2 = 3.98 from the netlist). The
 clock generator's rows and the quantizer's are met at every corner (own rows in
-signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst. Everything that is not
+signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst. The clkgen bench now
+loads each phase as the modulator does and starts from a stated state, and its rows were run
+again at tt, slow and fast on their own (doc/design.rst, Switches and clock). doc/crossings.rst
+still holds the heavier bench's figures. Everything that is not
 met is listed, with its reason, in signoff/pending. The model, its parameters and its records are
 described in doc/design.rst (Real-number model), the changes from the 1 V original in
 doc/porting.rst, and the IP's figures in doc/datasheet.rst.
@@ -77,7 +85,7 @@ Everything is set up and run by two commands on a fresh machine with the tools b
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the netlists and runs the whole modulator on transistors at the typical corner for din = +0.3 and -0.3 of full scale, side by side, printing progress and the decoded values |
+| `make convert` | builds the netlists, extracts the first integrator's core from its layout (`signoff extract`) and runs the whole modulator on transistors at the typical corner for din = +0.3 and -0.3 of full scale, side by side, on the view that sign-off simulates, printing that view, progress and the decoded values |
 | `make test` | builds the netlists and runs the Python tests (`python3 -m pytest -q tests`) |
 | `make layout` | draws the first integrator's core (layout/integ1.tcl) in Magic into build/layout, and writes its LVS schematic |
 | `make png` | renders doc/integ1_layout.png from the drawn core |
@@ -86,7 +94,8 @@ Everything is set up and run by two commands on a fresh machine with the tools b
 | `make model` | compiles the real-number model (model/pulmira.sv) with Icarus into build/model |
 | `make amplitude` | runs the model bench at each corner, then the model over input amplitudes, and writes doc/records/sndr_amplitude.csv |
 | `make dcsweep` | convert at typical over DC inputs from -0.5 to +0.5 of full scale, written to doc/records/dcsweep.csv |
-| `make tone` | 8192 clocks of the -6 dBFS tone on transistors at typical (about 2.7 CPU hours), then the model over the same record, written to doc/records/tone.csv |
+| `make tone CORNER=tt` | 8192 clocks of the -6 dBFS tone on transistors at that corner (tt, slow or fast, about 2.7 CPU hours at tt), then the model over the same record with the model bench's parameters of that corner, written as that corner's rows of doc/records/tone.csv |
+| `make inputcm` | convert at din = +0.3 with the inputs centred at 0.55 V and 0.65 V, at typical and slow, written to doc/records/inputcm.csv |
 | `make datasheet` | writes doc/datasheet.rst and its plots from a sign-off run (SIGNOFF_RUN, default build/signoff/pulmira) and the records |
 
 `bash .ci/run` does what CI does: it installs the Python packages into build/venv, builds the netlists
