@@ -189,8 +189,10 @@ def view(corner="tt", folder=ROOT / "build/convert", say=print):
     """Sets up a run by hand on the view that sign-off simulates, unless the environment already
     names one (the records' runs), and says which view it is."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        if corner != "tt" or not os.environ.get("SIGNOFF_HEADER"):
-            raise measure.MeasureError("SIGNOFF_NETLIST and SIGNOFF_HEADER name the view, so give no --corner with them")
+        if not os.environ.get("SIGNOFF_HEADER"):
+            raise measure.MeasureError("SIGNOFF_NETLIST is given without SIGNOFF_HEADER")
+        if corner != "tt":
+            raise measure.MeasureError("SIGNOFF_NETLIST and SIGNOFF_HEADER name the view, so give no corner with them")
         say(f"convert: cells of {os.environ['SIGNOFF_NETLIST']}, header {os.environ['SIGNOFF_HEADER']}", flush=True)
         return
     os.environ.update(spice.signed_off_view(ROOT, CELLS, corner, folder))

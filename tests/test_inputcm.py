@@ -114,3 +114,39 @@ def test_view_refuses_an_unknown_corner(tmp_path):
     root = _tree(tmp_path)
     with pytest.raises(MeasureError, match="no corner 'nocorner'"):
         spice.signed_off_view(root, ["amp"], "nocorner", tmp_path / "run")
+
+
+# convert's own view by hand
+
+convert = _load("convert")
+
+
+def test_convert_view_says_what_it_simulates(tmp_path, monkeypatch):
+    # view() sets the environment of the runs, so it gets a copy of its own here
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    monkeypatch.setattr(os, "environ", environment)
+    calls = []
+
+    def view(root, cells, corner, folder):
+        calls.append((corner, "integ1_core" in cells))
+        return {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                "SIGNOFF_VDD": "1.14"}
+
+    monkeypatch.setattr(convert.spice, "signed_off_view", view)
+    said = []
+    convert.view("slow", tmp_path, say=lambda text, flush: said.append(text))
+    assert calls == [("slow", True)]
+    assert os.environ["SIGNOFF_VDD"] == "1.14"
+    assert "slow corner" in said[0] and "build/extracted/integ1_core.spice" in said[0]
+
+
+@pytest.mark.parametrize("header, corner, reason", [(None, "tt", "without SIGNOFF_HEADER"),
+                                                    ("header.spice", "slow", "no corner")])
+def test_convert_view_refuses_a_half_given_view(tmp_path, monkeypatch, header, corner, reason):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    if header:
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / header))
+    else:
+        monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match=reason):
+        convert.view(corner, tmp_path, say=lambda text, flush: None)
