@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import convert  # noqa: E402
-from pulmira import measure, spice  # noqa: E402
+from pulmira import measure  # noqa: E402
 
 CORNERS = ["tt", "slow"]
 LEVELS = [0.55, 0.65]
