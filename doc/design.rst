@@ -114,7 +114,8 @@ on transistors with the extracted first integrator (doc/records/inputcm.csv):
 
 Convert and cm stay met over 0.55 V to 0.65 V at both corners, which is the range the datasheet
 states. A high input common mode eats into the cm margin and a low one into the convert margin at
-slow, and the fast corner was not run.
+slow. At 0.65 V the typical power also rises to 38.7 uW, near the 40 uW row, which is judged at
+vcm. The fast corner was not run.
 
 Switches and clock
 ------------------
@@ -155,6 +156,9 @@ the logs at tt, slow and fast show a direct operating point. On the schematic
 (`signoff sim signoff/pulmira.toml clkgen --corner C`) the gaps read 5.27 and 5.26 ns at tt, 7.04
 and 7.03 ns at slow and 4.16 ns at fast, the smallest spare is 1.46 ns (fast), the high times are
 at least 185.0 ns and the skew at most 0.21 ns, so every clkgen row is met at every corner.
+At the five corners that benches/crossings.toml adds (`signoff sim benches/crossings.toml clkgen
+--corner C`, schematic) every row is met too, with the smallest spare 1.45 ns at fast_low and the
+skew at most 0.21 ns. doc/crossings.rst still holds the figures of the earlier, heavier load.
 
 Power
 -----

@@ -60,8 +60,7 @@ CI2 drawn at a tenth of its size fails sndr (the model reads c2 = 3.98 from the 
 clock generator's rows and the quantizer's are met at every corner (own rows in
 signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst. The clkgen bench now
 loads each phase as the modulator does and starts from a stated state, and its rows were run
-again at tt, slow and fast on their own (doc/design.rst, Switches and clock). doc/crossings.rst
-still holds the heavier bench's figures. Everything that is not
+again on their own at every corner and crossing (doc/design.rst, Switches and clock). Everything that is not
 met is listed, with its reason, in signoff/pending. The model, its parameters and its records are
 described in doc/design.rst (Real-number model), the changes from the 1 V original in
 doc/porting.rst, and the IP's figures in doc/datasheet.rst.
