@@ -570,8 +570,9 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
              f"The input common-mode range is where convert and cm stay met at {' and '.join(cm_corners)} with the "
              "inputs centred off vcm, from convert by hand at din = +0.3 on transistors with the extracted first "
              "integrator (make inputcm, doc/records/inputcm.csv). "
-             + ("" if low < high else "Some of those runs are not met, so only vcm itself is given. ")
-             + f"{' and '.join(corner for corner in CORNERS if corner not in cm_corners)} was not run.\n",
+             + " ".join((["Some of those runs are not met, so only vcm itself is given."] if low >= high else [])
+                        + [f"The {corner} corner was not run." for corner in CORNERS if corner not in cm_corners])
+             + "\n",
              section("Results", "-"),
              f"Every row of the specification is given at each corner from {run_name}. Where a row is measured at "
              "several inputs, the value nearest its limit is shown. The tag says what was simulated: extracted "
