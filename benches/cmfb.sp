@@ -10,6 +10,13 @@ Pulmira cmfb: first integrator's output common mode after a 100 mV step
 vip ips 0 pwl(0 {vcm} {64.2*tper} {vcm} {64.2*tper + 1n} {vcm + kick} {70.2*tper} {vcm + kick} {70.2*tper + 1n} {vcm})
 vin ins 0 pwl(0 {vcm} {64.2*tper} {vcm} {64.2*tper + 1n} {vcm + kick} {70.2*tper} {vcm + kick} {70.2*tper + 1n} {vcm})
 
+* finer timestep guard over the latch's regeneration
+* The fixture's guard let this deck stop with "timestep too small" 7.5 ns after a rising clock
+* edge at fast, so a breakpoint every 0.5 ns from 2 ns to 16 ns after each rising edge is added.
+vguard_fine guard_fine 0 pwl(0 0 {tper/2+2n} 0 {tper/2+2.5n} 1 {tper/2+3n} 0 {tper/2+3.5n} 1 {tper/2+4n} 0 {tper/2+4.5n} 1 {tper/2+5n} 0 {tper/2+5.5n} 1 {tper/2+6n} 0 {tper/2+6.5n} 1 {tper/2+7n} 0 {tper/2+7.5n} 1 {tper/2+8n} 0 {tper/2+8.5n} 1 {tper/2+9n} 0 {tper/2+9.5n} 1 {tper/2+10n} 0 {tper/2+10.5n} 1 {tper/2+11n} 0 {tper/2+11.5n} 1 {tper/2+12n} 0 {tper/2+12.5n} 1 {tper/2+13n} 0 {tper/2+13.5n} 1 {tper/2+14n} 0 {tper/2+14.5n} 1 {tper/2+15n} 0 {tper/2+15.5n} 1 {tper/2+16n} 0
++ {tper} 0 r=0)
+rguard_fine guard_fine 0 1k
+
 .ic v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.o2p)=0.6 v(xdut.o2n)=0.6
 + v(xdut.xint1.xp)=0.6 v(xdut.xint1.xn)=0.6 v(xdut.xint2.xp)=0.6 v(xdut.xint2.xn)=0.6
 + v(xdut.xint1.cm)=0.6 v(xdut.xint2.cm)=0.6 v(xdut.bias)=0.6

@@ -1,4 +1,4 @@
-Pulmira step: first integrator's settling and peak supply current after a DAC step, both directions
+Pulmira step: first integrator's settling, its share that grows with the step, and peak supply current after a DAC step, both directions
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 
@@ -148,4 +148,17 @@ if peak_ratio_up < peak_ratio
   let peak_ratio = peak_ratio_up
 end
 print residual_pct peak_ratio
+
+* share of the residual that grows with the step
+* With a residual of a s + b s|s|, the two steps of this deck (about 1.3 and 0.7 of full scale at
+* the input) give b|s| at the larger step, the step-times-magnitude term that a slewing first
+* integrator adds and that makes the loop's third harmonic. Steps closer than a tenth apart give
+* a failing value.
+let big = abs(step_down_mv)
+let small = abs(step_up_mv)
+let nonlinear_pct = 100
+if big > 1.1*small
+  let nonlinear_pct = abs(residual_down_pct - residual_up_pct)*big/(big - small)
+end
+print nonlinear_pct
 .endc

@@ -25,7 +25,7 @@ set flying_side 5.7
 set cx_side 16.3
 set cs_units 2
 set ci_units 10
-set cc_units 4
+set cc_units 2
 
 set ports {inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
     xp xn gp gn cm}

@@ -66,15 +66,12 @@ xdnn dacn vrefp db d vdd vss tgate_wide
 * Cc/(Cs1 + Cc) of the output common-mode error, and Cs1 carries that common-mode charge
 * into CI1 in p2. No capacitor of this path touches a summing node, so the differential
 * integration keeps only Cs1's own finite-gain leak. It removes (Cs1/CI1) Cc/(Cs1 + Cc), about
-* 0.13 of the error a clock with Cc = 4 pF, and never more than Cs1/CI1.
+* 0.1 of the error a clock, and never more than Cs1/CI1. A larger Cc loads the outputs in p1, and
+* with 4 pF the summing nodes still held a tenth of the output swing at the end of p1.
 xccp1 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xccp2 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xccp3 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xccp4 r ap cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xccn1 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xccn2 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xccn3 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xccn4 r an cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xcap ap outp p1d p1db vdd vss tgate
 xcan an outn p1d p1db vdd vss tgate
 xrap ap vcm p2d p2db vdd vss tgate
@@ -85,8 +82,10 @@ xrr r vcm p2 p2b vdd vss tgate
 * In p1 each summing node meets both outputs through a 0.4 pF Cx, and in p2 every plate is
 * reset to vcm, so each clock takes 2 Cx times the summing node's offset from the output common
 * mode off CI1. That adds 2 Cx/CI1 = 0.08 of decay a clock, which the top-plate path alone cannot
-* reach. The differential outputs cancel in each pair, and what is left is 2 Cx/(Cs1 A) of gain
-* error, about 0.3 % at 41 dB.
+* reach. The differential outputs cancel in each pair, so what it takes off is 2 Cx times what
+* the summing nodes still hold at the end of p1, about 2 % of the output swing at typical. That
+* leak costs about 0.004 of full scale in the decoded value. Connected in p2 instead, the path
+* doubled the integrating phase's time constant.
 xcxpp xtp xbpp cap_cmim w=16.3e-6 l=16.3e-6 m=1
 xcxpn xtp xbpn cap_cmim w=16.3e-6 l=16.3e-6 m=1
 xcxnp xtn xbnp cap_cmim w=16.3e-6 l=16.3e-6 m=1
