@@ -26,7 +26,6 @@ vinj2n g2n s2n dc 0 ac 0
 iinj2p 0 g2p dc 0 ac 0
 iinj2n 0 g2n dc 0 ac 0
 xs2amp1 g2n g2p so2p so2n c2 vdd 0 amp
-xs2amp2 g2n g2p so2p so2n c2 vdd 0 amp
 xs2cmfb so2p so2n c2 vcm sbias sp1 sp1b sp2 sp2b vdd 0 cmfb
 xs2wcm c2 0 cparasitic C=10f
 xsquant so2p so2n sp1 sq sqb vdd 0 quant

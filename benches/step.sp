@@ -107,6 +107,7 @@ end
 print held_down_ns step_down_mv residual_down_pct peak_ratio_down
 set down_residual = "$&residual_down_pct"
 set down_ratio = "$&peak_ratio_down"
+set down_step = "$&step_down_mv"
 alterparam clocks = 25
 alterparam dhold = 1
 reset
@@ -154,11 +155,11 @@ print residual_pct peak_ratio
 * the input) give b|s| at the larger step, the step-times-magnitude term that a slewing first
 * integrator adds and that makes the loop's third harmonic. Steps closer than a tenth apart give
 * a failing value.
-let big = abs(step_down_mv)
+let big = abs($down_step)
 let small = abs(step_up_mv)
 let nonlinear_pct = 100
 if big > 1.1*small
-  let nonlinear_pct = abs(residual_down_pct - residual_up_pct)*big/(big - small)
+  let nonlinear_pct = abs($down_residual - residual_up_pct)*big/(big - small)
 end
 print nonlinear_pct
 .endc

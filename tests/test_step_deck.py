@@ -16,9 +16,8 @@ def last_block(tmp_path, down, up, steps=(130, -70)):
     block = text[text.index("* worse direction"):text.index(".endc")]
     lines = ["step last-block test", "r1 a 0 1k", ".control", "set num_threads=1",
              f"set down_residual = \"{down[0]}\"", f"set down_ratio = \"{down[1]}\"",
-             f"let residual_down_pct = {down[0] if down[0] != '' else 0}",
              f"let residual_up_pct = {up[0]}", f"let peak_ratio_up = {up[1]}",
-             f"let step_down_mv = {steps[0]}", f"let step_up_mv = {steps[1]}", block, "quit 0", ".endc", ".end", ""]
+             f"set down_step = \"{steps[0]}\"", f"let step_up_mv = {steps[1]}", block, "quit 0", ".endc", ".end", ""]
     (tmp_path / "worse.sp").write_text("\n".join(lines))
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed to run the deck's lines"
