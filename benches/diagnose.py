@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Diagnostic outside the product and the sign-off: short coherent tones on transistors, with parts of the loop swapped in the deck.
-
-Each run simulates the whole modulator on the cells and the header of a sign-off convert run at
-one corner (SIGNOFF_NETLIST and SIGNOFF_HEADER, as for benches/tone.py), with a tone whose third
-harmonic falls in the band, and prints SNDR, HD2, HD3 and the SNR without harmonics. A variant
-swaps an ideal amplifier into one integrator or halves the clock, by substitution in the deck
-text only. Nothing here is used by the sign-off benches.
-"""
+"""Diagnostic outside the product and the sign-off: short coherent transistor tones, with ideal amplifiers or a half clock swapped into the deck."""
 
 import argparse
 import math
@@ -30,7 +23,6 @@ FS, BAND = tone.FS, tone.BAND
 SETTLE, CLOCKS = tone.SETTLE, 2048
 CYCLES, AMPLITUDE = 2, 0.5
 VARIANTS = ["baseline", "ideal1", "ideal2", "halfclock"]
-FOLDER = ROOT / "build/diag"
 
 # Voltage sources stand in for the amplifier, so its output has no current limit and no settling.
 # The output common mode is held at vcm from a source of its own, to keep the fixture's vcm pin
@@ -207,7 +199,9 @@ def record(path, tone_hz, clocks):
     """Figures of a bits file written by benches/tone.py."""
     bits = tone.read_bits(path, clocks)
     figures = tone_figures(bits, tone_hz)
-    figures["sndr_project_db"] = measure.sndr(bits, FS, BAND, tone=tone_hz) if tone_hz * clocks / FS >= 7 else math.nan
+    # measure.sndr reads tones from bin 4 up, so it can check the figure on the long records
+    if tone_hz * clocks / FS >= 4:
+        figures["sndr_measure_db"] = measure.sndr(bits, FS, BAND, tone=tone_hz)
     return figures
 
 
