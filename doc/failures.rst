@@ -327,3 +327,152 @@ regeneration, 8 to 9 ns after a rising clock edge: with the fixture's guard at c
 convert's full guard at clock 828. The tone deck now puts a breakpoint every 0.25 ns from 2 to 16 ns
 after each rising edge, and the third run went through all 8192 clocks (10,160 s of one core,
 76.7 dB, doc/records/tone.csv).
+
+The first integrator distorts at slow and fast
+----------------------------------------------
+The 8192-clock transistor tones at -6 dBFS (2.1875 kHz, Hann) read 56.2 dB at slow and 64.1 dB at
+fast, against 76.7 dB at typical. They are the slow and fast records made by ``python3
+benches/tone.py spice`` of commit a96ccb0, with that corner's header and the extracted cells of
+that commit's clean-clone CI convert runs, 9,400 to 9,800 s of one core each. Read by
+``benches/diagnose.py bits``, the loss is the third harmonic alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (extracted first integrator)
+     - SNDR (dB)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - HD4 (dBc)
+     - SNR without harmonics (dB)
+   * - slow: ss, 1.14 V, -20 C
+     - 56.24
+     - -84.0
+     - -56.3
+     - -88.6
+     - 81.8
+   * - fast: ff, 1.26 V, 85 C
+     - 64.10
+     - -89.1
+     - -64.2
+     - -86.1
+     - 79.0
+
+The SNDR agrees with measure.sndr on the same bits to 0.01 dB. The SNR counts every bin of the band
+from bin 2, with the noise floor standing in for the share that taking off the tone and its
+harmonics removes. The 86.2 and 86.7 dB that were first quoted with these records come out when
+only the 9 of the 29 bins from bin 4 that lie more than two bins from the tone and from every
+harmonic are summed, so they read 4 and 8 dB high.
+
+To find the block, we ran short coherent tones with benches/diagnose.py, a diagnostic that is not
+part of the product or the sign-off. Each run takes 2048 clocks after the 64 settling clocks, with
+two cycles of a sine at 0.5 of full scale (2.5 kHz), so that the third harmonic falls on 7.5 kHz
+inside the band, and reads them with a Hann window. The cells and header come from one convert
+run at each corner, so the first integrator is its Magic extraction and every other block is
+its schematic:
+
+.. code-block:: sh
+
+   signoff sim signoff/pulmira.toml convert --corner slow --samples 0 --at din=0.3 --out build/diag/convert_slow -j 1
+   grep -v '^\.param din=' build/diag/convert_slow/spec/convert/slow_din_0.3/header.spice >build/diag/header_slow.spice
+   SIGNOFF_NETLIST=build/diag/convert_slow/spec/convert/slow_din_0.3/cells.spice \
+   SIGNOFF_HEADER=build/diag/header_slow.spice \
+   python3 benches/diagnose.py run baseline --folder build/diag/slow_baseline
+
+and likewise at fast and for each variant. The variants are made in the deck text only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change
+   * - baseline
+     - none, the tone deck with its fine timestep guard
+   * - ideal1
+     - a pair of voltage-controlled sources of gain 10^4 drives the first integrator's outputs,
+       inverting from xp to outp, with the output common mode held at vcm by a source of its own.
+       The three units stay in the extracted core with their inputs on the summing nodes, so the
+       nodes keep their load, and the sources take whatever current the units give.
+   * - ideal2
+     - the same sources in place of the second integrator's two units
+   * - halfclock
+     - the clock period doubled to 781.25 ns and the tone halved to 1.25 kHz, so the loop sees the
+       same tone per clock while every amplifier has twice the time to settle. A static error
+       stays as it is, while slewing and settling errors shrink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (extracted first integrator)
+     - SNDR (dB)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - SNR without harmonics (dB)
+     - CPU (s)
+   * - slow, baseline
+     - 55.79
+     - -90.4
+     - -56.5
+     - 87.6
+     - 3235
+   * - slow, ideal1
+     - 77.08
+     - -93.9
+     - -84.1
+     - 81.5
+     - 3317
+   * - slow, halfclock
+     - 81.48
+     - -99.6
+     - -86.0
+     - 82.4
+     - 3455
+   * - fast, baseline
+     - 64.78
+     - -93.9
+     - -65.4
+     - 81.5
+     - 3390
+   * - fast, ideal1
+     - 75.64
+     - -94.0
+     - -85.4
+     - 71.6
+     - 3564
+   * - fast, halfclock
+     - 63.05
+     - -93.7
+     - -63.5
+     - 81.5
+     - 3607
+
+With seven bins in the band (bins 2 to 8) and four tones taken off, the SNR without harmonics rests
+on less than one bin's share of the noise. In 400 trials of a clean tone in white noise of known
+level it scattered by 3.5 dB (one sigma) about the true value, so only HD3 and SNDR are read from
+these runs. The baselines repeat the long records' third harmonic within 0.2 dB at slow (-56.5
+against -56.3 dBc) and 1.2 dB at fast (-65.4 against -64.2 dBc). At fast with the ideal first
+amplifier the SNR even reads below the SNDR, which is that scatter.
+
+The first amplifier makes the third harmonic at both corners. With it ideal, HD3 falls from -56.5 to
+-84.1 dBc at slow and from -65.4 to -85.4 dBc at fast, and the SNDR rises to 77.1 and 75.6 dB, while
+the second integrator and the quantizer stay on transistors. Neither of them adds a third harmonic
+above about -84 dBc at either corner, so the ideal2 variant was not run.
+
+The mechanism differs between the corners. At slow, twice the time to settle takes HD3 to -86.0 dBc
+and the SNDR to 81.5 dB, the same as the ideal amplifier, so the distortion is dynamic. It is the
+first integrator's incomplete settling after the DAC step, of which the step bench leaves 11.1 % at
+the end of p2 after the 0.32 V wrong-way jump (see The extracted core settles far slower than its
+schematic, above). A residue that grows as the step times its magnitude is odd in the signal, so it
+shows as a third harmonic. At fast, twice the time leaves HD3 at -63.5 dBc (-65.4 dBc at the normal
+clock), so the distortion is static. It is the first amplifier's gain falling over the working
+swing, to about 28 dB at 0.44 V between the outputs (design review, gain1 row), where the NMOS tail
+leaves the inverters little drain voltage (design notes, Amplifier). The triode tails are likely to
+take part in both, since they hold the stack near class A at slow and take the drain room at fast,
+but no run here separates them. A cure must
+give the first amplifier more peak current at slow and keep its gain over the swing at fast, and the
+model needs a settling term that grows faster than the step at slow. Neither is done here.
+
+We did not run the ideal second amplifier, an ideal first amplifier of finite linear gain, or the
+first integrator's tails as near-switches, since the six runs above already decide the block and the
+mechanism at both corners. A 24-clock ideal1 run at slow only checked the deck. Each 2048-clock run
+took 3,235 to 3,607 s of one core, three at a time.
