@@ -3,9 +3,9 @@
 # device sizes as in xschem/amp.sch, cmfb.sch, tgate.sch, tgate_wide.sch and tgate_small.sch:
 # total W (um), L (um), fingers
 set size {
-    tail_p   {4    1    1}
-    input_p  {16   3    1}
-    input_n  {1.2  10.8 1}
+    tail_p   {3.6  1    1}
+    input_p  {14.4 3    1}
+    input_n  {1.08 10.8 1}
     switch_n {4    0.13 1}
     switch_p {8    0.13 1}
     wide_n   {8    0.13 1}
@@ -494,7 +494,7 @@ set y [capacitor_rows cmfb_caps $y [list $row]]
 # amplifier units and CMFB switches in one row, dummies around the units
 set dummy {input_p {vdd vdd vdd} input_n {vss vss vss}}
 set columns [list $dummy]
-foreach unit {1 2} {
+foreach unit {1 2 3} {
     lappend columns [list input_p [list outn gn top$unit] input_n [list outn gn vss]]
     lappend columns [list tail_p [list top$unit cm vdd]]
     lappend columns [list input_p [list outp gp top$unit] input_n [list outp gp vss]]

@@ -6,10 +6,14 @@
 .subckt integ1_core inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm bias vdd vss
 + xp xn gp gn cm
 
-* amplifier, two units, and CMFB
-* gp drives the inverter whose output is outp, so the stage is non-inverting from xp to outp.
+* amplifier, three units, and CMFB
+* Two units left 4 % of the step at the end of p2 at slow, and what they left on the summing
+* nodes at the end of p1 leaked through Cx for 0.011 of full scale at typical, so the first
+* integrator takes three units at nine tenths of the width.
+* gp drives the inverter whose output is outp, so the stage inverts from xp to outp as CI1 needs.
 xamp1 gn gp outp outn cm vdd vss amp
 xamp2 gn gp outp outn cm vdd vss amp
+xamp3 gn gp outp outn cm vdd vss amp
 xcmfb outp outn cm vcm bias p1 p1b p2 p2b vdd vss cmfb
 
 * Cs1, two 1 pF units a side

@@ -6,11 +6,11 @@ S {}
 E {}
 T {Self-biased fully differential inverter amplifier, one unit} -400 -380 0 0 0.3 0.3 {}
 T {shared PMOS tail, the trip-point trim: a switch at slow (30 mV), and at typical and fast it takes up what the PMOS gains over the NMOS at the higher supply} 180 -330 0 0 0.2 0.2 {}
-T {PMOS 48 um2 for flicker noise, wide enough that at slow the tail gate sits near 0.3 V} 230 -200 0 0 0.2 0.2 {}
-T {input NMOS straight to vss, so its fixed 0.6 V gate sets the unit near 6 uA at every corner (5.5 slow, 6.3 fast); 13 um2 for flicker noise and offset} 230 -60 0 0 0.2 0.2 {}
+T {PMOS 43 um2 for flicker noise, wide enough that at slow the tail gate sits near 0.3 V} 230 -200 0 0 0.2 0.2 {}
+T {input NMOS straight to vss, so its fixed 0.6 V gate sets the unit near 5.5 uA at every corner (5.0 slow, 5.7 fast); 12 um2 for flicker noise and offset} 230 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MTP
 l=1u
-w=4u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 120 -300 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l4 lab=top}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -170 0 0 {name=MP1
 l=3u
-w=16u
+w=14.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -170 0 0 {name=MP2
 l=3u
-w=16u
+w=14.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 220 -140 0 1 {name=l12 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -30 0 0 {name=MN1
 l=10.8u
-w=1.2u
+w=1.08u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2
 l=10.8u
-w=1.2u
+w=1.08u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -9,7 +9,7 @@ T {One side of an amplifier unit at half width, its output tied to its own tail 
 T {It settles where the inverter's trip point sits at vcm, so bias follows that tail level over corners.} -400 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MTP
 l=1u
-w=1u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -19,10 +19,10 @@ C {devices/lab_pin.sym} 80 -300 0 0 {name=l1 lab=bias}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l4 lab=top}
-T {half of one side's share of the unit's MTP (4/1 over two sides)} 170 -310 0 0 0.2 0.2 {}
+T {half of one side's share of the unit's MTP (3.6/1 over two sides)} 170 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -170 0 0 {name=MP
 l=3u
-w=8u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 120 -140 0 1 {name=l8 lab=bias}
 T {half of the unit's MP1} 170 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -30 0 0 {name=MN
 l=10.8u
-w=0.6u
+w=0.54u
 ng=1
 m=1
 model=sg13_lv_nmos
