@@ -36,10 +36,19 @@ xsbias vcm sbias vdd 0 cmbias
 
 * holds
 .param hold1p=0.6 hold1n=0.6 hold2p=0.6 hold2n=0.6 holdc1=0.6 holdc2=0.6
-vh1p h1p 0 {hold1p}
-vh1n h1n 0 {hold1n}
-vh2p h2p 0 {hold2p}
-vh2n h2n 0 {hold2n}
+vh1p t1p 0 {hold1p}
+vh1n t1n 0 {hold1n}
+vh2p t2p 0 {hold2p}
+vh2n t2n 0 {hold2n}
+
+* differential sweeps: vsw1 and vsw2 move each held pair apart by their own value, about the
+* pair's common mode, so that a dc sweep of one source stands for a symmetric sweep of two
+vsw1 sw1 0 0
+vsw2 sw2 0 0
+esw1p h1p t1p sw1 0 0.5
+esw1n h1n t1n sw1 0 -0.5
+esw2p h2p t2p sw2 0 0.5
+esw2n h2n t2n sw2 0 -0.5
 vhc1 hc1 0 {holdc1}
 vhc2 hc2 0 {holdc2}
 lh1p h1p s1p 1g

@@ -89,6 +89,54 @@ def amp_gain_db(vod, vx, step=None, spread_db=1.0):
     return gain
 
 
+def static_gain_db(vx, vo, swing=None):
+    """Gain of an inverting amplifier from a DC sweep of its input vx, in dB: the incremental
+    gain -dvo/dvx where vo crosses zero or, given a swing, the lowest one over |vo| <= swing.
+
+    The slope is taken at every point of the sweep to second order, and linearly between points,
+    so the ends of the swing count even where they fall between points. The sweep must cover the
+    swing on both sides and fall steadily across it and the points next to it.
+    """
+    vx, vo = np.asarray(vx, float), np.asarray(vo, float)
+    if vx.ndim != 1 or vx.shape != vo.shape or vx.size < 5:
+        raise MeasureError("need at least 5 matching points of vx and vo")
+    if not (np.all(np.isfinite(vx)) and np.all(np.isfinite(vo))):
+        raise MeasureError("the sweep holds NaN or infinity")
+    order = np.argsort(vx)
+    vx, vo = vx[order], vo[order]
+    if np.any(np.diff(vx) <= 0):
+        raise MeasureError("the sweep repeats an input")
+    reach = 0.0 if swing is None else float(swing)
+    if not reach >= 0:
+        raise MeasureError(f"swing of {swing} V")
+    if vo.max() < reach or vo.min() > -reach or (reach == 0 and not vo.min() < 0 < vo.max()):
+        raise MeasureError(f"the output spans {vo.min():+.3f} to {vo.max():+.3f} V, "
+                           f"which does not reach +-{reach:.3f} V")
+
+    # the points across the swing and one beyond each end
+    inside = np.nonzero(np.abs(vo) <= reach)[0]
+    if inside.size:
+        first, last = max(inside[0] - 1, 0), min(inside[-1] + 1, vo.size - 1)
+    else:
+        falling = np.nonzero((vo[:-1] > 0) & (vo[1:] < 0))[0]
+        if falling.size == 0:
+            raise MeasureError("the output never falls through zero, so the amplifier is not inverting")
+        first, last = int(falling[0]), int(falling[0]) + 1
+    if np.any(np.diff(vo[first:last + 1]) >= 0):
+        raise MeasureError("the output does not fall steadily with the input across the swing, "
+                           "so the amplifier is not inverting there")
+    slope = -np.gradient(vo, vx)[first:last + 1]
+    span = vo[first:last + 1]
+    if swing is None:
+        gain = float(np.interp(0.0, span[::-1], slope[::-1]))
+    else:
+        ends = np.interp([-reach, reach], span[::-1], slope[::-1])
+        gain = float(min(ends.min(), slope[np.abs(span) <= reach].min(initial=np.inf)))
+    if not gain > 0:
+        raise MeasureError(f"the incremental gain is {gain:.3g}, so the amplifier is not inverting")
+    return 20 * np.log10(gain)
+
+
 def wrong_decisions(v2, bits, margin=0.05):
     """Clocks whose bit disagrees with the sign of v2 at the strobe, where |v2| exceeds margin."""
     v2, bits = np.asarray(v2, float), np.asarray(bits)

@@ -1,4 +1,4 @@
-"""Figures of the amp, cmfb and startup decks, from the waveforms each deck writes.
+"""Figures of the cmfb and startup decks, from the waveforms each deck writes.
 
 Run as 'python3 -m pulmira.post BENCH' in the project root; the deck's folder is $SIGNOFF_DIR.
 """
@@ -14,10 +14,8 @@ from .measure import MeasureError, read_wrdata, sample
 
 # names in the decks' wrdata files
 PROBES = {"p1": "v(xdut.p1)", "p2": "v(xdut.p2)", "d": "v(d)", "db": "v(db)",
-          "o1p": "v(xdut.o1p)", "o1n": "v(xdut.o1n)", "o2p": "v(xdut.o2p)", "o2n": "v(xdut.o2n)",
-          "x1p": "v(xdut.xint1.xp)", "x1n": "v(xdut.xint1.xn)", "x2p": "v(xdut.xint2.xp)", "x2n": "v(xdut.xint2.xn)"}
-CLOCKS = {"amp": 72, "cmfb": 88, "startup": 128}
-AMP_LEAD = 12
+          "o1p": "v(xdut.o1p)", "o1n": "v(xdut.o1n)", "o2p": "v(xdut.o2p)", "o2n": "v(xdut.o2n)"}
+CLOCKS = {"cmfb": 88, "startup": 128}
 STEP_CLOCK = 24
 KICK_CLOCKS = 6
 STEP_MV = 100
@@ -27,28 +25,6 @@ STEP_SPREAD_MV = 10
 def load(path, names):
     raw = read_wrdata(path, [PROBES[name] for name in names])
     return {"time": raw["time"]} | {name: raw[PROBES[name]] for name in names}
-
-
-def amp(data, vdd):
-    """gain1_db and gain2_db over the ends of p2, after the lead-in and the first 4 clocks of each input level.
-
-    Each stage's fit stands alone: a stage whose fit fails gets its reason in place of a figure,
-    so that the other stage's gain is still printed. A record that fails as a whole raises.
-    """
-    strobes, p1_ends, p2_ends = benches.clocks(data, vdd, CLOCKS["amp"])
-    check_decisions(data, strobes, vdd)
-    keep = np.array([index >= AMP_LEAD and (index - AMP_LEAD) % 12 >= 4 for index in range(p2_ends.size)])
-    figures = {}
-    for stage in (1, 2):
-        vod = data[f"o{stage}p"] - data[f"o{stage}n"]
-        end = sample(data["time"], vod, p2_ends[keep])
-        step = end - sample(data["time"], vod, p1_ends[keep])
-        vx = sample(data["time"], data[f"x{stage}p"] - data[f"x{stage}n"], p2_ends[keep])
-        try:
-            figures[f"gain{stage}_db"] = benches.amp_gain_db(end, vx, step)
-        except MeasureError as error:
-            figures[f"gain{stage}_db"] = error
-    return figures
 
 
 def cmfb(data, vdd):
@@ -96,8 +72,7 @@ def check_decisions(data, strobes, vdd):
                            f"{strobes[wrong[0]] * 1e6:.3f} us with v2 = {v2[wrong[0]] * 1e3:+.0f} mV")
 
 
-BENCHES = {"amp": (amp, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n", "x1p", "x1n", "x2p", "x2n"]),
-           "cmfb": (cmfb, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n"]),
+BENCHES = {"cmfb": (cmfb, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n"]),
            "startup": (startup, ["p1", "p2", "d", "db", "o1p", "o1n", "o2p", "o2n"])}
 
 

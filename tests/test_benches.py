@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from pulmira import MeasureError, post
-from pulmira.benches import PERIOD, amp_gain_db, wrong_decisions
+from pulmira.benches import PERIOD, amp_gain_db, static_gain_db, wrong_decisions
 
 VDD = 1.2
 
@@ -71,64 +71,91 @@ def test_amp_gain_rejects_step_that_follows_vod():
         amp_gain_db(vod, -vod / 50, step=vod[:-1])
 
 
-def _amp_record(settled):
-    """An amp record whose stage k (1 or 2) has a summing node of -vod/A_k, with A_1 = 60 and
-    A_2 = 90, plus, for a stage not in settled, a large unsettled share of each clock's step."""
-    rng = np.random.default_rng(34)
-    count = post.CLOCKS["amp"] + 2
-    levels = {stage: rng.choice([-1, 1], count + 1) * rng.uniform(0.05, 0.3, count + 1) for stage in (1, 2)}
-    record = _record(levels[2], np.sign(levels[2][:count]).astype(int))
-    clock = np.clip(np.floor(record["time"] / PERIOD).astype(int), 0, count)
-    for stage, gain in ((1, 60), (2, 90)):
-        level = levels[stage]
-        step = level - np.concatenate([[0.0], level[:-1]])
-        x = -level / gain
-        if stage not in settled:
-            x = x - 0.1 * step * np.abs(step) / 0.2 + rng.normal(0, 2e-3, count + 1)
-        record[f"o{stage}p"], record[f"o{stage}n"] = 0.6 + level[clock] / 2, 0.6 - level[clock] / 2
-        record[f"x{stage}p"], record[f"x{stage}n"] = 0.6 + x[clock] / 2, 0.6 - x[clock] / 2
-    return record
+# static_gain_db
+
+SWEEP = np.arange(-12e-3, 12.001e-3, 0.25e-3)
 
 
-def test_amp_known_gains():
-    figures = post.amp(_amp_record({1, 2}), VDD)
-    assert figures["gain1_db"] == pytest.approx(20 * np.log10(60), abs=0.01)
-    assert figures["gain2_db"] == pytest.approx(20 * np.log10(90), abs=0.01)
+def _tanh_sweep(gain=100.0, limit=0.55, sign=-1.0):
+    """vo = sign * limit * tanh(gain vx / limit): slope gain at zero, gain (1 - (vo/limit)^2) at vo."""
+    return SWEEP, sign * limit * np.tanh(gain * SWEEP / limit)
 
 
-@pytest.mark.parametrize("settled", [1, 2])
-def test_amp_stage_stands_alone(settled):
-    other = 3 - settled
-    figures = post.amp(_amp_record({settled}), VDD)
-    assert figures[f"gain{settled}_db"] == pytest.approx(20 * np.log10(60 if settled == 1 else 90), abs=0.01)
-    assert isinstance(figures[f"gain{other}_db"], MeasureError)
+def _polynomial_sweep(inverse=0.01, bend=0.02, droop=0.1, mirrored=False):
+    """vx = -(inverse vo + bend vo^2 + droop vo^3), so the gain at vo is 1 / (inverse + 2 bend vo
+    + 3 droop vo^2), lower at +vo than at -vo for a positive bend, and the reverse when mirrored."""
+    vo = np.linspace(-0.6, 0.6, 97)
+    vx = -(inverse * vo + bend * vo ** 2 + droop * vo ** 3)
+    return (-vx, -vo) if mirrored else (vx, vo)
 
 
-def test_amp_main_prints_only_the_good_stage(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(post, "load", lambda path, names: _amp_record({1}))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.main(["amp"])
-    out, err = capsys.readouterr()
-    assert re.fullmatch(r"gain1_db = 35\.56\d*\n", out)
-    assert "no gain2_db" in err
+def _polynomial_gain_db(vo, inverse=0.01, bend=0.02, droop=0.1):
+    return -20 * np.log10(inverse + 2 * bend * vo + 3 * droop * vo ** 2)
 
 
-def test_amp_main_fails_with_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(post, "load", lambda path, names: _amp_record(set()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        post.main(["amp"])
-    assert stop.value.code == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "no gain1_db" in err and "no gain2_db" in err
+def test_static_gain_at_zero_and_over_the_swing():
+    vx, vo = _tanh_sweep()
+    assert static_gain_db(vx, vo) == pytest.approx(40.0, abs=0.01)
+    # 100 (1 - 0.8^2) = 36 at 0.44 V
+    assert static_gain_db(vx, vo, 0.44) == pytest.approx(20 * np.log10(36), abs=0.05)
+    assert static_gain_db(vx, vo, 0.35) == pytest.approx(20 * np.log10(100 * (1 - (0.35 / 0.55) ** 2)), abs=0.05)
 
 
-def test_amp_short_record_fails():
-    record = _amp_record({1, 2})
-    short = {name: wave[record["time"] < 40 * PERIOD] for name, wave in record.items()}
-    with pytest.raises(MeasureError, match="strobes"):
-        post.amp(short, VDD)
+def test_static_gain_ignores_the_order_of_the_points():
+    vx, vo = _tanh_sweep()
+    assert static_gain_db(vx[::-1], vo[::-1], 0.44) == pytest.approx(static_gain_db(vx, vo, 0.44), abs=1e-9)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_static_gain_takes_the_worse_end_of_the_swing(mirrored):
+    vx, vo = _polynomial_sweep(mirrored=mirrored)
+    worst, other = _polynomial_gain_db(0.44), _polynomial_gain_db(-0.44)
+    assert worst < other - 1
+    assert static_gain_db(vx, vo, 0.44) == pytest.approx(worst, abs=0.02)
+    assert static_gain_db(vx, vo) == pytest.approx(40.0, abs=0.01)
+
+
+def test_static_gain_finds_a_dip_inside_the_swing():
+    vx, vo = _polynomial_sweep(bend=0.0, droop=0.0)
+    vx = vx - 2e-4 * np.exp(-((vo - 0.2) / 0.03) ** 2)
+    found = static_gain_db(vx, vo, 0.44)
+    assert found < 40 - 3
+    assert static_gain_db(vx, vo, 0.1) == pytest.approx(40.0, abs=0.1)
+
+
+def test_static_gain_refuses_a_non_inverting_sweep():
+    vx, vo = _tanh_sweep(sign=1.0)
+    with pytest.raises(MeasureError, match="not inverting"):
+        static_gain_db(vx, vo)
+    with pytest.raises(MeasureError, match="not inverting"):
+        static_gain_db(vx, vo, 0.44)
+
+
+def test_static_gain_refuses_a_sweep_short_of_the_swing():
+    vx, vo = _tanh_sweep(limit=0.43)
+    with pytest.raises(MeasureError, match="does not reach"):
+        static_gain_db(vx, vo, 0.44)
+    inside = SWEEP >= -2e-3
+    with pytest.raises(MeasureError, match="does not reach"):
+        static_gain_db(vx[inside], _tanh_sweep()[1][inside], 0.44)
+
+
+@pytest.mark.parametrize("vx, vo, message", [
+    (SWEEP[:4], -SWEEP[:4], "at least 5"),
+    (SWEEP, -SWEEP[:-1], "at least 5"),
+    (np.where(SWEEP > 0.005, np.nan, SWEEP), -100 * SWEEP, "NaN"),
+    (np.concatenate((SWEEP, SWEEP[:1])), np.concatenate((-SWEEP, -SWEEP[:1])), "repeats"),
+])
+def test_static_gain_refuses_a_garbled_sweep(vx, vo, message):
+    with pytest.raises(MeasureError, match=message):
+        static_gain_db(vx, vo, 0.44)
+
+
+def test_static_gain_refuses_a_sweep_that_folds_back():
+    vx, vo = _tanh_sweep()
+    folded = vo + 0.3 * np.exp(-((SWEEP - 2e-3) / 0.5e-3) ** 2)
+    with pytest.raises(MeasureError, match="not inverting"):
+        static_gain_db(vx, folded, 0.44)
 
 
 # decisions

@@ -1,0 +1,151 @@
+"""The model's parameter runs at one corner, shared by the model, amp and convert benches."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+import convert
+import noise
+from pulmira import measure, model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 390.625e-9
+SETTLE, FIT = 16, 64
+AMPLITUDE = 0.5
+
+# One whole cycle of the fitting sine over the fitted clocks, so that both integrators sweep the
+# swing that the -6 dBFS tone gives them.
+FIT_FREQUENCY = model.FS / FIT
+HOLDS = [("x1p", "v(xdut.xint1.xp)"), ("x1n", "v(xdut.xint1.xn)"), ("x2p", "v(xdut.xint2.xp)"),
+         ("x2n", "v(xdut.xint2.xn)"), ("cm1", "v(xdut.xint1.cm)"), ("cm2", "v(xdut.xint2.cm)")]
+VECTORS = convert.VECTORS + ["v(xdut.xint1.cm)", "v(xdut.xint2.cm)"]
+
+SINE = ("vip ips 0 sin({{vcm}} {{0.3*{amplitude}}} {frequency} 0)\n"
+        "vin ins 0 sin({{vcm}} {{-0.3*{amplitude}}} {frequency} 0)")
+
+# Both integrators' frozen p2 copy alone, held at the levels of the transient's last, long p2.
+STATIC_FIXTURE = """
+.include "{root}/spice/pulmira.spice"
+.param vdd=1.2 vrefp=0.9 vrefn=0.3 vcm=0.6
+vdd vdd 0 {{vdd}}
+vrp vrps 0 {{vrefp}}
+rrp vrps vrefp 10
+vrn vrns 0 {{vrefn}}
+rrn vrns vrefn 10
+vcm vcms 0 {{vcm}}
+rcm vcms vcm 10
+.include "{root}/benches/static_p2.inc"
+.param hold1p={x1p} hold1n={x1n} hold2p={x2p} hold2n={x2n} holdc1={cm1} holdc2={cm2}
+"""
+
+# Differential input about zero, far enough out to saturate either amplifier at every corner.
+SWEEP = (-12e-3, 12e-3, 0.25e-3)
+SWEEP_POINTS = round((SWEEP[1] - SWEEP[0]) / SWEEP[2]) + 1
+OP_LIMIT = 10e-3
+
+
+def transient(folder):
+    """The modulator on a -6 dBFS sine for SETTLE + FIT clocks, then held in a long p2."""
+    pulses = SETTLE + FIT + 1
+    inputs = SINE.format(amplitude=AMPLITUDE, frequency=FIT_FREQUENCY)
+
+    def text(full):
+        return convert.deck(0, SETTLE + FIT, full, inputs=inputs, pulses=pulses, stop=(pulses + 3) * PERIOD,
+                            name="params", vectors=VECTORS)
+
+    convert.retried(lambda full: spice.run(text(full), folder, "params"), folder,
+                    lambda note: (Path(folder) / "params_rerun.txt").write_text(note + "\n"))
+    return measure.read_wrdata(Path(folder) / "params.dat", VECTORS)
+
+
+def static_deck(levels, with_noise=True):
+    """The frozen copy at the held levels: its outputs there, the first amplifier's noise, then
+    a DC sweep of each amplifier's differential input about zero at the held input common mode."""
+    control = [".control", "op", "print v(so1p) v(so1n) v(so2p) v(so2n)", "set wr_singlescale", "set wr_vecnames"]
+
+    # noise first, since ngspice numbers its plots across analyses
+    if with_noise:
+        control += ["option itl1=1000 itl2=1000", "noise v(g1p,g1n) vsin dec 40 10 1g", "setplot noise1",
+                    "wrdata noise.dat onoise_spectrum"]
+    for stage in (1, 2):
+        middle = (levels[f"x{stage}p"] + levels[f"x{stage}n"]) / 2
+        control += [f"alter vh{stage}p dc = {middle:.7f}", f"alter vh{stage}n dc = {middle:.7f}",
+                    f"dc vsw{stage} {SWEEP[0]:g} {SWEEP[1]:g} {SWEEP[2]:g}",
+                    f"let vx = v(s{stage}p) - v(s{stage}n)", f"let vo = v(so{stage}p) - v(so{stage}n)",
+                    f"wrdata sweep{stage}.dat vx vo",
+                    f"alter vh{stage}p dc = {levels[f'x{stage}p']:.7f}", f"alter vh{stage}n dc = {levels[f'x{stage}n']:.7f}"]
+    control += [".endc", ".end", ""]
+    return "\n".join(["* amplifier curves and noise at this corner", spice.netlist(ROOT, convert.CELLS),
+                      STATIC_FIXTURE.format(root=ROOT, **{name: f"{value:.6f}" for name, value in levels.items()}),
+                      spice.header(), *control])
+
+
+def sweeps(folder):
+    """(vx, vo) of each stage's DC sweep, from the files that the static deck writes."""
+    found = {}
+    for stage in (1, 2):
+        raw = measure.read_wrdata(Path(folder) / f"sweep{stage}.dat", ["vx", "vo"], scale="v-sweep")
+        if raw["vx"].size != SWEEP_POINTS:
+            raise measure.MeasureError(f"the sweep of stage {stage} holds {raw['vx'].size} of {SWEEP_POINTS} points")
+        found[stage] = raw["vx"], raw["vo"]
+    return found
+
+
+def static_runs(data, folder, cs1=None, temperature=None, checked=(1,)):
+    """Each amplifier's DC sweep and, given Cs1, the first one's in-band noise (V rms,
+    input-referred, as the noise bench takes it), with the frozen copy's outputs checked against
+    the transient's for the stages in `checked`."""
+    if data["v(xdut.p2)"][-1] < data["v(vdd)"][-1] / 2:
+        raise measure.MeasureError("the transient does not end in p2")
+    levels = {name: float(data[vector][-1]) for name, vector in HOLDS}
+    log = spice.run(static_deck(levels, with_noise=cs1 is not None), folder, "static")
+    for stage in checked:
+        for side in ("p", "n"):
+            found = re.search(rf"(?m)^v\(so{stage}{side}\)\s*=\s*(\S+)", log)
+            if not found:
+                raise measure.MeasureError(f"the static run printed no v(so{stage}{side})")
+            error = abs(float(found.group(1)) - float(data[f"v(xdut.o{stage}{side})"][-1]))
+            if error > OP_LIMIT:
+                raise measure.MeasureError(f"the frozen copy's o{stage}{side} is {error * 1e3:.1f} mV from the transient's")
+    if cs1 is None:
+        return sweeps(folder), None
+    raw = measure.read_wrdata(Path(folder) / "noise.dat", ["onoise_spectrum"], scale="frequency")
+    _, _, inband, folded = noise.estimate(cs1, temperature, raw["frequency"], raw["onoise_spectrum"])
+    return sweeps(folder), math.hypot(inband, folded)
+
+
+def write_sweeps(curves, path):
+    lines = ["stage,vx,vo"] + [f"{stage},{x:.6g},{o:.6g}" for stage, (vx, vo) in curves.items() for x, o in zip(vx, vo)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    """Every model parameter at this corner, written to params.txt in folder, with the sweeps in
+    curves.csv and the fitted clocks in fit.csv. Returns the parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = model.environment_corner()
+    vdd = corner["vdd"]
+
+    caps = model.capacitors(folder)
+    data = transient(folder)
+    samples = model.clock_samples(data, vdd, SETTLE, FIT)
+    curves_dc, vn_amp = static_runs(data, folder, caps["cs1"], corner["temp"])
+    vn_ktc = model.ktc_noise(caps["cs1"], corner["temp"])
+
+    curves, quality = {}, {}
+    for stage, (vx, vo) in curves_dc.items():
+        curves[stage], quality[f"curve_rms{stage}"] = model.fit_curve(vo, vx, float(np.mean(samples[f"cm{stage}"])), vdd / 2, stage)
+    write_sweeps(curves_dc, folder / "curves.csv")
+    swings = {stage: float(np.max(np.abs(vo))) for stage, (_, vo) in curves_dc.items()}
+    params, found = model.fit(samples, caps, corner["vfs"], vdd / 2, vn_ktc, vn_amp, curves, swings)
+    quality.update(found)
+    model.write_params(params, folder / "params.txt",
+                       comment=f"model parameters at {os.environ.get('SIGNOFF_CORNER', 'tt')}, settling fitted from a {FIT}-clock "
+                               f"sine transient, settled curves from DC sweeps of the frozen p2 copy\n"
+                               + " ".join(f"{name}={value:.3g}" for name, value in quality.items()))
+    model.write_fit(samples, folder / "fit.csv", caps, corner["vfs"])
+    return params
