@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from pulmira import benches, measure, model, spice  # noqa: E402
 
@@ -111,37 +112,34 @@ def reduce(data, din, vdd, clocks=SETTLE + TAPS):
 
 
 class FitError(measure.MeasureError):
-    """The model's parameters could not be fitted to the transient."""
+    """The model's parameters could not be fitted at this corner."""
 
 
-def against_model(data, din, vdd, decoded, folder):
-    """The model at the same corner and din, with its parameters from this transient's own decoded
-    window and the netlist's capacitors, decoded the same way."""
-    folder = Path(folder)
-    corner = model.environment_corner()
-    caps = model.capacitors(folder)
+def against_model(din, decoded, folder):
+    """The model at the same corner and din, decoded the same way, on the parameters that the
+    model bench's own runs give at this corner. Benches share no results, so those runs are made
+    here, in folder/model, and none of them is the record that the model is compared with."""
+    import parameters
+
+    folder = Path(folder) / "model"
     try:
-        samples = model.clock_samples(data, vdd, SETTLE, TAPS)
-        # The amplifier's own noise is not in a transient, and it moves a 128-tap decode by about
-        # 3e-5 of full scale, so only Cs1's kT/C goes in.
-        params, quality = model.fit(samples, caps, corner["vfs"], vdd / 2,
-                                    model.ktc_noise(caps["cs1"], corner["temp"]), 0.0)
+        parameters.run(folder)
+    except spice.SimulationError:
+        raise
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
-    model.write_params(params, folder / "params.txt", comment=f"convert at din = {din}, fitted from its own transient\n"
-                       + " ".join(f"{name}={value:.3g}" for name, value in quality.items()))
     bits = model.simulate(folder / "params.txt", np.full(SETTLE + TAPS, din), seed=1, folder=folder)
     decoded_model = measure.sinc2_decode(bits, settle=SETTLE, taps=TAPS)
     return {"model_fs": decoded_model, "diff_fs": abs(decoded_model - decoded)}
 
 
-def compared(data, din, vdd, decoded, folder):
-    """against_model, or where the model cannot be fitted to this transient, a diff_fs of one full
+def compared(din, decoded, folder):
+    """against_model, or where the model's parameters cannot be fitted, a diff_fs of one full
     scale, which fails the agreement row, with the reason in model_failed.txt. A circuit fault
     that runs the loop away can leave no model to fit, and the transistors' own figures must still
     be printed for it to be caught. A simulation that fails still fails the run."""
     try:
-        return against_model(data, din, vdd, decoded, folder)
+        return against_model(din, decoded, folder)
     except FitError as error:
         (Path(folder) / "model_failed.txt").write_text(f"{error}\n")
         return {"diff_fs": 1.0}
@@ -166,7 +164,7 @@ def by_hand(inputs, root=ROOT / "build/convert", say=print, every=0.1):
                           folder, lambda text: report(f"{name}: {text}"))
             data = measure.read_wrdata(folder / "convert.dat", VECTORS)
             results[din] = reduce(data, din, 1.2)
-            results[din].update(compared(data, din, 1.2, results[din]["decoded_fs"], folder))
+            results[din].update(compared(din, results[din]["decoded_fs"], folder))
             report(f"{name}: done in {cpu:.0f} s of CPU")
         except measure.MeasureError as error:
             results[din] = error
@@ -210,7 +208,7 @@ def watch(text, folder, report, every=0.1, minutes=30):
         process = subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
-        raise measure.MeasureError("ngspice is not installed") from None
+        raise spice.SimulationError("ngspice is not installed") from None
     timer = threading.Timer(minutes * 60, process.kill)
     timer.start()
 
@@ -232,11 +230,11 @@ def watch(text, folder, report, every=0.1, minutes=30):
     log = b"".join(output).decode(errors="replace")
     (folder / "convert.log").write_text(log)
     if timed_out:
-        raise measure.MeasureError(f"ngspice ran past {minutes} minutes on {folder / 'convert.sp'}")
+        raise spice.SimulationError(f"ngspice ran past {minutes} minutes on {folder / 'convert.sp'}")
     found = spice._FATAL.search(log)
     if process.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {process.returncode}"
-        raise measure.MeasureError(f"ngspice failed on {folder / 'convert.sp'}: {reason}; see {folder / 'convert.log'}")
+        raise spice.SimulationError(f"ngspice failed on {folder / 'convert.sp'}: {reason}; see {folder / 'convert.log'}")
     return usage.ru_utime + usage.ru_stime
 
 
@@ -251,7 +249,11 @@ def main():
                 lambda text: (folder / "convert_rerun.txt").write_text(text + "\n"))
         data = measure.read_wrdata(folder / "convert.dat", VECTORS)
         figures = reduce(data, din, vdd)
-        figures.update(compared(data, din, vdd, figures["decoded_fs"], folder))
+
+        # A mismatch sample is judged on the common mode alone, so it leaves out the model and
+        # its parameter runs. Every corner run compares.
+        if not os.environ.get("SIGNOFF_SEED"):
+            figures.update(compared(din, figures["decoded_fs"], folder))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return

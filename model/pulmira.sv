@@ -3,21 +3,23 @@
 // The state is each integrator's differential output and summing-node voltage at the end of p2.
 // Each phase is the charge balance of one summing node, with the amplifier's summing-node voltage
 // given by its settled curve (offset, gain falling with swing, a hard output limit) plus what is
-// not yet settled: the p2 step of either sign, and the load that the next stage's sampling puts
-// on it in p1, each carried in part into the next phase. Parameters come from a "name = value"
+// not yet settled: the p2 step of either sign, linear and in step times its magnitude, and the
+// load that the next stage's sampling puts on it in p1, each carried in part into the next phase. Parameters come from a "name = value"
 // file (+params=FILE), the input from one value a clock (+input=FILE, volts differential), and the
 // bits go to +bits=FILE.
 
 module pulmira_model;
 
   // parameter file, every name required once
-  localparam int COUNT = 39;
+  localparam int COUNT = 43;
   string names [COUNT] = '{
     "vfs", "vmid", "cs1", "ci1", "cs2", "ci2",
     "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic1", "carry_p2_1", "settle_up1",
-    "settle_down1", "carry_p1_1", "kick1", "leak1", "drift1", "transfer1", "cm1", "swing1",
+    "settle_down1", "slew_up1", "slew_down1", "carry_p1_1", "kick1", "leak1", "drift1", "transfer1",
+    "cm1", "swing1",
     "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic2", "carry_p2_2", "settle_up2",
-    "settle_down2", "carry_p1_2", "kick2", "leak2", "drift2", "transfer2", "cm2", "swing2",
+    "settle_down2", "slew_up2", "slew_down2", "carry_p1_2", "kick2", "leak2", "drift2", "transfer2",
+    "cm2", "swing2",
     "vn_ktc", "vn_amp", "osr"
   };
   real values [COUNT];
@@ -60,8 +62,8 @@ module pulmira_model;
   // parameters by name
   real vfs, vmid, osr, vn_ktc, vn_amp;
   real offset [1:2], inv_gain [1:2], gain_droop [1:2], gain_bend [1:2], parasitic [1:2], carry_p2 [1:2], settle_up [1:2];
-  real settle_down [1:2], carry_p1 [1:2], kick [1:2], leak [1:2], drift [1:2], transfer [1:2], cm [1:2];
-  real swing [1:2];
+  real settle_down [1:2], slew_up [1:2], slew_down [1:2], carry_p1 [1:2], kick [1:2], leak [1:2];
+  real drift [1:2], transfer [1:2], cm [1:2], swing [1:2];
 
   task automatic take_params();
     vfs = p("vfs"); vmid = p("vmid"); osr = p("osr");
@@ -76,6 +78,8 @@ module pulmira_model;
       carry_p2[stage] = p({"carry_p2_", n});
       settle_up[stage] = p({"settle_up", n});
       settle_down[stage] = p({"settle_down", n});
+      slew_up[stage] = p({"slew_up", n});
+      slew_down[stage] = p({"slew_down", n});
       carry_p1[stage] = p({"carry_p1_", n});
       kick[stage] = p({"kick", n});
       leak[stage] = p({"leak", n});
@@ -116,11 +120,13 @@ module pulmira_model;
 
   // p2: charge balance with Cs on the summing node
   //   vo' - (1 + c + cp) vx' = vo - (1 + cp) vx + (1 + transfer) c (x - vfs y) - leak vo + drift
-  // with vx' the settled curve plus carry_p2 of p1's error and the step's residual
+  // with vx' the settled curve plus carry_p2 of p1's error and the step's residual, whose term in
+  // step |step| stands for the slewing of the larger steps
   task automatic integrate(inout real vo, inout real vx, input real step, input real c, input int stage);
     real charge = vo - (1 + parasitic[stage]) * vx + (1 + transfer[stage]) * step - leak[stage] * vo + drift[stage];
+    real size = step < 0 ? -step : step;
     real error = carry_p2[stage] * (vx - settled(vo, stage))
-               + (step > 0 ? settle_up[stage] : settle_down[stage]) * step;
+               + (step > 0 ? settle_up[stage] + slew_up[stage] * size : settle_down[stage] + slew_down[stage] * size) * step;
     real next = vo + step, vx_end;
     for (int k = 0; k < 8; k++) begin
       vx_end = settled(next, stage) + error;

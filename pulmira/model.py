@@ -20,8 +20,8 @@ OSR = 128
 PERIOD = 1 / FS
 BOLTZMANN = 1.380649e-23
 
-STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic", "carry_p2_", "settle_up", "settle_down", "carry_p1_",
-               "kick", "leak", "drift", "transfer", "cm", "swing"]
+STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic", "carry_p2_", "settle_up", "settle_down",
+               "slew_up", "slew_down", "carry_p1_", "kick", "leak", "drift", "transfer", "cm", "swing"]
 NAMES = (["vfs", "vmid", "cs1", "ci1", "cs2", "ci2"]
          + [f"{name}{stage}" for stage in (1, 2) for name in STAGE_NAMES]
          + ["vn_ktc", "vn_amp", "osr"])
@@ -216,7 +216,7 @@ def _solve(columns, target, names, what):
 
 
 CURVE = ["offset", "inv_gain", "gain_droop", "gain_bend"]
-SETTLING = ["carry_p2_", "settle_up", "settle_down", "carry_p1_", "kick"]
+SETTLING = ["carry_p2_", "settle_up", "settle_down", "slew_up", "slew_down", "carry_p1_", "kick"]
 
 
 def curve_columns(vo, cm, vmid):
@@ -241,66 +241,18 @@ def fit_curve(vo, vx, cm, vmid, stage, limit=0.5):
 
 def _settling(error1, error2, last_error2, up, down, load, stage):
     """The unsettled terms, linear once the curve is known."""
-    phase2, rms2 = _solve([error1, up, down], error2, SETTLING[:3], f"stage {stage} p2 settling")
-    phase1, rms1 = _solve([last_error2, load], error1, SETTLING[3:], f"stage {stage} p1 settling")
+    phase2, rms2 = _solve([error1, up, down, up ** 2, -down ** 2], error2, SETTLING[:5], f"stage {stage} p2 settling")
+    phase1, rms1 = _solve([last_error2, load], error1, SETTLING[5:], f"stage {stage} p1 settling")
     return {**phase2, **phase1}, rms2, rms1
 
 
-def _joint_fit(phases, up, down, load, cm, vmid, stage, rounds):
-    """Settled curve and unsettled terms together, by Gauss-Newton from the pooled curve."""
-    vo1, vx1, vo2, vx2, last_vo2, last_vx2 = phases
-    size = len(CURVE)
-    zeros = np.zeros_like(vo2)
-
-    def columns(vo):
-        return curve_columns(vo, cm, vmid)
-
-    def residuals(theta):
-        curve, (carry2, settle_up, settle_down, carry1, kick) = theta[:size], theta[size:]
-        error1, error2, last_error2 = (vx1 - columns(vo1) @ curve, vx2 - columns(vo2) @ curve,
-                                       last_vx2 - columns(last_vo2) @ curve)
-        r2 = error2 - carry2 * error1 - settle_up * up - settle_down * down
-        r1 = error1 - carry1 * last_error2 - kick * load
-        jacobian2 = np.column_stack([-columns(vo2) + carry2 * columns(vo1), -error1, -up, -down, zeros, zeros])
-        jacobian1 = np.column_stack([-columns(vo1) + carry1 * columns(last_vo2), zeros, zeros, zeros, -last_error2, -load])
-        return np.concatenate((r2, r1)), np.vstack((jacobian2, jacobian1))
-
-    pooled, _ = _solve(list(columns(np.concatenate((vo1, vo2))).T), np.concatenate((vx1, vx2)), CURVE,
-                       f"stage {stage} settled curve")
-    theta = np.array(list(pooled.values()) + [0.0] * len(SETTLING))
-
-    # A parameter that the record barely sets can wander while the fit no longer improves, so
-    # the fit stops once a round takes less than a millionth off the squared residual, and a fit
-    # that still creeps at the end stands if its last ten rounds took off under a thousandth.
-    costs = [np.inf]
-    for _ in range(rounds):
-        residual, jacobian = residuals(theta)
-        costs.append(float(np.sum(residual ** 2)))
-        if costs[-2] - costs[-1] <= 1e-6 * costs[-1]:
-            break
-        change, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
-        shrink = 1.0
-        while shrink > 1e-4 and np.sum(residuals(theta + shrink * change)[0] ** 2) > costs[-1]:
-            shrink /= 2
-        theta = theta + shrink * change
-    else:
-        if len(costs) < 12 or costs[-11] - costs[-1] > 1e-3 * costs[-1]:
-            raise measure.MeasureError(f"stage {stage}: the settling fit still improves after {rounds} rounds")
-    if not np.all(np.isfinite(theta)):
-        raise measure.MeasureError(f"stage {stage}: the settling fit did not converge")
-    residual, _ = residuals(theta)
-    rms2, rms1 = (float(np.sqrt(np.mean(part ** 2))) for part in np.split(residual, 2))
-    return dict(zip(CURVE, theta[:size].tolist())), dict(zip(SETTLING, theta[size:].tolist())), rms2, rms1
-
-
-def fit_stage(samples, stage, c, vfs, vmid, curve=None, swing=None, rounds=200):
-    """One stage's amplifier and charge terms from per-clock samples of a transient.
+def fit_stage(samples, stage, c, vfs, vmid, curve, swing):
+    """One stage's amplifier and charge terms from per-clock samples of a transient, with its
+    settled curve and output limit from a DC sweep.
 
     The charge balance of both phases gives the summing node's parasitic, the leak, the drift and
     the charge-transfer error. The amplifier need not settle in either phase, so what each phase
-    leaves unsettled is fitted against the settled curve: the one given (from a DC sweep), or
-    else one fitted together with it from the same record. The output limit is the one given, or
-    else the rails (vdd differential, taken as 2 vmid), which the record does not reach.
+    leaves unsettled is fitted against the settled curve.
     """
     y, y_last = samples["y"], samples["y_last"]
     cm = float(np.mean(samples[f"cm{stage}"]))
@@ -324,30 +276,24 @@ def fit_stage(samples, stage, c, vfs, vmid, curve=None, swing=None, rounds=200):
     # what each phase leaves unsettled
     load = last_vo2 - vfs * y_last
     up, down = np.maximum(step, 0), np.minimum(step, 0)
-    if curve is None:
-        curve, settling, rms2, rms1 = _joint_fit((vo1, vx1, vo2, vx2, last_vo2, last_vx2), up, down, load, cm, vmid,
-                                                 stage, rounds)
-    else:
-        values = np.array([curve[name] for name in CURVE])
-        errors = [vx - curve_columns(vo, cm, vmid) @ values for vo, vx in ((vo1, vx1), (vo2, vx2), (last_vo2, last_vx2))]
-        settling, rms2, rms1 = _settling(*errors, up, down, load, stage)
+    values = np.array([curve[name] for name in CURVE])
+    errors = [vx - curve_columns(vo, cm, vmid) @ values for vo, vx in ((vo1, vx1), (vo2, vx2), (last_vo2, last_vx2))]
+    settling, rms2, rms1 = _settling(*errors, up, down, load, stage)
 
-    terms = {**{name: curve[name] for name in CURVE}, **settling, **balance, "cm": cm,
-             "swing": swing or 2 * vmid}
+    terms = {**{name: curve[name] for name in CURVE}, **settling, **balance, "cm": cm, "swing": swing}
     params = {f"{name}{stage}": value for name, value in terms.items()}
     quality = {f"balance_rms{stage}": balance_rms,
                f"p2_settling_rms{stage}": rms2, f"p1_settling_rms{stage}": rms1}
     return params, quality
 
 
-def fit(samples, caps, vfs, vmid, vn_ktc, vn_amp, curves=None, swings=None):
+def fit(samples, caps, vfs, vmid, vn_ktc, vn_amp, curves, swings):
     """Every model parameter from the samples of one transient and the netlist's capacitors, with
-    each amplifier's settled curve and output limit from `curves` and `swings` (by stage) where given."""
+    each amplifier's settled curve and output limit from `curves` and `swings` (by stage)."""
     params = {"vfs": vfs, "vmid": vmid, **caps, "vn_ktc": vn_ktc, "vn_amp": vn_amp, "osr": OSR}
     quality = {}
     for stage, (cs, ci) in ((1, ("cs1", "ci1")), (2, ("cs2", "ci2"))):
-        found, rms = fit_stage(samples, stage, caps[cs] / caps[ci], vfs, vmid, (curves or {}).get(stage),
-                               (swings or {}).get(stage))
+        found, rms = fit_stage(samples, stage, caps[cs] / caps[ci], vfs, vmid, curves[stage], swings[stage])
         params.update(found)
         quality.update(rms)
     return params, quality

@@ -7,6 +7,10 @@ from pathlib import Path
 
 from .measure import MeasureError
 
+
+class SimulationError(MeasureError):
+    """ngspice could not run a deck or stopped on it."""
+
 # the options of signoff/pulmira.toml, for runs by hand
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12"
 
@@ -28,15 +32,15 @@ def run(deck, folder, name="run", minutes=20):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
-        raise MeasureError("ngspice is not installed") from None
+        raise SimulationError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {minutes} minutes on {path}") from None
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from None
     text = done.stdout + done.stderr
     log.write_text(text)
     found = _FATAL.search(text)
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on {path}: {reason}; see {log}")
+        raise SimulationError(f"ngspice failed on {path}: {reason}; see {log}")
     return text
 
 

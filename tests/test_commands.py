@@ -3,13 +3,15 @@
 import importlib.util
 import os
 import re
+import sys
 import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pulmira import MeasureError
+from pulmira import MeasureError, model
+from pulmira.spice import SimulationError
 from pulmira.measure import ideal_modulator
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -259,7 +261,7 @@ def test_signoff_run_prints_only_figures_after_a_rerun(tmp_path, monkeypatch, ca
 
     monkeypatch.setattr(convert.spice, "run", run)
     monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
-    monkeypatch.setattr(convert, "against_model", lambda data, din, vdd, decoded, folder: {"model_fs": 0.29, "diff_fs": 0.01})
+    monkeypatch.setattr(convert, "against_model", lambda din, decoded, folder: {"model_fs": 0.29, "diff_fs": 0.01})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIN", "0.3")
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -279,7 +281,7 @@ def test_convert_prints_a_failing_agreement_when_the_model_cannot_be_fitted(tmp_
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIN", "0.3")
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    # the record has no summing nodes, so the fit cannot be made
+    # the parameter run's record has no summing nodes, so the fit cannot be made
     convert.main()
     out, _ = capsys.readouterr()
     figures = dict(line.split(" = ") for line in out.splitlines())
@@ -289,7 +291,7 @@ def test_convert_prints_a_failing_agreement_when_the_model_cannot_be_fitted(tmp_
 
 def test_convert_fails_when_the_capacitor_run_fails(tmp_path, monkeypatch):
     def broken(folder):
-        raise MeasureError("ngspice failed on capacitors.sp: Error")
+        raise SimulationError("ngspice failed on capacitors.sp: Error")
 
     monkeypatch.setattr(convert.spice, "run", lambda text, folder, name: "")
     monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
@@ -299,3 +301,72 @@ def test_convert_fails_when_the_capacitor_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(MeasureError, match="ngspice failed"):
         convert.main()
+
+
+def _figures_against(params, din, tmp_path, monkeypatch, capsys):
+    """convert's figures at din when the model's parameter runs give `params`, against a
+    transistor record that holds the ideal loop's bits."""
+    parameters = _load("parameters")
+
+    def run(folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        model.write_params(params, Path(folder) / "params.txt")
+        return params
+
+    monkeypatch.setattr(parameters, "run", run)
+    monkeypatch.setitem(sys.modules, "parameters", parameters)
+    monkeypatch.setattr(convert.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, din))))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIN", str(din))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    convert.main()
+    out, _ = capsys.readouterr()
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+@pytest.mark.parametrize("din", [0.3, -0.3])
+def test_a_perturbed_parameter_file_moves_diff_fs(din, tmp_path, monkeypatch, capsys):
+    def figures(params):
+        return _figures_against(params, din, tmp_path, monkeypatch, capsys)
+
+    # the ideal model decodes the ideal loop's own bits
+    assert figures(model.ideal())["diff_fs"] == 0
+
+    # a first amplifier of 31.6 or 63.2 takes din/A off the decoded value, 0.0095 or 0.0047 FS
+    for gain in (31.6, 63.2):
+        found = figures(dict(model.ideal(), inv_gain1=1 / gain))
+        assert found["diff_fs"] == pytest.approx(abs(din) / gain, abs=0.0015)
+        assert abs(found["model_fs"]) < abs(found["decoded_fs"])
+
+
+def test_a_mismatch_sample_leaves_out_the_model(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(convert.spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(convert.measure, "read_wrdata", lambda path, names: _record(ideal_modulator(np.full(192, 0.3))))
+    monkeypatch.setattr(convert, "against_model", lambda din, decoded, folder: pytest.fail("the model ran"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIN", "0.3")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    convert.main()
+    out, _ = capsys.readouterr()
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["decoded_fs", "err_fs", "cm_mv", "power_uw"]
+
+
+# amp
+
+def test_amp_figures_stand_alone():
+    amp = _load("amp")
+    vx = np.arange(-12e-3, 12.001e-3, 0.25e-3)
+    figures = amp.figures({1: (vx, -0.55 * np.tanh(100 * vx / 0.55)), 2: (vx, -0.4 * np.tanh(80 * vx / 0.4))})
+    assert figures["gain1_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["gain1_swing_db"] == pytest.approx(20 * np.log10(36), abs=0.05)
+    assert figures["gain2_db"] == pytest.approx(20 * np.log10(80), abs=0.01)
+    # 80 (1 - (0.35/0.4)^2) = 18.75 at the second stage's 0.35 V
+    assert figures["gain2_swing_db"] == pytest.approx(20 * np.log10(18.75), abs=0.1)
+
+    short = amp.figures({1: (vx, -0.43 * np.tanh(100 * vx / 0.43)), 2: (vx, -0.4 * np.tanh(80 * vx / 0.4))})
+    assert isinstance(short["gain1_swing_db"], MeasureError)
+    assert short["gain1_db"] == pytest.approx(40.0, abs=0.01)
+    assert short["gain2_swing_db"] == pytest.approx(figures["gain2_swing_db"])

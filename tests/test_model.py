@@ -32,6 +32,17 @@ def test_ideal_loop_reaches_its_sqnr():
     assert measure.sndr(bits, tone=2187.5) == pytest.approx(77.3, abs=0.5)
 
 
+@pytest.mark.parametrize("share, sndr_db", [(0.002, 74.7), (0.005, 70.6)])
+def test_slewing_of_the_first_integrator_costs_sndr(share, sndr_db):
+    # A summing-node error left at the end of p2 stays on Cs1 when it opens, so the first
+    # integrator's step falls short by c1 times that error. Here the shortfall at the largest step
+    # (0.2 (0.3 + 0.6) = 0.18 V) is the given share of it, and the error goes with step |step|.
+    slew = -share / (0.2 * 0.18)
+    params = dict(model.ideal(), slew_up1=slew, slew_down1=slew)
+    bits = model.simulate(params, model.tone(65536))
+    assert measure.sndr(bits, tone=2187.5) == pytest.approx(sndr_db, abs=0.7)
+
+
 def test_ideal_model_is_the_reference_loop():
     u = model.tone(4096)
     assert np.array_equal(model.simulate(model.ideal(), u), measure.ideal_modulator(u))
@@ -129,8 +140,9 @@ def synthetic(params, amplitude, vfs=0.6, vmid=0.6, clocks=256):
             parasitic = params[f"parasitic{stage}"]
             charge = (vo - (1 + parasitic) * vx + (1 + params[f"transfer{stage}"]) * step - params[f"leak{stage}"] * vo
                       + params[f"drift{stage}"])
+            direction = "up" if step > 0 else "down"
             error = (params[f"carry_p2_{stage}"] * (vx - settled(vo, stage))
-                     + (params[f"settle_up{stage}"] if step > 0 else params[f"settle_down{stage}"]) * step)
+                     + (params[f"settle_{direction}{stage}"] + params[f"slew_{direction}{stage}"] * abs(step)) * step)
             new = vo + step
             for _ in range(40):
                 new_vx = settled(new, stage) + error
@@ -142,10 +154,12 @@ def synthetic(params, amplitude, vfs=0.6, vmid=0.6, clocks=256):
 
 
 KNOWN = {"offset1": 2e-4, "inv_gain1": 0.02, "gain_droop1": 0.05, "gain_bend1": 0.3, "parasitic1": 0.1,
-         "carry_p2_1": 0.2, "settle_up1": 0.03, "settle_down1": 0.01, "carry_p1_1": 0.1, "kick1": 0.002,
+         "carry_p2_1": 0.2, "settle_up1": 0.03, "settle_down1": 0.01, "slew_up1": -0.2, "slew_down1": -0.05,
+         "carry_p1_1": 0.1, "kick1": 0.002,
          "leak1": 0.002, "drift1": 1e-5, "transfer1": -0.004, "cm1": 0.62,
          "offset2": -1e-4, "inv_gain2": 0.01, "gain_droop2": 0.02, "gain_bend2": 0.1, "parasitic2": 0.2,
-         "carry_p2_2": 0.05, "settle_up2": 0.005, "settle_down2": 0.02, "carry_p1_2": 0.3, "kick2": -0.001,
+         "carry_p2_2": 0.05, "settle_up2": 0.005, "settle_down2": 0.02, "slew_up2": 0.03, "slew_down2": -0.1,
+         "carry_p1_2": 0.3, "kick2": -0.001,
          "leak2": 0.004, "drift2": -2e-5, "transfer2": 0.003, "cm2": 0.59}
 CAPS = {"cs1": 2e-12, "ci1": 10e-12, "cs2": 1e-12, "ci2": 2.5e-12}
 
@@ -154,32 +168,32 @@ def curve_of(stage, values=KNOWN):
     return {name: values[f"{name}{stage}"] for name in model.CURVE}
 
 
+CURVES = {1: curve_of(1), 2: curve_of(2)}
+SWINGS = {1: 0.6, 2: 0.62}
+
+
 def test_fit_recovers_known_terms_given_the_curve():
     samples = synthetic(KNOWN, 0.3)
-    params, quality = model.fit(samples, CAPS, 0.6, 0.6, 8e-6, 10e-6, {1: curve_of(1), 2: curve_of(2)})
+    params, quality = model.fit(samples, CAPS, 0.6, 0.6, 8e-6, 10e-6, CURVES, SWINGS)
     for name, value in KNOWN.items():
         assert params[name] == pytest.approx(value, rel=0.01, abs=1e-8), name
     assert max(quality.values()) < 1e-8
     assert params["vn_ktc"] == 8e-6 and params["vn_amp"] == 10e-6
+    assert params["swing1"] == 0.6 and params["swing2"] == 0.62
 
 
-def test_joint_fit_recovers_the_curve_too():
-    params, quality = model.fit(synthetic(KNOWN, 0.3), CAPS, 0.6, 0.6, 0, 0)
-    for name in ("inv_gain1", "inv_gain2", "carry_p2_1", "settle_up1", "settle_down1", "leak1", "parasitic2"):
-        assert params[name] == pytest.approx(KNOWN[name], rel=0.05, abs=1e-6), name
-    assert max(quality.values()) < 1e-6
-
-
-def test_fit_tells_the_step_directions_apart():
-    swapped = dict(KNOWN, settle_up1=KNOWN["settle_down1"], settle_down1=KNOWN["settle_up1"])
-    params, _ = model.fit(synthetic(swapped, 0.3), CAPS, 0.6, 0.6, 0, 0, {1: curve_of(1), 2: curve_of(2)})
-    assert params["settle_up1"] == pytest.approx(0.01, rel=0.01)
-    assert params["settle_down1"] == pytest.approx(0.03, rel=0.01)
+@pytest.mark.parametrize("term", ["settle", "slew"])
+def test_fit_tells_the_step_directions_apart(term):
+    up, down = KNOWN[f"{term}_up1"], KNOWN[f"{term}_down1"]
+    swapped = dict(KNOWN, **{f"{term}_up1": down, f"{term}_down1": up})
+    params, _ = model.fit(synthetic(swapped, 0.3), CAPS, 0.6, 0.6, 0, 0, CURVES, SWINGS)
+    assert params[f"{term}_up1"] == pytest.approx(down, rel=0.01)
+    assert params[f"{term}_down1"] == pytest.approx(up, rel=0.01)
 
 
 def test_fit_refuses_too_few_clocks():
     with pytest.raises(measure.MeasureError, match="too few"):
-        model.fit(synthetic(KNOWN, 0.3, clocks=3), CAPS, 0.6, 0.6, 0, 0)
+        model.fit(synthetic(KNOWN, 0.3, clocks=3), CAPS, 0.6, 0.6, 0, 0, CURVES, SWINGS)
 
 
 def test_curve_from_a_dc_sweep():
