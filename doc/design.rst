@@ -54,8 +54,45 @@ the outputs sit at 0.6 V) give:
 
 At the edge of the working swing (0.44 V between the outputs) the unit's gain falls to 38 dB at
 slow but to 25 dB at fast, because the NMOS tail then leaves the inverters little drain voltage.
-The amp bench reads the gain over the five DC inputs of the running integrators, which stay well
-inside that swing.
+
+The amp bench (benches/amp.py) reads each amplifier's gain where it works, in the frozen p2 copy
+of both integrators (benches/static_p2.inc) with the second integrator and the quantizer as
+loads, held at the levels that the model bench's sine transient reaches (see Real-number model).
+A DC sweep of each amplifier's differential input about zero gives its output, and the gain is
+the slope of that curve, taken at every point to second order and interpolated between points.
+gain1_db and gain2_db are the slope where the output crosses zero, and gain1_swing_db and
+gain2_swing_db the lowest slope over the integrator's working swing, +-0.44 V for the first and
++-0.35 V for the second. Each run also checks that the frozen copy's outputs land within 10 mV of
+the transient's. With the whole amplifier and its wiring the figures are (signoff sim of the amp
+bench at each corner, extracted first integrator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain1_db
+     - gain1_swing_db
+     - gain2_db
+     - gain2_swing_db
+   * - tt
+     - 38.7
+     - 34.2
+     - 38.7
+     - 37.6
+   * - slow
+     - 39.2
+     - 36.8
+     - 39.3
+     - 38.5
+   * - fast
+     - 37.9
+     - 28.4
+     - 37.9
+     - 34.1
+
+The first amplifier's gain at the edge of its swing misses 30 dB at fast, which is open in
+signoff/pending. The earlier amp bench fitted the gain to the ends of p2 in the running loop, and
+at slow it could not tell the gain from the summing node's settling, so gain1 had no figure there.
 
 cmbias is a replica of one side of a unit at half width whose output is tied to its own tail
 gates. Its tails are 2 and 2.2 um long, so its bias lands within 15 mV of the tail level that puts
@@ -165,39 +202,63 @@ and vx' is the amplifier's settled curve plus what it has not settled yet. The s
 vx = offset - vo (inv_gain + gain_droop w^2 + gain_bend w^4), with w the larger single-ended
 excursion from mid-rail (the output common mode cm shifts it), and the output stops at the
 amplifier's swing. What is not settled is a share of the previous phase's error plus a residual
-of the p2 step, fitted apart for steps up and down, and in p1 a kick from the next stage's
-sampling (its Cs2 leaves the last DAC level for vo1). The second integrator samples the first one's
-output at the end of p1, and the quantizer reads v2 at the end of p2. Input-referred noise (kT/C of
-Cs1 plus the first amplifier's in-band noise) is added to the input from a seeded Gaussian source.
-With every term off the model gives the ideal loop's bits exactly, 77.3 dB at -6 dBFS.
+of the p2 step, and in p1 a kick from the next stage's sampling (its Cs2 leaves the last DAC level
+for vo1). The residual has a term in the step and one in step times its magnitude, each fitted
+apart for steps up and down. The second term stands for slewing, which leaves more of a large
+step than of a small one and so distorts. Whatever the amplifier leaves on the summing node at
+the end of p2 stays on Cs when it opens, so the integrator's step falls short by c times that
+error. As an example, a term in step times its magnitude that takes 0.2 % off the first
+integrator's largest step (0.18 V at -6 dBFS) drops the ideal loop from 77.3 dB to 74.7 dB, and
+0.5 % drops it to 70.6 dB (model tests, 65536 clocks, Hann). A linear term of either size only
+scales the step, and the loop stays at 77 dB or more (model runs by hand). The second integrator
+samples the first one's output at the end of p1, and the quantizer reads v2 at the end of p2.
+Input-referred noise (kT/C of Cs1 plus the first amplifier's in-band noise) is added to the input
+from a seeded Gaussian source. With every term off the model gives the ideal loop's bits exactly,
+77.3 dB at -6 dBFS.
 
 Every parameter comes from the corner that the model is judged at, through the model bench
 (benches/model.py):
 
 - Cs1, CI1, Cs2 and CI2 from an AC run of both integrators' netlists, with the switches of one
-  phase closed. A CI2 drawn at a tenth of its size reads as c2 = 3.98 and fails sndr.
+  phase closed. A CI2 drawn at a tenth of its size reads as c2 = 3.98 and takes sndr to
+  -22.3 dB at tt and fast and 44.0 dB at slow (planted fault, clean-clone CI run of f5050c7).
+  While sndr misses at slow without it, the sign-off cannot count the fault as caught.
 - The settled curve and the swing of each amplifier from DC sweeps of the frozen p2 copy
-  (benches/static_p2.inc), held at the levels that a transient reaches, over +-12 mV of
-  differential input about zero. A sweep that does not saturate the output only lowers the swing
+  (benches/static_p2.inc), held at the levels that a transient reaches, from -12 to +12 mV of
+  differential input about zero in 0.25 mV steps. Each sweep is one dc analysis of a source
+  (vsw1 or vsw2) that moves the held pair apart about its common mode, so every point starts
+  from the last one's solution. A sweep that does not saturate the output only lowers the swing
   that the model allows.
-- cp, leak, drift, transfer and the settling terms from a 64-clock transient of the whole
-  modulator on a -6 dBFS sine at fs/64, after 16 clocks, which then stops in a long p2.
+- cp, leak, drift, transfer and the settling terms, both linear and in step times its
+  magnitude, from a 64-clock transient of the whole modulator on a -6 dBFS sine at fs/64, after
+  16 clocks, which then stops in a long p2.
 - The amplifier noise from .noise of the frozen copy at those levels (as the noise bench), and
   kT/C from the simulated Cs1 at the corner's temperature.
 
-convert runs the same model at its own din and decodes it as it decodes the transistors. There the
-settled curve and the settling terms are fitted together from the transient's own 128 decoded
-clocks, since that record already holds them, and the amplifier noise is left out (it moves a
-128-tap decode by about 3e-5 of full scale). The output limit there is the rails.
+The parameter runs live in benches/parameters.py, which the model, amp and convert benches share.
+Benches share no results, so convert makes the same runs at its own corner, in a folder model
+beside its deck, then runs the model at its din and decodes it as it decodes the transistors. The
+model that agree compares is therefore the model that sndr judges, and convert never fits the
+record that it judges. Before, convert fitted every parameter, a constant charge term among them,
+to its own 128 decoded clocks, so the model reproduced that window's mean and agree read 0 to
+0.0005 FS at every corner by construction. A test (tests/test_commands.py) checks that the
+comparison sees the parameters: with a first amplifier of 31.6 or 63.2 in the parameter file,
+diff_fs moves by din/A. A mismatch sample of convert leaves the model out, since only the cm
+row judges those runs. In the clean-clone CI run of f5050c7 the parameter files that convert
+made matched the model bench's exactly at every corner, and agree read 0.0005 and 0 FS at tt,
+0.0015 and 0.0005 FS at slow and 0 at fast (+0.3 and -0.3 FS). With the second DAC swapped
+(planted fault) the model decodes -1 at both inputs, so agree fails beside convert_tt.
 
 Before the DC sweeps, the settled curve came from the ends of p1 alone. At slow the first
 amplifier has not settled there either, so the fit read a gain of 30 dB with a strong droop and
 the model gave 55 dB. The frozen copy reads 39.0 dB at slow, flat to 0.4 V of output
 (doc/failures.rst).
 
-The model bench's figures below come from signoff sim of the model bench at each corner, and the
-clean-clone CI run of 2da8bbe gave the same sndr_db (extracted first integrator for every
-transistor run, SNDR from the model):
+The model bench's figures below come from the clean-clone CI run of f5050c7 (`bash .ci/run`,
+extracted first integrator for every transistor run, SNDR from the model). The residual column is
+the part of the largest step (0.18 V) that the fitted settling terms leave on the first summing
+node at the end of p2, for a step up and a step down, negative where the integrator falls short
+of the step.
 
 .. list-table::
    :header-rows: 1
@@ -206,35 +267,49 @@ transistor run, SNDR from the model):
      - c1, c2
      - Gain 1, 2 at zero swing (dB)
      - Swing 1, 2 (V differential)
+     - Residual up, down (%)
      - Noise (uV)
      - sndr_db (model)
    * - tt
      - 0.2005, 0.4005
-     - 38.5, 38.6
+     - 38.4, 38.6
      - 0.61, 0.62
+     - 0.2, 0.2
      - 13.9
-     - 77.0
+     - 77.1
    * - slow
      - 0.2004, 0.4004
      - 39.0, 39.3
      - 0.64, 0.65
+     - -13.1, -14.7
      - 13.3
-     - 74.7
+     - 57.4
    * - fast
      - 0.2005, 0.4005
-     - 37.3, 37.2
+     - 37.0, 36.9
      - 0.52, 0.52
+     - 0.1, 0.0
      - 15.3
-     - 71.9
+     - 74.2
 
-At fast the outputs have the least room, and the first amplifier's gain at 0.44 V of output (the
-first integrator's largest swing on the -6 dBFS tone) is down to about 35 dB. The figure also
-depends on the record that the settling terms are fitted to and on the sweep: with 96 fitted
-clocks after 24 and the sweep centred on the held input, the same bench read 77.9, 74.3 and
-72.1 dB, and with 64 clocks 77.8, 73.4 and 73.5 dB (signoff sim at each corner), and the
-seed moves the SNDR by up to about 0.8 dB (76.7 to 78.3 dB at tt over seeds 1 to 3, model runs by
-hand with the 96-clock parameters). At tt noise dithers the ideal loop's tones, which is why the
-figure can read above the noiseless 77.3 dB.
+At slow the first integrator slews. The fit from the sine record leaves 13 to 15 % of the largest
+step on the summing node, almost all of it in the term in step times its magnitude, which is of
+the same order as the 11.1 % of the output's step that the step bench leaves at the end of p2.
+sndr misses 70 dB at slow and stands in signoff/pending. With those terms set to zero the same
+parameters give 61.9 dB (model run by hand), and the linear model that the bench fitted before
+read 74.7 dB at slow (clean-clone CI run of 2da8bbe). The model now follows the transistors
+there. Over the 8192 clocks of the transistor tone recorded at slow (56.2 dB, extracted first
+integrator, netlists of the a96ccb0 CI run), the model on this run's slow parameters reads 57.5 to
+57.6 dB with seeds 1 to 4, where the linear model read 73.9 to 76.9 dB. At fast it does not. The
+transistor tone reads 64.1 dB and the model 74.2 to 76.6 dB over the same 8192 clocks (model runs
+by hand on the parameters of the CI run's model bench), and the cause of the fast tone's
+distortion is not found yet.
+
+The figure also depends on the record that the settling terms are fitted to and on the seed. With
+the earlier linear model and 96 fitted clocks after 24, the same bench read 77.9, 74.3 and
+72.1 dB, and the seed moved the SNDR by up to about 0.8 dB (76.7 to 78.3 dB at tt over seeds 1 to
+3, model runs by hand). At tt noise dithers the ideal loop's tones, which is why the figure can
+read above the noiseless 77.3 dB.
 
 SNDR against input amplitude on the model at each corner is recorded by `make amplitude` in
 doc/records/sndr_amplitude.csv. It peaks at 77.6 dB (tt, -6 dBFS), 74.9 dB (slow, -5 dBFS) and

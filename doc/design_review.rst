@@ -20,16 +20,18 @@ run that now covers it. A later reading of the plan added the two cases at the e
      - Tails work in triode as near-switches, so the inverters stay class AB. Amplifier 1 is three
        units in parallel. Its settling at slow is not met yet (signoff/pending).
      - convert at slow (err_fs). The model carries each amplifier's settling residual against the
-       step of either sign, fitted from the model bench's transient at every corner.
+       step of either sign, linear and in step times its magnitude, fitted from the model bench's
+       transient at every corner.
    * - The SNDR budget did not close: 30 dB gains, 17.4 uV of noise and -72 dBc of distortion
        add to 69.8 dB.
      - Likely miss
      - Gain target of 36 dB at slow and a distortion budget of -80 dBc. The model adds kT/C noise
        at its input.
-     - model.sndr_db at every corner: 77.0 dB at tt, 74.7 dB at slow and 71.9 dB at fast (model,
-       parameters from the extracted first integrator at each corner, signoff sim of the model
-       bench). The 8192-clock
-       transistor tone at typical (make tone) reads 76.7 dB against the model's 77.7 dB.
+     - model.sndr_db at every corner: 77.1 dB at tt, 57.4 dB at slow and 74.2 dB at fast (model,
+       parameters from the extracted first integrator at each corner, clean-clone CI run of
+       f5050c7), so the budget is missed at slow, where the first integrator slews. The 8192-clock
+       transistor tone at typical (make tone) reads 76.7 dB against the earlier linear model's
+       77.7 dB.
    * - With the CMFB bias tied to vcm the output common mode lands near vdd/2, 30 mV off at each
        supply end before process.
      - Likely miss
@@ -146,11 +148,10 @@ found.
      - power at typical, benches/power.py.
    * - The amp bench gave no gain at slow because the summing node was still settling.
      - Blocks
-     - The second integrator took a second unit, and gain2 reads 37.6 dB at slow (clean-clone CI
-       run, extracted first integrator). Each gain is now printed on its own. The first summing
-       node still settles too slowly at slow for the fit (32.9 dB known only to 1.4 dB), so gain1
-       at slow stays open. On the core before re-routing, with its wiring capacitance removed,
-       it read 34.9 dB (hand run of the amp deck).
+     - The amp bench now reads each gain from a DC sweep of the frozen p2 copy, so settling no
+       longer enters it. gain1 reads 39.2 dB and gain2 39.3 dB at slow (signoff sim of the amp
+       bench, extracted first integrator). The fit in the running loop had read 32.9 dB known
+       only to 1.4 dB.
      - amp at slow.
    * - CI took about 48 minutes on 8 cores, over 3 hours on 2.
      - Blocks
@@ -186,3 +187,45 @@ found.
      - Likely miss
      - As above. The whole CI's CPU time is measured on a clean clone and recorded in the README.
      - CPU of the whole CI, in the README.
+
+Third review: the drawn first integrator and the model
+------------------------------------------------------
+
+The design with its drawn first integrator and its model was read again, with its CI run, the
+model bench's static curves and the transistor tones recorded at slow and fast. These are the
+cases that the amp bench, the model and convert now cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - convert refitted every model parameter, a constant charge term among them, to the window
+       that it then compared, so agree read 0 to 0.0005 FS at every corner by construction, and
+       the parameters behind sndr were compared with the transistors nowhere.
+     - Blocks
+     - convert makes the model bench's parameter runs at its own corner and compares the model on
+       them. It fits nothing to the record that it judges. agree reads 0.0005 and 0 FS at tt,
+       0.0015 and 0.0005 FS at slow and 0 at fast (+0.3 and -0.3 FS, clean-clone CI run of
+       f5050c7, extracted first integrator).
+     - convert.diff_fs at every corner. A test in which a first-amplifier gain of 31.6 or 63.2 in
+       the parameter file moves diff_fs by din/A.
+   * - The amp bench fitted the gain in the running loop and printed no gain1 at slow, and no row
+       saw the gain at the edge of the working swing, about 28 dB at fast.
+     - Blocks
+     - Both gains come from a DC sweep of the frozen p2 copy, at the quiescent point and as the
+       lowest over +-0.44 V (first) and +-0.35 V (second), with rows of 30 dB on the latter.
+       gain1_swing reads 28.4 dB at fast and is open.
+     - amp (gain1_db, gain2_db, gain1_swing_db, gain2_swing_db) at every corner.
+   * - The model's settling residual was linear in the step while the first integrator slews at
+       slow. An error in step times its magnitude of 0.2 % of the largest step costs the ideal
+       loop about 3 dB, which no linear term shows.
+     - Likely miss
+     - The residual has a term in step times its magnitude for each sign, fitted from the model
+       bench's sine record. The model then reads 57.4 dB at slow, near the transistors' 56.2 dB
+       over the recorded tone, and sndr at slow is open. At fast the model still reads about
+       10 dB above the transistor tone.
+     - Model tests (0.2 % and 0.5 % give 74.7 and 70.6 dB), model.sndr_db at every corner.

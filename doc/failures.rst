@@ -303,8 +303,9 @@ The joint fit of the convert transient crept past 40 rounds
 At fast with din = -0.3, the Gauss-Newton fit of the second stage's settled curve and settling
 terms on the convert transient still took more than a millionth off its squared residual in each
 of 40 rounds, as the two carry terms traded against each other. It settles in about 100 rounds.
-The fit now allows 200 and, past them, accepts a fit whose last ten rounds took off less than a
-thousandth.
+The fit then allowed 200 and, past them, accepted a fit whose last ten rounds took off less than a
+thousandth. Since convert compares the model on the model bench's own parameters, nothing fits
+the curve and the settling together any more, and that fit is gone.
 
 Two planted faults stopped the benches instead of failing a row
 ---------------------------------------------------------------

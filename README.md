@@ -19,25 +19,29 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2da8bbe (`bash .ci/run`, one `signoff run`
+The figures below come from the clean-clone CI run of f5050c7 (`bash .ci/run`, one `signoff run`
 of each configuration). Every transistor bench simulates the first integrator's core extracted
 from its drawn layout (capacitance only), with the rest of the circuit as schematics with
 estimated wire loads, so those figures are tagged extracted. The sign-off tool's own table says
 "on the schematic" for every row, since it names the rest of the circuit. sndr comes from the
-real-number model, whose parameters come from transistor runs of the same corner (extracted).
+real-number model, whose parameters come from transistor runs of the same corner (extracted), and
+agree compares that same model, since convert makes the model bench's parameter runs at its own
+corner.
 
 | Row | Limit | tt | slow | fast | Tag | Status |
 |---|---|---|---|---|---|---|
 | convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0036 / 0.0041 | | | extracted | met |
 | convert, the same at every corner | 0.02 FS | 0.0036 / 0.0041 | 0.0109 / 0.0109 | 0.0041 / 0.0041 | extracted | met |
-| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 77.0 | 74.7 | 71.9 | model | met |
-| sndr_stretch | 76 dB | 77.0 | 74.7 | 71.9 | model | stretch, met at tt only |
-| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0 / 0.0005 | 0.0005 / 0 | 0.0005 / 0 | model and extracted | met |
+| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 77.1 | 57.4 | 74.2 | model | open (slow) |
+| sndr_stretch | 76 dB | 77.1 | 57.4 | 74.2 | model | stretch, met at tt only |
+| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0.0005 / 0 | 0.0015 / 0.0005 | 0 / 0 | model and extracted | met |
 | cm, output common mode through the conversion | 60 mV | 11.5 | 24.5 | 7.6 | extracted | met |
 | cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 18.3 worst of 10 | | | extracted | met |
 | power, supply and references | 40 uW | 36.3 | (19.1) | (55.6) | extracted | met |
-| gain1, first amplifier's DC gain | 30 dB | 38.4 | no figure | 37.7 | extracted | open (slow) |
-| gain2, second amplifier's DC gain | 30 dB | 38.8 | 37.6 | 37.6 | extracted | met |
+| gain1, first amplifier's DC gain | 30 dB | 38.7 | 39.2 | 37.9 | extracted | met |
+| gain2, second amplifier's DC gain | 30 dB | 38.7 | 39.3 | 37.9 | extracted | met |
+| gain1_swing, first amplifier's lowest gain over +-0.44 V | 30 dB | 34.2 | 36.8 | 28.4 | extracted | open (fast) |
+| gain2_swing, second amplifier's lowest gain over +-0.35 V | 30 dB | 37.6 | 38.5 | 34.1 | extracted | met |
 | pm1, first integrator's phase margin | 60 deg | 89.1 | 94.3 | 87.6 | extracted | met |
 | pm2, second integrator's phase margin | 45 deg | 88.4 | 94.9 | 86.9 | extracted | met |
 | cmfb, error 20 clocks after a 100 mV step | 5 mV | 10.0 | 13.4 | 9.1 | extracted | open |
@@ -50,8 +54,10 @@ real-number model, whose parameters come from transistor runs of the same corner
 Power in brackets is printed for information; the row holds at typical. The drawn core
 (signoff/integ1.toml) signs off: DRC clean, LVS matched, 131,865 um2, and pm1 of 88.9 (tt), 92.4
 (slow) and 87.6 deg (fast) on its own loop bench, extracted. Its planted fault (one CI1 unit's top
-plate left unwired) fails LVS. In signoff/pulmira.toml the swapped second DAC fails convert_tt, and
-CI2 drawn at a tenth of its size fails sndr (the model reads c2 = 3.98 from the netlist). The
+plate left unwired) fails LVS. In signoff/pulmira.toml the swapped second DAC fails convert_tt (and
+agree, since the model then decodes -1). CI2 drawn at a tenth of its size takes sndr to -22.3 dB
+at tt and fast (the model reads c2 = 3.98 from the netlist), but while sndr misses at slow without
+it the sign-off cannot count the fault as caught, and it stands in signoff/pending. The
 clock generator's rows and the quantizer's are met at every corner (own rows in
 signoff/pulmira.toml), and the crossing corners are in doc/crossings.rst. Everything that is not
 met is listed, with its reason, in signoff/pending. The model, its parameters and its records are
@@ -60,16 +66,30 @@ doc/porting.rst, and the IP's figures in doc/datasheet.rst.
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
-One convert run at slow takes about 120 s of CPU (hand runs of the sign-off decks at slow, both
-inputs, gear integration), against the 3 CPU minutes that the plan allows, and one model bench
-run under 100 s (92 s by hand with the earlier 96-clock fit). The whole `.ci/run` on a clean
-clone of fa391eb (the figures above, with test inputs and docs updated) with an empty HOME took
-6,212 s of user and sys CPU (1,027 s wall on 8 cores, nothing else running) and exited 0:
-SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for signoff/pulmira.toml, whose open rows
-are all in signoff/pending, with both planted faults caught. Earlier clean-clone runs of 2da8bbe
-and fef9e59 took 6,470 s and 5,844 s with a long transistor run sharing the machine, so the
-figure moves by about 10 % from run to run here and stays under the 7,000 s limit with little
-margin.
+convert makes the model bench's parameter runs at its own corner (the capacitor run, the 80-clock
+sine transient, and the DC sweeps and .noise of the frozen p2 copy), which take 84 s of CPU at tt
+and 86 s at slow (hand runs of benches/parameters.py on the cells and headers of the CI run
+below). With `time` on `signoff sim signoff/pulmira.toml convert --corner tt --samples 0 -j 1`,
+both inputs took 532 s of user and sys CPU against 309 s for a96ccb0, and one convert run at slow
+(din = +0.3) took 248 s, over the 3 CPU minutes that the plan allows for the convert run itself.
+These runs shared a machine whose load average stood near 11 on 8 cores, where the model bench
+at tt took 140 s against the 92 s that an idle machine gave, so every CPU figure here reads high.
+The addition is paid for in part elsewhere, with no check dropped. Each DC sweep of the frozen
+copy is now one dc analysis in place of 46 operating points solved from scratch, so the model
+bench at tt fell from 140 s to 90 s, and the amp bench runs the model bench's transient and
+sweeps in 76 s a corner, where its own deck took 117 s at slow (same machine). Mismatch samples
+of convert leave the model out, since only the cm row judges them.
+
+The whole `.ci/run` on a clean clone of f5050c7 with an empty HOME, pinned to two cores of that
+loaded machine, took 7,822 s of user and sys CPU (70 minutes wall). It gave SIGNOFF PASS for
+signoff/integ1.toml and SIGNOFF FAIL for signoff/pulmira.toml, whose failures were the open rows
+of signoff/pending, sndr at slow, and the CI2 fault, which cannot be shown caught while sndr
+misses without it. Both are in signoff/pending since. From the runs above this change adds about
+480 s of CPU to the whole CI on that machine (890 s for the eight convert runs at the corners and
+under the swapped-DAC fault, less 300 s on the six model bench runs, 120 s on the amp bench and
+25 s on the samples, plus 40 s of tests), about a third less on an idle one. The clean-clone run
+of fa391eb took 6,212 s on an idle machine, so the whole CI should land near 6,500 s, under the
+7,000 s limit with little margin, and an idle clean-clone run must confirm it.
 
 ## Getting started
 
