@@ -61,9 +61,9 @@ print op_err1 op_err2
 
 * operating point of one unit of the second amplifier
 * The drawn first integrator's devices are renumbered by its extraction, so the second
-* amplifier, which stays schematic, is read. Its inverter from g2n to so2n and both tails are
+* amplifier, which stays schematic, is read. Its inverter from g2n to so2n and its tail are
 * printed. The PSP model gives PMOS voltages as magnitudes.
-let op2_unit_ua = 1e6*@n.xs2amp1.xmtn.nsg13_lv_nmos[ids]
+let op2_unit_ua = 1e6*@n.xs2amp1.xmtp.nsg13_lv_pmos[ids]
 let op2_nin_vgs_mv = 1e3*@n.xs2amp1.xmn1.nsg13_lv_nmos[vgs]
 let op2_nin_vth_mv = 1e3*@n.xs2amp1.xmn1.nsg13_lv_nmos[vth]
 let op2_nin_vov_mv = 1e3*@n.xs2amp1.xmn1.nsg13_lv_nmos[vgt]
@@ -76,12 +76,6 @@ let op2_pin_vov_mv = 1e3*@n.xs2amp1.xmp1.nsg13_lv_pmos[vgt]
 let op2_pin_vdsat_mv = 1e3*@n.xs2amp1.xmp1.nsg13_lv_pmos[vdss]
 let op2_pin_vds_mv = 1e3*@n.xs2amp1.xmp1.nsg13_lv_pmos[vds]
 let op2_pin_gmid = @n.xs2amp1.xmp1.nsg13_lv_pmos[gm]/@n.xs2amp1.xmp1.nsg13_lv_pmos[ids]
-let op2_ntail_vgs_mv = 1e3*@n.xs2amp1.xmtn.nsg13_lv_nmos[vgs]
-let op2_ntail_vth_mv = 1e3*@n.xs2amp1.xmtn.nsg13_lv_nmos[vth]
-let op2_ntail_vov_mv = 1e3*@n.xs2amp1.xmtn.nsg13_lv_nmos[vgt]
-let op2_ntail_vdsat_mv = 1e3*@n.xs2amp1.xmtn.nsg13_lv_nmos[vdss]
-let op2_ntail_vds_mv = 1e3*@n.xs2amp1.xmtn.nsg13_lv_nmos[vds]
-let op2_ntail_gmid = @n.xs2amp1.xmtn.nsg13_lv_nmos[gm]/@n.xs2amp1.xmtn.nsg13_lv_nmos[ids]
 let op2_ptail_vgs_mv = 1e3*@n.xs2amp1.xmtp.nsg13_lv_pmos[vgs]
 let op2_ptail_vth_mv = 1e3*@n.xs2amp1.xmtp.nsg13_lv_pmos[vth]
 let op2_ptail_vov_mv = 1e3*@n.xs2amp1.xmtp.nsg13_lv_pmos[vgt]
@@ -91,7 +85,6 @@ let op2_ptail_gmid = @n.xs2amp1.xmtp.nsg13_lv_pmos[gm]/@n.xs2amp1.xmtp.nsg13_lv_
 print op2_unit_ua
 print op2_nin_vgs_mv op2_nin_vth_mv op2_nin_vov_mv op2_nin_vdsat_mv op2_nin_vds_mv op2_nin_gmid
 print op2_pin_vgs_mv op2_pin_vth_mv op2_pin_vov_mv op2_pin_vdsat_mv op2_pin_vds_mv op2_pin_gmid
-print op2_ntail_vgs_mv op2_ntail_vth_mv op2_ntail_vov_mv op2_ntail_vdsat_mv op2_ntail_vds_mv op2_ntail_gmid
 print op2_ptail_vgs_mv op2_ptail_vth_mv op2_ptail_vov_mv op2_ptail_vdsat_mv op2_ptail_vds_mv op2_ptail_gmid
 
 * voltage injection

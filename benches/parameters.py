@@ -20,7 +20,8 @@ AMPLITUDE = 0.5
 # swing that the -6 dBFS tone gives them.
 FIT_FREQUENCY = model.FS / FIT
 HOLDS = [("x1p", "v(xdut.xint1.xp)"), ("x1n", "v(xdut.xint1.xn)"), ("x2p", "v(xdut.xint2.xp)"),
-         ("x2n", "v(xdut.xint2.xn)"), ("cm1", "v(xdut.xint1.cm)"), ("cm2", "v(xdut.xint2.cm)")]
+         ("x2n", "v(xdut.xint2.xn)"), ("cm1", "v(xdut.xint1.cm)"), ("cm2", "v(xdut.xint2.cm)"),
+         ("o1p", "v(xdut.o1p)"), ("o1n", "v(xdut.o1n)"), ("o2p", "v(xdut.o2p)"), ("o2n", "v(xdut.o2n)")]
 VECTORS = convert.VECTORS + ["v(xdut.xint1.cm)", "v(xdut.xint2.cm)"]
 
 SINE = ("vip ips 0 sin({{vcm}} {{0.3*{amplitude}}} {frequency} 0)\n"
@@ -39,6 +40,7 @@ vcm vcms 0 {{vcm}}
 rcm vcms vcm 10
 .include "{root}/benches/static_p2.inc"
 .param hold1p={x1p} hold1n={x1n} hold2p={x2p} hold2n={x2n} holdc1={cm1} holdc2={cm2}
+.param track=1 holdo1={o1cm} holdo2={o2cm}
 """
 
 # Differential input about zero, far enough out to saturate either amplifier at every corner.
@@ -79,7 +81,9 @@ def static_deck(levels, with_noise=True):
                     f"alter vh{stage}p dc = {levels[f'x{stage}p']:.7f}", f"alter vh{stage}n dc = {levels[f'x{stage}n']:.7f}"]
     control += [".endc", ".end", ""]
     return "\n".join(["* amplifier curves and noise at this corner", spice.netlist(ROOT, convert.CELLS),
-                      STATIC_FIXTURE.format(root=ROOT, **{name: f"{value:.6f}" for name, value in levels.items()}),
+                      STATIC_FIXTURE.format(root=ROOT, **{name: f"{value:.6f}" for name, value in levels.items()},
+                                            o1cm=f"{(levels['o1p'] + levels['o1n']) / 2:.6f}",
+                                            o2cm=f"{(levels['o2p'] + levels['o2n']) / 2:.6f}"),
                       spice.header(), *control])
 
 

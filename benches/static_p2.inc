@@ -35,6 +35,7 @@ xsbias vcm sbias vdd 0 cmbias
 
 * holds
 .param hold1p=0.6 hold1n=0.6 hold2p=0.6 hold2n=0.6 holdc1=0.6 holdc2=0.6
+.param track=0 holdo1=0.6 holdo2=0.6
 vh1p t1p 0 {hold1p}
 vh1n t1n 0 {hold1n}
 vh2p t2p 0 {hold2p}
@@ -48,8 +49,11 @@ esw1p h1p t1p sw1 0 0.5
 esw1n h1n t1n sw1 0 -0.5
 esw2p h2p t2p sw2 0 0.5
 esw2n h2n t2n sw2 0 -0.5
-vhc1 hc1 0 {holdc1}
-vhc2 hc2 0 {holdc2}
+* With track = 1 each tail-gate hold follows its stage's output common mode from the held point, as
+* the SC CMFB keeps cm less the output common mode at bias - vcm over the many clocks of a tone, so
+* that a DC sweep sees the amplifier with its common mode held, not its tail gate.
+bhc1 hc1 0 v = {holdc1} + {track}*((v(so1p) + v(so1n))/2 - {holdo1})
+bhc2 hc2 0 v = {holdc2} + {track}*((v(so2p) + v(so2n))/2 - {holdo2})
 lh1p h1p s1p 1g
 lh1n h1n s1n 1g
 lh2p h2p s2p 1g
