@@ -40,6 +40,12 @@ FULL_GUARD = ("vguard_full guard_full 0 pwl(0 0 "
               + " ".join(f"{{{edge}{index}n}} {index % 2}" for edge in ("", "tper/2+") for index in range(1, 22))
               + " {tper} 0 r=0)\nrguard_full guard_full 0 1k")
 
+# A run that stops with the full guard too gets a breakpoint every 0.25 ns from 2 ns to 16 ns after
+# each rising edge as well, which the 8192-clock tones have always run through.
+FINE_GUARD = ("vguard_fine guard_fine 0 pwl(0 0 "
+              + " ".join(f"{{tper/2+{2 + index / 4:g}n}} {index % 2}" for index in range(57))
+              + " {tper} 0 r=0)\nrguard_fine guard_fine 0 1k")
+
 
 def deck(din, clocks, full=False, inputs=None, pulses=0, stop=None, name="convert", vectors=VECTORS):
     """The convert deck, or with `inputs` in place of its two DC input sources, `pulses` clock
@@ -57,6 +63,7 @@ def deck(din, clocks, full=False, inputs=None, pulses=0, stop=None, name="conver
         body,
         f".param din={din} clocks={pulses}",
         *([FULL_GUARD] if full else []),
+        *([FINE_GUARD] if full == "fine" else []),
         spice.header(),
         ".control",
         "save " + " ".join(vectors),
@@ -200,20 +207,21 @@ def view(corner="tt", folder=ROOT / "build/convert", say=print):
         "the rest as schematics", flush=True)
 
 
-def retried(run, folder, report):
-    """run(full=False), and once more with the full guard if ngspice stopped with "timestep too
-    small". The first run's log is kept as convert_first.log, and report() gets a note of the
-    rerun. Any other failure is raised."""
-    try:
-        return run(False)
-    except measure.MeasureError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        log = Path(folder) / "convert.log"
-        if log.exists():
-            log.replace(Path(folder) / "convert_first.log")
-        report(f"the run stopped with timestep too small, so it is run again with the full guard: {error}")
-    return run(True)
+def retried(run, folder, report, steps=(False, True, "fine")):
+    """run(False), and again with each further guard in steps while ngspice stops with "timestep
+    too small". Each stopped run's log is kept as convert_first.log, convert_second.log and so on,
+    and report() gets a note of each rerun. Any other failure, or the last step's, is raised."""
+    names = ["first", "second", "third", "fourth"]
+    for index, guard in enumerate(steps):
+        try:
+            return run(guard)
+        except measure.MeasureError as error:
+            if "timestep too small" not in str(error).lower() or index == len(steps) - 1:
+                raise
+            log = Path(folder) / "convert.log"
+            if log.exists():
+                log.replace(Path(folder) / f"convert_{names[index]}.log")
+            report(f"the run stopped with timestep too small, so it is run again with a finer guard: {error}")
 
 
 def watch(text, folder, report, every=0.1, minutes=30):

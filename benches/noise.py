@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """noise bench: in-band input-referred noise of the first integrator, an estimate.
 
-kT/C of Cs1 (4kT/(Cs1 OSR), Cs1 simulated from the netlist's own capacitors at this corner) is
-added to the .noise voltage between the first amplifier's inputs in p2, which is what Cs1 carries
+kT/C of Cs1 (4kT/(Cs1 OSR), Cs1 simulated from the netlist's own capacitors at this corner), raised
+by Cx/Cs1 for the summing-node common-mode path, whose pair of capacitors on each summing node is
+reset and sampled once each clock as Cs1 is, is added to the .noise voltage between the first amplifier's inputs in p2, which is what Cs1 carries
 into CI1 every clock. That voltage is integrated over 10 Hz to 10 kHz, and its part above the
 band is folded in by sampling (1/OSR of it lands in the band). ngspice has no periodic noise
 analysis, so the figure is an estimate.
@@ -26,24 +27,33 @@ BAND = (10.0, 10e3)
 CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 
 
-def sampling_caps(path=ROOT / "spice/integ1_core.spice"):
-    """The cap_cmim lines of Cs1 on the p side (top plate tp, bottom plate sp) in integ1_core."""
+def sampling_caps(path=ROOT / "spice/integ1_core.spice", top="tp", bottom="sp", what="Cs1"):
+    """The cap_cmim lines between nets top and bottom (bottom may be a regular expression) in
+    integ1_core: Cs1 on the p side by default, the p summing node's Cx with top="xtp", bottom=r"xb\\w+"."""
     text = Path(path).read_text()
     body = re.search(r"(?ms)^\.subckt integ1_core\b.*?^\.ends", text)
     if not body:
         raise measure.MeasureError(f"no integ1_core in {path}")
-    caps = re.findall(r"(?m)^x\w+\s+tp\s+sp\s+cap_cmim\s+(.*)$", body.group(0))
+    caps = re.findall(rf"(?m)^x\w+\s+{top}\s+{bottom}\s+cap_cmim\s+(.*)$", body.group(0))
     if not caps:
-        raise measure.MeasureError(f"no Cs1 capacitors between tp and sp in {path}")
+        raise measure.MeasureError(f"no {what} capacitors from {top} in {path}")
     return caps
 
 
-def capacitance_deck(caps):
-    lines = ["* Cs1 at this corner", spice.header()]
+def capacitance_deck(caps, name="cs1"):
+    lines = [f"* {name} at this corner", spice.header()]
     lines += [f"xc{index} top 0 cap_cmim {parameters}" for index, parameters in enumerate(caps)]
     lines += ["vt top 0 dc 0 ac 1", ".control", "ac lin 1 1meg 1meg",
-              "let cs1 = abs(imag(i(vt)))/(2*pi*1e6)", "print cs1", ".endc", ".end", ""]
+              f"let {name} = abs(imag(i(vt)))/(2*pi*1e6)", f"print {name}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def capacitance(caps, name, folder):
+    """The capacitance of caps at this corner, in farads."""
+    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", spice.run(capacitance_deck(caps, name), folder, name))
+    if not found:
+        raise measure.MeasureError(f"the capacitance run printed no {name}")
+    return float(found.group(1))
 
 
 def noise_deck():
@@ -76,11 +86,15 @@ def integrate(frequency, density, low, high):
     return float(np.trapezoid(density[inside] ** 2, frequency[inside]))
 
 
-def estimate(cs1, temperature, frequency, density):
-    """(total, kT/C, in-band amplifier, folded) in V rms, input-referred, differential."""
+def estimate(cs1, temperature, frequency, density, cx=0.0):
+    """(total, kT/C, in-band amplifier, folded) in V rms, input-referred, differential. cx is the
+    summing-node path's capacitance on one summing node, whose reset charge lands there as Cs1's
+    does, so it adds cx/cs1 to Cs1's kT/C power."""
     if cs1 <= 0:
         raise measure.MeasureError(f"Cs1 of {cs1:g} F")
-    ktc = 4 * BOLTZMANN * (temperature + 273.15) / (cs1 * OSR)
+    if cx < 0:
+        raise measure.MeasureError(f"Cx of {cx:g} F")
+    ktc = 4 * BOLTZMANN * (temperature + 273.15) / (cs1 * OSR) * (1 + cx / cs1)
     inband = integrate(frequency, density, *BAND)
     folded = integrate(frequency, density, BAND[1], frequency[-1]) / OSR
     return tuple(np.sqrt(value) for value in (ktc + inband + folded, ktc, inband, folded))
@@ -89,18 +103,17 @@ def estimate(cs1, temperature, frequency, density):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/noise"))
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    found = re.search(r"(?m)^cs1\s*=\s*(\S+)", spice.run(capacitance_deck(sampling_caps()), folder, "cs1"))
-    if not found:
-        raise measure.MeasureError("the capacitance run printed no cs1")
-    cs1 = float(found.group(1))
+    cs1 = capacitance(sampling_caps(), "cs1", folder)
+    cx = capacitance(sampling_caps(top="xtp", bottom=r"xb\w+", what="Cx"), "cx", folder)
     log = spice.run(noise_deck(), folder, "noise")
     found = re.search(r"(?m)^op_err1\s*=\s*(\S+)", log)
     if not found:
         raise measure.MeasureError("the noise run printed no operating-point check")
     op_error = float(found.group(1))
     raw = measure.read_wrdata(folder / "noise.dat", ["onoise_spectrum"], scale="frequency")
-    total, ktc, inband, folded = estimate(cs1, temperature, raw["frequency"], raw["onoise_spectrum"])
+    total, ktc, inband, folded = estimate(cs1, temperature, raw["frequency"], raw["onoise_spectrum"], cx)
     print(f"cs1_pf = {cs1 * 1e12:.6g}")
+    print(f"cx_pf = {cx * 1e12:.6g}")
     print(f"op_err_mv = {op_error:.6g}")
     print(f"ktc_uv = {ktc * 1e6:.6g}")
     print(f"amp_inband_uv = {inband * 1e6:.6g}")

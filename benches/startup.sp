@@ -10,9 +10,7 @@ vin ins 0 {vcm - 0.09}
 .ic v(xdut.o1p)={rail*vdd} v(xdut.o1n)={rail*vdd} v(xdut.o2p)={rail*vdd} v(xdut.o2n)={rail*vdd}
 + v(xdut.xint1.xp)={rail*vdd} v(xdut.xint1.xn)={rail*vdd} v(xdut.xint2.xp)={rail*vdd} v(xdut.xint2.xn)={rail*vdd}
 + v(xdut.xint1.cm)={rail*vdd} v(xdut.xint2.cm)={rail*vdd} v(xdut.bias)={rail*vdd}
-+ v(xdut.xint2.xamp1.top)={rail*vdd} v(xdut.xint2.xamp1.bottom)={rail*vdd}
-+ v(xdut.xint2.xamp2.top)={rail*vdd} v(xdut.xint2.xamp2.bottom)={rail*vdd}
-+ v(xdut.xbias.top)={rail*vdd} v(xdut.xbias.bottom)={rail*vdd}
++ v(xdut.xint2.xamp1.top)={rail*vdd} v(xdut.xbias.top)={rail*vdd}
 
 .control
 save v(xdut.p1) v(xdut.p2) v(d) v(db) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)

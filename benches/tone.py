@@ -156,7 +156,8 @@ def transistors(folder, clocks, every, minutes, guard="fine", reltol=None, corne
         # only the fixture's guard is retried, since a failed long run has already cost an hour or more
         if guard == "basic":
             cpu = convert.retried(lambda full: convert.watch(deck(total, "full" if full else "basic", reltol=reltol),
-                                                             folder, report, every, minutes), folder, report)
+                                                             folder, report, every, minutes), folder, report,
+                                  steps=(False, True))
         else:
             cpu = convert.watch(deck(total, guard, reltol=reltol), folder, report, every, minutes)
         report(f"ngspice done in {cpu:.0f} s of CPU, reading the record")

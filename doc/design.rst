@@ -11,49 +11,74 @@ next strobe. Full scale is vrefp - vrefn = 0.6 V peak differential.
 Amplifier
 ---------
 
-Each amplifier is a pair of sg13_lv inverters between a shared PMOS tail to vdd and a shared NMOS
-tail to vss, with both tail gates on the common-mode node cm. The tails work in triode. They drop
-0.1 V (PMOS) and 0.18 V (NMOS) at typical, enough for cm to move the inverters' trip point by
-1.5 V per volt while a step still raises the stack current. The first integrator uses three units
-in parallel and the second two. Parallel units share every node, so they act as one amplifier of
-that many times the width, and the replica bias serves both integrators.
+Each amplifier unit is a pair of sg13_lv inverters whose NMOS sources sit on vss and whose PMOS
+sources share one PMOS tail to vdd, with the tail gate on the common-mode node cm. The first
+integrator uses three units in parallel and the second one. Parallel units share every node, so
+they act as one amplifier of that many times the width, and one replica bias serves both
+integrators.
 
-The unit was re-sized for the slow corner and for noise. The input NMOS is 2.4/7.2 um (17 um2) and
-the PMOS 8/3 um (24 um2), which brings the first amplifier's in-band noise to 8.3 uV at 85 C. The
-larger tail drop lowers each device's overdrive, so the transconductance per microampere rises
-from 12.6 to 17 at slow. DC runs of one unit (schematic, inputs at 0.6 V, tail gates held where
-the outputs sit at 0.6 V) give:
+The summing nodes sit near vcm = 0.6 V, so the input NMOS has a fixed gate and its width alone
+sets the unit's current, which hardly moves over the corners. The PMOS side gains over the NMOS
+as the supply rises. The tail takes up that difference: at slow (1.14 V, cold) it is a switch that
+drops 30 mV, and at typical and fast it drops 0.13 and 0.24 V so that the outputs sit at vcm. A
+step at the start of p2 throws the summing nodes by up to 0.2 V, and with no tail in the NMOS and
+only a switch in the PMOS at slow, both sides then draw several times their quiescent current.
+
+This replaces a unit with triode tails on both sides, which held the stack near class A where
+current was scarce. At slow its tails let the units draw only 1.36 times their quiescent current
+at the step, so 11.1 % of the step was left at the end of p2 and the loop's third harmonic rose to
+-56 dBc (doc/failures.rst). A shared gate cannot make both tails switches, since one of them is
+then starved at each end of the range, so the NMOS tail is gone.
+
+The unit is the NMOS 1.08/10.8 um (11.7 um2) and the PMOS 14.4/3 um (43 um2), sized for flicker
+noise, with a 3.6/1 um tail. DC runs of one unit (schematic, inputs at 0.6 V, cm where the outputs
+sit at 0.6 V, run by hand) give:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Unit current (uA)
+     - Tail gate cm (V)
      - gm per side (uS)
      - gm/Id per side (1/V)
      - DC gain (dB)
      - Trip point per volt of cm
    * - tt, 1.2 V, 27 C
-     - 4.33
-     - 23.4
-     - 10.8
-     - 38.7
-     - 1.5
+     - 5.44
+     - 0.65
+     - 51.4
+     - 18.9
+     - 42.9
+     - 0.95
    * - slow: ss, 1.14 V, -20 C
-     - 1.80
-     - 15.3
-     - 17.0
-     - 39.2
-     - 1.8
+     - 4.89
+     - 0.30
+     - 54.1
+     - 22.1
+     - 43.5
+     - 0.06
    * - fast: ff, 1.26 V, 85 C
-     - 6.87
-     - 27.1
-     - 7.9
-     - 38.0
-     - 1.0
+     - 5.67
+     - 0.79
+     - 46.6
+     - 16.4
+     - 41.9
+     - 1.85
 
-At the edge of the working swing (0.44 V between the outputs) the unit's gain falls to 38 dB at
-slow but to 25 dB at fast, because the NMOS tail then leaves the inverters little drain voltage.
+Note that the tail has almost no authority at slow. That is what makes the stack class AB there,
+and the common-mode paths below, not the tail, hold the output common mode.
+
+The step bench holds p2 after two DAC steps of about 1.3 and 0.7 units of full scale at slow. It
+prints the residual at the end of p2, the peak over quiescent supply current, and the share of
+the residual that grows with the step (as step times its magnitude at the larger step), which is
+what makes the loop's third harmonic. Three units at nine tenths of the width leave 1.24 % at
+slow with a growing share of 0.24 %, and 0.55 % at fast with 0.30 % (signoff sim of the step bench,
+extracted first integrator, run by hand on the design as committed). Two full units left 4.0 % and
+0.58 % at slow and 1.37 % at fast, and the old unit 11.1 % with a growing share of 6.7 % at slow.
+At fast the tail throttles the PMOS and the stack is class A on that side, which is what its
+growing share shows. The project's row step_nonlinear holds it to 0.5 % at slow and fast, where
+the model puts the -6 dBFS loop at about 70 dB.
 
 The amp bench (benches/amp.py) reads each amplifier's gain where it works, in the frozen p2 copy
 of both integrators (benches/static_p2.inc) with the second integrator and the quantizer as
@@ -63,8 +88,15 @@ the slope of that curve, taken at every point to second order and interpolated b
 gain1_db and gain2_db are the slope where the output crosses zero, and gain1_swing_db and
 gain2_swing_db the lowest slope over the integrator's working swing, +-0.44 V for the first and
 +-0.35 V for the second. Each run also checks that the frozen copy's outputs land within 10 mV of
-the transient's. With the whole amplifier and its wiring the figures are (signoff sim of the amp
-bench at each corner, extracted first integrator):
+the transient's.
+
+During the sweep each tail gate follows its stage's output common mode from the held point. Over
+the many clocks of a tone the SC CMFB keeps cm less the output common mode at bias - vcm, so the
+output common mode stays put while the differential output swings. With the tail gate held
+instead, the PMOS tail becomes a current source at fast, the output common mode climbs by 60 mV
+at the edge of the swing and the PMOS leaves saturation, and the sweep read 25.8 dB there (unit
+DC runs by hand) where the circuit keeps about 32 dB. With the whole amplifier and its wiring the
+figures are (signoff sim of the amp bench at each corner, extracted first integrator):
 
 .. list-table::
    :header-rows: 1
@@ -75,28 +107,25 @@ bench at each corner, extracted first integrator):
      - gain2_db
      - gain2_swing_db
    * - tt
-     - 38.7
-     - 34.2
-     - 38.7
-     - 37.6
+     - 42.9
+     - 39.4
+     - 42.9
+     - 41.2
    * - slow
-     - 39.2
-     - 36.8
-     - 39.3
-     - 38.5
+     - 43.6
+     - 41.9
+     - 43.5
+     - 42.7
    * - fast
-     - 37.9
-     - 28.4
-     - 37.9
-     - 34.1
-
-The first amplifier's gain at the edge of its swing misses 30 dB at fast, which is open in
-signoff/pending. The earlier amp bench fitted the gain to the ends of p2 in the running loop, and
-at slow it could not tell the gain from the summing node's settling, so gain1 had no figure there.
+     - 42.0
+     - 31.5
+     - 41.9
+     - 37.0
 
 cmbias is a replica of one side of a unit at half width whose output is tied to its own tail
-gates. Its tails are 2 and 2.2 um long, so its bias lands within 15 mV of the tail level that puts
-the outputs at 0.6 V at every corner.
+gate. It lands within 15 mV of the tail level that puts the outputs at 0.6 V at typical and fast,
+and 0.1 V high at slow, where the tail has so little authority that the trip point moves by less
+than 10 mV for it.
 
 Common mode
 -----------
@@ -106,15 +135,29 @@ One refresh set of 50 fF capacitors is charged between vcm and bias in p1 and pl
 100 fF sense capacitors in p2. With bias at the replica's level the trip point, and with it the
 output common mode, lands at vcm.
 
-The tail loop alone would take many clocks to remove a common-mode error stored on CI1, so each
-integrator also has a common-mode path through its sampling capacitors. In p1 the top plates of
-both sides meet at a node r instead of vcm. Capacitors Cc from each output to r (reset to vcm in
-p2) pull r by Cc/(Cs1 + Cc) of the output common-mode error, and in p2 Cs1 carries that common-mode
-charge into CI1. The differential charge on Cs1 is the same as with a vcm reset, and no capacitor
-of the path touches a summing node, so the integrator keeps only Cs1's own finite-gain leak. The
-first path that tied the summing nodes to the outputs doubled that leak (doc/failures.rst). Cc is
-2 pF a side in the first integrator and 1 pF in the second. Together with the tails the common-mode
-error should shrink by about a fifth every clock.
+A common-mode error of an integrator is charge on its CI, and only charge moved onto the summing
+nodes removes it. The first integrator has two paths for that. Through the top plates, in p1 the
+top plates of both sides meet at a node r instead of vcm, and capacitors Cc (2 pF a side) from
+each output to r, reset to vcm in p2, pull r by Cc/(Cs1 + Cc) of the output common-mode error,
+which Cs1 carries into CI1 in p2. That removes about 0.1 of the error a clock and never more than
+Cs1/CI1 = 0.2, and the proportional CMFB on the tail scales the step and what is left of it alike,
+so the decay stays the same. Through the summing nodes, in p1 each summing node meets both outputs
+through a 0.4 pF Cx, and in p2 every plate of Cx is reset to vcm. Each clock this takes 2 Cx times
+the summing node's offset from the output common mode off CI1, which adds 2 Cx/CI1 = 0.08 of decay
+a clock. The two Cx of a side take equal and opposite differential charge, so the path leaks the
+integrator only by what the summing nodes still hold at the end of p1. The second integrator keeps
+its top-plate path alone (Cc = Cs2 = 1 pF).
+
+The cmfb bench waits out the 64 start-up clocks that the startup row allows and refuses a run
+whose common mode still moved by more than 2 % of the step over the 8 clocks before the kick. It
+sets the kick from a trial run so that the output common mode steps by 100 mV, and prints the
+error to the settled level 20 clocks after the step, the per-clock decay over those clocks, and
+the step itself. The settled level is the asymptote of the decay, so a slow decay is not hidden by
+a record too short to finish it. Larger Cc alone was tried first. With 4 pF a side the decay was
+0.80 a clock with Cx, but in p1 the first amplifier then drives Cc through r and Cs2 together and
+the summing nodes still held a tenth of the output swing at the end of p1, which Cx turned into a
+leak. Cx switched in p2 instead doubled the integrating phase's time constant
+(doc/failures.rst).
 
 Note that the input common mode enters the same path and moves the output common mode with it.
 `make inputcm` runs convert by hand at din = +0.3 with the inputs centred 50 mV either side of vcm,

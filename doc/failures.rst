@@ -469,11 +469,76 @@ clock), so the distortion is static. It is the first amplifier's gain falling ov
 swing, to about 28 dB at 0.44 V between the outputs (design review, gain1 row), where the NMOS tail
 leaves the inverters little drain voltage (design notes, Amplifier). The triode tails are likely to
 take part in both, since they hold the stack near class A at slow and take the drain room at fast,
-but no run here separates them. A cure must
-give the first amplifier more peak current at slow and keep its gain over the swing at fast, and the
-model needs a settling term that grows faster than the step at slow. Neither is done here.
+but no run here separates them. A cure must give the first amplifier more peak current at slow and
+keep its gain over the swing at fast, and the model needs a settling term that grows faster than
+the step at slow. Both are in the design now (see the notes below and the design notes, Amplifier
+and Real-number model).
 
 We did not run the ideal second amplifier, an ideal first amplifier of finite linear gain, or the
 first integrator's tails as near-switches, since the six runs above already decide the block and the
 mechanism at both corners. A 24-clock ideal1 run at slow only checked the deck. Each 2048-clock run
 took 3,235 to 3,607 s of one core, three at a time.
+
+One tail gate for both tails starves a tail at each end
+-------------------------------------------------------
+Making both tails of the old unit wide, with their gates still on cm, did not make them switches.
+DC runs of one unit (schematic, inputs at 0.6 V, cm where the outputs sit at 0.6 V, run by hand)
+put cm at 0.37 V at slow and 0.83 V at fast with 5/0.5 um NMOS and 15/0.5 um PMOS tails. At slow
+the NMOS side is the stronger at the fixed 0.6 V input and its tail throttles it, at fast the PMOS
+side, so one tail is a current source at each end of the range. The unit now has a PMOS tail alone
+with its NMOS on vss. The NMOS's fixed gate then sets the current at 4.9, 5.4 and 5.7 uA a unit at
+slow, tt and fast, against 1.8, 4.3 and 6.9 uA before, and the PMOS tail is a switch at slow
+(30 mV) and trims the trip point at tt and fast.
+
+Two units of the new amplifier were too few
+-------------------------------------------
+With two full units in the first integrator, the step bench at slow left 4.0 % of the step at the
+end of p2, 0.58 % of it growing with the step, and 1.37 % growing with the step at fast (signoff sim
+of the step bench, extracted first integrator). At the end of p1 the summing nodes still held
+about 2 % of the output swing at typical, which the summing-node common-mode path turned into a
+leak, and convert decoded -0.3 as -0.2891 at typical (signoff sim, extracted). A 2048-clock tone at
+slow on the schematic core without that path read 68.9 dB. Three units at nine tenths of the width
+draw 38.6 uW at typical (convert run by hand at +0.3, extracted core) against 34.4 uW, leave 1.24 %
+and 0.55 % at slow and fast with growing shares of 0.24 % and 0.30 %, and decode +0.3 as 0.2969.
+
+A larger Cc left the summing nodes unsettled at the end of p1
+-------------------------------------------------------------
+With Cc = 4 pF a side and the summing-node path, the common mode decayed by 0.80 a clock at slow
+(kick runs of the whole modulator by hand, schematic core), but in p1 the first amplifier drives
+Cc through r together with Cs2, and at the end of p1 the summing nodes still held 0.11 of the
+output swing at typical, against 0.023 with 2 pF (convert runs by hand at tt, din = +0.3,
+schematic core, two units). Cc is back at 2 pF. With 8 pF and no summing-node path the decay was
+0.85 a clock at slow, 5.0 mV after 20 clocks for a 100 mV step, with no margin.
+
+The summing-node path first did nothing, then leaked
+----------------------------------------------------
+The first Cx path kept its top plates on the summing nodes. That made Cx part of the summing node's
+charge, so it moved no common-mode charge at all, and the decay stayed at 0.90 a clock. With both
+plates switched, Cx takes 2 Cx times what the summing nodes hold at the end of p1 off CI1 every
+clock. With Cc = 4 pF that was 0.21 of the output swing, a leak of about 2.7 % a clock in the
+fitted model, and the loop decoded +0.3 as 0.287 at typical against 0.297 without Cx. Switched in
+p2 instead, where the summing nodes end within 0.005 of the swing, the path loaded the integrating
+phase and doubled its time constant (about 22 to 45 ns at tt), and the loop decoded 0.293. The path
+stays in p1, with Cc at 2 pF and three amplifier units, with which convert decodes +0.3 as 0.2969
+at typical (run by hand, extracted core).
+
+The cmfb run stopped at fast
+----------------------------
+With the new core the cmfb deck stopped with "timestep too small" 7.5 ns after a rising clock edge
+at fast, in the latch's regeneration. The deck now adds a breakpoint every 0.5 ns from 2 ns to
+16 ns after each rising edge.
+
+The step deck lost its first run's figures
+------------------------------------------
+The share of the residual that grows with the step first read the down step's figures as vectors
+after the deck's reset, where they no longer exist, so the run failed at every corner. The deck
+now carries them across in variables, as it already did for the worse direction.
+
+The static sweep read a compression that the running circuit does not have
+--------------------------------------------------------------------------
+With the tail gate held through its inductor, a DC sweep of the new unit at fast read 25.8 dB at
+0.44 V between the outputs, because the PMOS tail then works as a current source and the output
+common mode climbs by 60 mV at the edge of the swing. In the circuit the SC CMFB keeps cm less the
+output common mode constant over the many clocks of a tone, and with cm following the output
+common mode the same unit reads 31.8 dB there (unit DC runs by hand). The frozen copy's tail-gate
+holds now follow their stage's output common mode in the amp and model sweeps.

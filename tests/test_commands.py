@@ -113,6 +113,21 @@ def test_ktc_known_answer():
     assert total == pytest.approx(ktc, rel=1e-3)
 
 
+def test_ktc_raised_by_the_summing_node_path():
+    frequency = np.logspace(1, 9, 801)
+    quiet = np.full_like(frequency, 1e-12)
+    # 0.8 pF on a summing node beside 2 pF of Cs1 adds 40 % of the kT/C power
+    _, ktc, _, _ = noise.estimate(2e-12, 85, frequency, quiet, cx=0.8e-12)
+    assert ktc == pytest.approx(8.78e-6 * np.sqrt(1.4), rel=2e-3)
+    with pytest.raises(MeasureError, match="Cx"):
+        noise.estimate(2e-12, 85, frequency, quiet, cx=-1e-13)
+
+
+def test_summing_node_caps_read_from_the_first_integrator():
+    caps = noise.sampling_caps(top="xtp", bottom=r"xb\w+", what="Cx")
+    assert len(caps) == 2 and all("16.3e-6" in cap for cap in caps)
+
+
 def test_inband_and_folded_known_answers():
     frequency = np.logspace(1, 9, 8001)
     white = np.full_like(frequency, 100e-9)
@@ -245,12 +260,42 @@ def test_retried_raises_other_failures_at_once(tmp_path, message):
     assert calls == [False]
 
 
-def test_retried_fails_when_the_full_run_fails_too(tmp_path):
+def test_retried_fails_when_every_guard_fails(tmp_path):
+    calls = []
+
     def run(full):
+        calls.append(full)
         raise MeasureError(f"ngspice failed: Timestep too small (full={full})")
 
-    with pytest.raises(MeasureError, match="full=True"):
+    with pytest.raises(MeasureError, match="full=fine"):
         convert.retried(run, tmp_path, print)
+    assert calls == [False, True, "fine"]
+    with pytest.raises(MeasureError, match="full=True"):
+        convert.retried(run, tmp_path, print, steps=(False, True))
+
+
+def test_retried_takes_the_fine_guard_third(tmp_path):
+    (tmp_path / "convert.log").write_text("first")
+    calls = []
+
+    def run(full):
+        calls.append(full)
+        if full != "fine":
+            (tmp_path / "convert.log").write_text(f"stopped {full}")
+            raise MeasureError("ngspice failed on convert.sp: Timestep too small; see convert.log")
+        return 7.0
+
+    assert convert.retried(run, tmp_path, print) == 7.0
+    assert calls == [False, True, "fine"]
+    assert (tmp_path / "convert_second.log").read_text() == "stopped True"
+
+
+def test_fine_guard_every_quarter_nanosecond():
+    fine = convert.deck(0.3, 192, full="fine")
+    assert "vguard_full" in fine and "vguard_fine" not in convert.deck(0.3, 192, full=True)
+    line = fine.split("vguard_fine")[1].split("\n")[0]
+    rising = [float(value) for value in re.findall(r"\{tper/2\+([\d.]+)n\}", line)]
+    assert rising == [2 + index / 4 for index in range(57)]
 
 
 def test_full_guard_covers_both_edges():
