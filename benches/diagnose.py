@@ -74,9 +74,8 @@ def deck(variant="baseline", clocks=SETTLE + CLOCKS, frequency=None, amplitude=A
         text = substitute(text, r"(?m)^\.ends integ1$", f"xideal xp xn outp outn ideal_amp gain={gain:g}\n.ends integ1",
                           1, "the end of integ1")
     elif variant == "ideal2":
-        units = iter([f"xideal xp xn outp outn ideal_amp gain={gain:g}", "* second unit taken out"])
-        text = substitute(text, r"(?m)^xamp[12] xn xp outp outn cm vdd vss amp$", lambda _: next(units), 2,
-                          "the second integrator's units")
+        text = substitute(text, r"(?m)^xamp1 xn xp outp outn cm vdd vss amp$",
+                          f"xideal xp xn outp outn ideal_amp gain={gain:g}", 1, "the second integrator's unit")
     elif variant == "halfclock":
         text = substitute(text, r"(?m)^\.control$", f".param tper={period * 1e9:.6g}n\n.control", 1, "the control block")
         text = substitute(text, r"(?m)^tran (\S+) \S+ uic$", rf"tran \g<1> {(clocks + 1.25) * period:.6g} uic", 1,

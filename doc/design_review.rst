@@ -192,8 +192,10 @@ Third review: the drawn first integrator and the model
 ------------------------------------------------------
 
 The design with its drawn first integrator and its model was read again, with its CI run, the
-model bench's static curves and the transistor tones recorded at slow and fast. These are the
-cases that the amp bench, the model and convert now cover.
+model bench's static curves and 8192-clock transistor tones at slow and fast. The tones read
+56.2 dB at slow and 64.1 dB at fast, with the third harmonic at -56.3 and -64.2 dBc, while the
+model read 74.7 and 71.9 dB. Figures in the right-hand columns come from the signoff run of the
+present design (RUN), extracted first integrator, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -208,34 +210,60 @@ cases that the amp bench, the model and convert now cover.
        the parameters behind sndr were compared with the transistors nowhere.
      - Blocks
      - convert makes the model bench's parameter runs at its own corner and compares the model on
-       them. It fits nothing to the record that it judges. agree reads 0.0005 and 0 FS at tt,
-       0.0015 and 0.0005 FS at slow and 0 at fast (+0.3 and -0.3 FS, clean-clone CI run of
-       f5050c7, extracted first integrator).
+       them. It fits nothing to the record that it judges. agree reads at most 0.0044 FS.
      - convert.diff_fs at every corner. A test in which a first-amplifier gain of 31.6 or 63.2 in
        the parameter file moves diff_fs by din/A.
+   * - The common mode decayed by about 0.90 a clock at every corner and left 9.1 to 13.4 mV of a
+       100 mV step after 20 clocks, and the kick began while the start-up was still settling.
+     - Blocks
+     - A switched summing-node path (Cx = 0.4 pF, in p1) beside the top-plate path adds 0.08 of
+       decay a clock. cmfb reads 2.5 to 3.5 mV with a decay of 0.81 to 0.83. The bench kicks after
+       64 clocks, refuses a start that still moves, sets its kick from a trial and prints the decay.
+       Larger Cc alone loaded p1 too much (doc/failures.rst).
+     - cmfb (err_mv, decay) at every corner.
    * - The amp bench fitted the gain in the running loop and printed no gain1 at slow, and no row
        saw the gain at the edge of the working swing, about 28 dB at fast.
      - Blocks
      - Both gains come from a DC sweep of the frozen p2 copy, at the quiescent point and as the
-       lowest over +-0.44 V (first) and +-0.35 V (second), with rows of 30 dB on the latter.
-       gain1_swing reads 28.4 dB at fast and is open.
+       lowest over +-0.44 V (first) and +-0.35 V (second), with each tail gate following its output
+       common mode as the CMFB keeps it. gain1 reads 42.0 to 43.6 dB and gain1_swing 31.5 to
+       41.9 dB.
      - amp (gain1_db, gain2_db, gain1_swing_db, gain2_swing_db) at every corner.
-   * - The model's settling residual was linear in the step while the first integrator slews at
+   * - The model's settling residual was linear in the step while the first integrator slewed at
        slow. An error in step times its magnitude of 0.2 % of the largest step costs the ideal
        loop about 3 dB, which no linear term shows.
      - Likely miss
      - The residual has a term in step times its magnitude for each sign, fitted from the model
-       bench's sine record. The model then reads 57.4 dB at slow, near the transistors' 56.2 dB
-       over the recorded tone, and sndr at slow is open. At fast the model still reads about
-       10 dB above the transistor tone.
+       bench's sine record. On the earlier design the model then read 57.4 dB at slow against
+       56.2 dB on transistors. On the present design it reads 73.8 to 77.7 dB.
      - Model tests (0.2 % and 0.5 % give 74.7 and 70.6 dB), model.sndr_db at every corner.
    * - vrefn absorbs 0.68 uW at typical and was netted off the power.
      - Risk
      - Each source's average power counts by its magnitude, in convert and in benches/power.py.
      - convert.power_uw, with tests of a sinking source in both orders.
+   * - The model's SNDR at fast had 1.9 dB of margin and rested on a gain that fell to about 28 dB
+       at the edge of the working swing.
+     - Likely miss at a crossing
+     - The first amplifier's tail no longer eats the NMOS's drain room, and the swing gain is read
+       with the output common mode held. gain1_swing reads 31.5 dB at fast and sndr 73.8 dB there.
+       The crossings have not been run again on this design.
+     - amp gain swing figures, model.sndr_db, make crossings (open).
    * - The top-plate path carries the input common mode onto the output common mode, and the
        datasheet stated no input common-mode range.
      - Risk in use
-     - The datasheet states the range over which convert and cm stay met, 0.55 V to 0.65 V at
-       tt and slow.
+     - The datasheet states the range over which convert and cm stay met, from `make inputcm` at
+       0.55 V and 0.65 V at tt and slow.
      - make inputcm, doc/records/inputcm.csv.
+   * - The transistor tones' third harmonic came from the first amplifier: slewing at slow, where
+       its triode tails let it draw only 1.36 times its quiescent current, and gain falling over
+       the swing at fast (2048-clock diagnostic tones with an ideal first amplifier and with the
+       clock halved, doc/failures.rst).
+     - Blocks
+     - The unit keeps a PMOS tail alone, a switch at slow, with its NMOS on vss, and the first
+       integrator takes three units at nine tenths of the width. The residual's share that grows
+       with the step falls from 6.7 % to 0.24 % at slow and is 0.30 % at fast. 2048-clock tones by
+       hand read 66.1 dB at slow and FASTTONE at fast against 55.8 and 64.8 dB before, so slow still
+       misses 70 dB. The Cx path samples what p1 leaves on the summing nodes, which is not in the
+       step figure.
+     - step_nonlinear at slow and fast; 2048-clock tones recorded in doc/failures.rst; the
+       8192-clock tones of make tone (open).

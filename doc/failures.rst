@@ -542,3 +542,44 @@ common mode climbs by 60 mV at the edge of the swing. In the circuit the SC CMFB
 output common mode constant over the many clocks of a tone, and with cm following the output
 common mode the same unit reads 31.8 dB there (unit DC runs by hand). The frozen copy's tail-gate
 holds now follow their stage's output common mode in the amp and model sweeps.
+
+The new amplifier's tones still miss 70 dB at slow
+--------------------------------------------------
+2048-clock tones (2.5 kHz at 0.5 of full scale, Hann, 64 settling clocks, reduced with
+benches/diagnose.py) were run by hand on each step of the redesign, from convert's deck with the
+tone deck's fine timestep guard:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - View of the first integrator
+     - Slow SNDR, HD3
+     - Fast SNDR, HD3
+   * - Earlier unit, triode tails on both sides (diagnostic runs above)
+     - extracted
+     - 55.8 dB, -56.5 dBc
+     - 64.8 dB, -65.4 dBc
+   * - PMOS tail alone, two units, Cc 2 pF, no Cx
+     - schematic
+     - 68.9 dB, -72.4 dBc
+     - 73.3 dB, -75.4 dBc
+   * - The same with Cx in p1 and wide DAC gates
+     - extracted
+     - 62.5 dB, -63.1 dBc
+     - 67.9 dB, -68.8 dBc
+   * - Three full-width units, with Cx (41.4 uW at typical)
+     - extracted
+     - 70.5 dB, -71.2 dBc
+     - not run
+   * - Three units at nine tenths of the width, with Cx (the design)
+     - extracted
+     - 66.1 dB, -67.5 dBc
+     - FASTTONE
+
+The PMOS-tail unit took the third harmonic down by 11 to 16 dB at slow, but the summing-node
+common-mode path costs part of it again. Cx samples what the summing nodes still hold at the end of
+p1, about 5 % of the output swing with three units at typical, and that residue of the p1 kick from
+Cc and Cs2 is not linear in the swing. The step bench's share that grows with the step reads only
+p2 (0.24 % at slow), so it does not see this. The power row leaves no room for more current, so the
+next step is a common-mode path that leaves p1 alone, and the slow corner stays open (signoff/pending).

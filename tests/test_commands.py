@@ -328,7 +328,7 @@ def test_signoff_run_prints_only_figures_after_a_rerun(tmp_path, monkeypatch, ca
     assert err == ""
     assert [line.split(" = ")[0] for line in out.splitlines()] == ["decoded_fs", "err_fs", "cm_mv", "power_uw",
                                                                    "model_fs", "diff_fs"]
-    assert "full guard" in (tmp_path / "convert_rerun.txt").read_text()
+    assert "finer guard" in (tmp_path / "convert_rerun.txt").read_text()
 
 
 def test_convert_prints_a_failing_agreement_when_the_model_cannot_be_fitted(tmp_path, monkeypatch, capsys):
