@@ -173,29 +173,29 @@ on transistors with the extracted first integrator (doc/records/inputcm.csv):
      - power_uw
    * - tt
      - 0.55
-     - 0.0051
-     - 12.7
-     - 36.2
+     - 0.0031
+     - 26.6
+     - 39.6
    * - tt
      - 0.65
-     - 0.0031
-     - 35.4
-     - 38.7
+     - 0.0026
+     - 8.1
+     - 37.1
    * - slow
      - 0.55
-     - 0.0153
-     - 8.2
-     - 19.4
+     - 0.0095
+     - 39.7
+     - 33.9
    * - slow
      - 0.65
-     - 0.0085
-     - 43.3
-     - 21.8
+     - 0.0075
+     - 19.8
+     - 33.5
 
 Convert and cm stay met over 0.55 V to 0.65 V at both corners, which is the range the datasheet
-states. A high input common mode eats into the cm margin and a low one into the convert margin at
-slow. At 0.65 V the typical power also rises to 38.7 uW, near the 40 uW row, which is judged at
-vcm. The fast corner was not run.
+states. A low input common mode eats into the cm margin, most at slow. At 0.55 V the typical
+power also rises to 39.6 uW, near the 40 uW row, which is judged at vcm. The fast corner was not
+run.
 
 Switches and clock
 ------------------
@@ -243,45 +243,46 @@ skew at most 0.21 ns. doc/crossings.rst still holds the figures of the earlier, 
 Power
 -----
 
-Power at typical by block, from one run of benches/power.py (schematic, din = +0.3, averaged over
-64 clocks after 64, with one supply a block, before the second integrator took its second unit):
+Power at typical by block, from benches/power.py with one supply a block (doc/records/power.csv,
+written by `make doc/records/power.csv`, transistors with the extracted first integrator,
+din = +0.3, each source by its magnitude):
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Power (uW)
-   * - First integrator (three amplifier units, CMFB)
-     - 15.8
+   * - First integrator (three amplifier units, CMFB, Cx path)
+     - 19.0
    * - Second integrator (one unit, CMFB)
-     - 5.3
+     - 6.5
    * - Quantizer
-     - 1.9
+     - 2.1
    * - Clock generator and switch drive
-     - 3.5
+     - 6.4
    * - Replica bias
-     - 1.4
+     - 1.6
    * - References (vrefp, vrefn, vcm)
-     - 1.3
+     - 2.9
    * - Total
-     - 29.2
+     - 38.4
 
-The second unit of the second integrator and the clock generator's RC networks add about 6 uW. The
-convert bench read 36.3 uW at typical (clean-clone CI run, extracted first integrator) with vrefn's
-0.68 uW netted off. Every source now counts by its magnitude, because the buffer that holds vrefn
-dissipates what the DAC sinks into it. That adds about 1.4 uW, and `make convert` at typical stays
-under the 40 uW limit (README, Results) but above the 30 uW design target.
+The total is under the 40 uW limit but above the 30 uW design target. The three first-stage units
+take the room that the power row leaves, which is why they are at nine tenths of the width: three
+full-width units read 41.4 uW (convert by hand at +0.3, extracted core). Every source counts by its
+magnitude, because the buffer that holds vrefn dissipates what the DAC sinks into it.
 
 Layout of the first integrator
 ------------------------------
 
 The first integrator's core (spice/integ1_core.spice) is drawn by layout/integ1.tcl from the kit's
 Magic device generators. The capacitor array holds Cs1, CI1 and Cc as 1 pF units inside a ring of
-dummy units with both plates on vss. Mirror pairs of positions are filled from the centre out, Cs1
+dummy units with both plates on vss, and the four 0.4 pF Cx sit in the CMFB's capacitor row,
+mirrored about its middle. Mirror pairs of positions are filled from the centre out, Cs1
 first, then CI1 and Cc alternating between the sides, so a gradient moves both sides alike. The
 amplifier units sit in one row between dummy transistors, with the CMFB's switches continuing the
-row, and the switches in rows beside the array. Every switch is a single finger, so the
-extraction holds one transistor per schematic device (72).
+row, and the switches in rows beside the array, the Cx switches in a row of their own. Every
+device is a single finger, so the extraction holds one transistor per schematic device (93).
 
 A bundle of Metal3 wires at a 1 um pitch carries the shared nets, and Metal4 tracks in the channels
 between rows reach the devices. The outputs, summing nodes, cm and bias sit at the bundle's right
@@ -292,10 +293,12 @@ where the first integrator barely settles. With the first, tightly packed wiring
 left 19.9 % of the step at the end of p2 (signoff run, slow, extracted), against 5.7 % with the
 wiring capacitance removed (hand run of the same deck), and the outputs each carried 425 fF of
 wiring, 161 fF of it between them. With the spaced and mirrored wiring the outputs carry about
-245 fF (15 fF between them) and the residual is 11.1 % (clean-clone CI run, slow, extracted). The summing nodes leave the cell twice (xp xn at the array, gp gn at the amplifier inputs)
-and cm is a port, so the loop and noise benches can open the loop on the extracted netlist. The
-cell covers 131,865 um2, and its extraction adds 2.2 pF of wiring capacitance (signoff run of
-signoff/integ1.toml, extracted).
+245 fF (15 fF between them) and the residual was 11.1 % (clean-clone CI run, slow, extracted, the
+earlier amplifier). The present core's outputs carry about 255 fF each. The summing nodes leave the
+cell twice (xp xn at the array, gp gn at the amplifier inputs) and cm is a port, so the loop and
+noise benches can open the loop on the extracted netlist. The cell covers 155,991 um2, and its
+extraction adds 2.9 pF of wiring capacitance (signoff run of signoff/integ1.toml in the clean-clone
+CI run of f60dc6f, extracted).
 
 Quantizer
 ---------
@@ -419,6 +422,15 @@ integrator, netlists of the a96ccb0 CI run), the model on this run's slow parame
 transistor tone reads 64.1 dB and the model 74.2 to 76.6 dB over the same 8192 clocks (model runs
 by hand on the parameters of the CI run's model bench), and the cause of the fast tone's
 distortion is not found yet.
+
+The table and the paragraph above are of the earlier amplifier with triode tails on both sides. On
+the present design the model bench reads 77.7, 76.6 and 73.8 dB at tt, slow and fast, and convert,
+on the same parameters, agrees with the transistors within 0.0044 of full scale (clean-clone CI run
+of f60dc6f, extracted first integrator). It does not track the present design's transistor tones
+yet. 2048-clock tones by hand read 66.1 dB at slow and 68.7 dB at fast (doc/failures.rst), and the
+model has no term for what the summing-node common-mode path samples from the end of p1. Its kT/C
+also counts Cs1 alone, while the noise bench adds Cx's share. The amplitude record and the
+8192-clock tone at typical below are of the earlier design too.
 
 The figure also depends on the record that the settling terms are fitted to and on the seed. With
 the earlier linear model and 96 fitted clocks after 24, the same bench read 77.9, 74.3 and

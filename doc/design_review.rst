@@ -195,7 +195,7 @@ The design with its drawn first integrator and its model was read again, with it
 model bench's static curves and 8192-clock transistor tones at slow and fast. The tones read
 56.2 dB at slow and 64.1 dB at fast, with the third harmonic at -56.3 and -64.2 dBc, while the
 model read 74.7 and 71.9 dB. Figures in the right-hand columns come from the signoff run of the
-present design (RUN), extracted first integrator, unless a row names another run.
+present design (clean-clone CI run of f60dc6f), extracted first integrator, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ present design (RUN), extracted first integrator, unless a row names another run
      - The unit keeps a PMOS tail alone, a switch at slow, with its NMOS on vss, and the first
        integrator takes three units at nine tenths of the width. The residual's share that grows
        with the step falls from 6.7 % to 0.24 % at slow and is 0.30 % at fast. 2048-clock tones by
-       hand read 66.1 dB at slow and FASTTONE at fast against 55.8 and 64.8 dB before, so slow still
+       hand read 66.1 dB at slow and 68.7 dB at fast against 55.8 and 64.8 dB before, so slow still
        misses 70 dB. The Cx path samples what p1 leaves on the summing nodes, which is not in the
        step figure.
      - step_nonlinear at slow and fast; 2048-clock tones recorded in doc/failures.rst; the

@@ -575,7 +575,7 @@ tone deck's fine timestep guard:
    * - Three units at nine tenths of the width, with Cx (the design)
      - extracted
      - 66.1 dB, -67.5 dBc
-     - FASTTONE
+     - 68.7 dB, -69.5 dBc
 
 The PMOS-tail unit took the third harmonic down by 11 to 16 dB at slow, but the summing-node
 common-mode path costs part of it again. Cx samples what the summing nodes still hold at the end of

@@ -42,8 +42,9 @@ Changes
      - quant at tt, slow and fast: delay_ns, errors, power_uw
    * - Inverter devices at about 20 mV above threshold, tails with 6.7 mV and 16.8 mV across
        them, tail gates at vdd/2 (Table 2)
-     - Long input devices (NMOS 2.4/7.2 um, PMOS 8/3 um) in moderate inversion, 1 um tails
-       with 0.05 V to 0.2 V across them, tail gates set by the CMFB
+     - Long input devices (NMOS 1.08/10.8 um, PMOS 14.4/3 um) in moderate inversion, the NMOS on
+       vss, one PMOS tail 3.6/1 um with 30 mV (slow) to 0.24 V (fast) across it, its gate set by
+       the CMFB
      - vdd - Vtn - abs(Vtp) is about 0.6 V at tt against 0.06 V in the original, so the
        original's bias would put the inverters in strong inversion
      - loop at tt, slow and fast: the op2 figures
@@ -58,7 +59,7 @@ Changes
    * - No common-mode path besides the CMFB
      - Common-mode charge path through the sampling capacitors' top plates
      - the tails alone cannot settle a common-mode step in 20 clocks and stay class AB
-     - cmfb: err_mv (open), convert: err_fs
+     - cmfb: err_mv and decay, convert: err_fs
    * - One amplifier per integrator
      - Three amplifier units in the first integrator, two in the second
      - the integrators must settle within p2 at slow
@@ -155,14 +156,19 @@ at tt and 10 at slow), the unit current fell from 5.3 uA at tt to 1.95 uA at slo
 integrator's p2 time constant reached about 52 ns at slow (first cut, schematic,
 doc/design_review.rst). We re-chose the devices for the new thresholds.
 
-* The input devices are long and wide, NMOS 2.4/7.2 um and PMOS 8/3 um. The length keeps the
-  gain near 38 dB at a few microamperes, and the area keeps flicker noise and offset down.
-* The tails are 1 um long (NMOS 0.45 um wide, PMOS 1.5 um) and take 0.05 V to 0.2 V of the supply.
-  That lowers the inverters' overdrive toward moderate inversion and gives cm authority over the
-  trip point.
-* The tail gates are not at vdd/2. The CMFB sets cm, with its bias from the cmbias replica, and
-  cm settles at 0.51 to 0.52 V at tt, 0.48 to 0.49 V at slow and 0.60 to 0.61 V at fast (loop
-  runs below).
+Our second cut kept long, wide input devices with 1 um triode tails on both sides and both tail
+gates on cm. At slow its NMOS tail worked as a current source and the stack was class A, so the
+first integrator slewed and the loop's third harmonic reached -56 dBc, and at fast the NMOS tail
+took the drain room that the outputs need at the edge of their swing (doc/failures.rst). The
+present unit re-chooses the devices once more.
+
+* The input NMOS is 1.08/10.8 um and sits on vss. Its gate is the summing node, at vcm, so its
+  width alone sets the unit's current, 4.9 to 5.7 uA over the corners.
+* The input PMOS is 14.4/3 um, wide enough that at slow, where the supply is lowest, the PMOS side
+  matches the NMOS with its tail fully on.
+* One PMOS tail (3.6/1 um) takes up what the PMOS side gains as the supply rises. It is a switch
+  at slow, so a step draws class-AB current there, and drops up to 0.24 V at fast.
+* The tail gate is not at vdd/2. The CMFB sets cm, with its bias from the cmbias replica.
 
 The loop deck holds both amplifiers' inputs and cm at the levels that a transient of the running
 modulator reaches at the end of a long p2 (about 965 ns, after the clock stops), and prints the
