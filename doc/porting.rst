@@ -177,7 +177,7 @@ it stays schematic in every run, while the extraction renumbers the devices insi
 integrator. The inverter read is the one from g2n to so2n. PMOS voltages are magnitudes, Vov is
 Vgs - Vth and Vdsat is the model's saturation voltage.
 
-.. list-table:: One unit of the second amplifier (``signoff sim signoff/pulmira.toml loop --corner tt,slow,fast --samples 0``, extracted first integrator, the unit itself schematic)
+.. list-table:: One unit of the second amplifier (loop bench in the clean-clone CI run of f60dc6f, extracted first integrator, the unit itself schematic)
    :header-rows: 1
 
    * - Device
@@ -190,121 +190,89 @@ Vgs - Vth and Vdsat is the model's saturation voltage.
      - gm/Id (1/V)
    * - input NMOS
      - tt
-     - 416
-     - 219
-     - 197
-     - 200
-     - 523
-     - 9.3
+     - 594
+     - 196
+     - 398
+     - 332
+     - 664
+     - 5.0
    * -
      - slow
-     - 395
-     - 285
-     - 109
-     - 138
-     - 510
-     - 14.7
+     - 592
+     - 262
+     - 330
+     - 277
+     - 675
+     - 6.1
    * -
      - fast
-     - 429
-     - 142
-     - 287
-     - 270
-     - 549
-     - 6.6
+     - 595
+     - 119
+     - 476
+     - 395
+     - 678
+     - 4.2
    * - input PMOS
      - tt
-     - 497
-     - 365
-     - 132
-     - 163
-     - 390
-     - 12.0
+     - 470
+     - 368
+     - 102
+     - 148
+     - 401
+     - 14.0
    * -
      - slow
-     - 495
-     - 423
-     - 72
-     - 118
-     - 379
-     - 18.2
+     - 509
+     - 420
+     - 88
+     - 126
+     - 426
+     - 16.4
    * -
      - fast
-     - 480
-     - 298
-     - 182
-     - 207
-     - 360
-     - 9.1
-   * - NMOS tail
-     - tt
-     - 525
-     - 249
-     - 276
-     - 249
+     - 417
+     - 307
+     - 110
      - 170
-     - 6.2
-   * -
-     - slow
-     - 494
-     - 336
-     - 157
-     - 164
-     - 191
-     - 11.7
-   * -
-     - fast
-     - 606
-     - 151
-     - 455
-     - 380
-     - 155
-     - 2.9
+     - 334
+     - 12.3
    * - PMOS tail
      - tt
-     - 675
+     - 548
      - 353
-     - 323
-     - 281
-     - 117
-     - 4.0
+     - 194
+     - 199
+     - 136
+     - 7.9
    * -
      - slow
-     - 646
-     - 421
-     - 226
-     - 207
-     - 59
-     - 5.5
+     - 739
+     - 422
+     - 317
+     - 268
+     - 40
+     - 3.5
    * -
      - fast
-     - 654
-     - 270
-     - 384
-     - 333
+     - 469
+     - 272
      - 196
-     - 3.7
+     - 217
+     - 248
+     - 8.4
 
-The unit draws 4.44 uA at tt, 1.94 uA at slow and 6.81 uA at fast (op2_unit_ua, same runs). The
-first amplifier's units were read the same way in a hand run of the loop deck with the
-``--schematic`` option, the print lines pointed at the first unit of the first integrator. At
-every corner their Vov lies within 2.2 mV, their gm/Id within 0.35 and their tails' Vds within
-11 mV of the table. Their inverters' Vds differ more, because it follows the output level that
-each run ends on.
+The unit draws 5.30 uA at tt, 4.66 uA at slow and 5.56 uA at fast (op2_unit_ua, same runs), so its
+current hardly moves over the corners, since the input NMOS sits on vss with its gate at the summing
+node's level near vcm. That NMOS works in strong inversion at every corner (gm/Id of about 5 at tt),
+so most of the unit's transconductance comes from the PMOS, which is in moderate inversion. The
+PMOS tail carries 40 mV at slow, far below its saturation voltage, so it is a switch and the stack is
+class AB there, 136 mV at tt and
+248 mV at fast, where it throttles the PMOS side. The earlier unit's table, with both tails,
+is in this note's history (commit a96ccb0).
 
-Two things in the table matter for the open rows. The input devices are in moderate inversion at
-every corner, with gm/Id from 6.6 at fast to 18 at slow, not in the weak inversion of the
-original. The tails are not near-switches either. At slow the NMOS tail has 191 mV across it
-against a saturation voltage of 164 mV, so it works as a current source and the stack is class A
-there. This is why the step bench at slow reads only 1.36 times the quiescent current at the step
-(step_peak, clean-clone CI run, extracted, open). At fast the NMOS tail's 155 mV plus the input
-NMOS's 270 mV come to more than the 0.38 V that an output reaches at the bottom of the swing,
-which is why the unit's gain at the edge of the swing falls at fast (doc/design.rst).
-
-The original's amplifier reads 41.2 dB at tt and 27 C and 31.7 dB at ss and -40 C (Table 3).
-Ours reads 38.4 dB at tt and 37.7 dB at fast in the first integrator, and 38.8, 37.6 and 37.6 dB
-in the second (amp bench, clean-clone CI run, extracted). The first integrator's gain at slow has
-no figure yet, because its summing node still settles at the end of p2 (signoff/pending).
+The original's amplifier reads 41.2 dB at tt and 27 C and 31.7 dB at ss and -40 C (Table 3). Ours
+reads 42.9, 43.6 and 42.0 dB in the first integrator at tt, slow and fast, and 42.9, 43.5 and
+41.9 dB in the second (amp bench, clean-clone CI run of f60dc6f, extracted).
 
 Common mode
 -----------
