@@ -73,7 +73,15 @@ until its records are made again (signoff/pending).
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
-CPUTEXT
+The whole `.ci/run` on a clean clone of 57cd6aa (the figures above, with docs updated) with an
+empty HOME and nothing else running took 7,595 s of user and sys CPU (21 minutes 50 seconds wall
+on 8 cores) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for
+signoff/pulmira.toml, whose open rows are all in signoff/pending, with both planted faults caught.
+That is over the 7,000 s that CI may spend, and it stands in signoff/pending. On 2 cores it comes
+to about 63 minutes, inside CI's 120. convert makes the model bench's parameter runs at its own
+corner (about 110 s a run), and one mismatch sample of convert at typical stops with "timestep too
+small" twice and goes through on the third, finer timestep guard (about 500 s in all). An earlier
+clean-clone run of f60dc6f, with the long transistor tones sharing the machine, took 8,050 s.
 
 ## Getting started
 
