@@ -148,7 +148,9 @@ a clock. The two Cx of a side take equal and opposite differential charge, so th
 integrator only by what the summing nodes still hold at the end of p1. The second integrator keeps
 its top-plate path alone (Cc = Cs2 = 1 pF).
 
-The cmfb bench waits out the 64 start-up clocks that the startup row allows and refuses a run
+The cmfb bench reads 2.5, 3.5 and 3.0 mV at tt, slow and fast, with a decay of 0.83, 0.85 and
+0.84 a clock (clean-clone CI run of f60dc6f, extracted first integrator). It waits out the 64
+start-up clocks that the startup row allows and refuses a run
 whose common mode still moved by more than 2 % of the step over the 8 clocks before the kick. It
 sets the kick from a trial run so that the output common mode steps by 100 mV, and prints the
 error to the settled level 20 clocks after the step, the per-clock decay over those clocks, and
@@ -201,8 +203,10 @@ Switches and clock
 ------------------
 
 Cs1's sampling and integrating paths use the wide transmission gate (xschem/tgate_wide.sch,
-8 um / 16 um, one finger each), about 3.4 k at mid-rail at slow. The DAC, common-mode and
-second-integrator switches use the 4 um / 8 um gate (xschem/tgate.sch). The clock generator is a
+8 um / 16 um, one finger each), about 3.4 k at mid-rail at slow, and so do the first integrator's
+DAC gates, since Cs1's integrating charge runs through them. The common-mode and second-integrator
+switches use the 4 um / 8 um gate (xschem/tgate.sch), and the Cx path the 0.5 um / 1 um gate
+(xschem/tgate_small.sch). The clock generator is a
 cross-coupled NOR pair with RC gap and lag networks, 38 transistors, whose rows on gaps, delays and
 high times are in signoff/pulmira.toml.
 
@@ -239,6 +243,10 @@ at least 185.0 ns and the skew at most 0.21 ns, so every clkgen row is met at ev
 At the five corners that benches/crossings.toml adds (`signoff sim benches/crossings.toml clkgen
 --corner C`, schematic) every row is met too, with the smallest spare 1.45 ns at fast_low and the
 skew at most 0.21 ns. doc/crossings.rst still holds the figures of the earlier, heavier load.
+These counts were made on the core before the Cx path, whose twelve small gates add about 0.25
+plain-gate equivalents to p1 and p2 and 0.5 to p1d and p2d, so the bench now loads each phase up to
+5 % less than the modulator does (signoff/pending). The clock generator's rows inside the whole
+modulator are not measured.
 
 Power
 -----

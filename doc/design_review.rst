@@ -217,7 +217,7 @@ present design (clean-clone CI run of f60dc6f), extracted first integrator, unle
        100 mV step after 20 clocks, and the kick began while the start-up was still settling.
      - Blocks
      - A switched summing-node path (Cx = 0.4 pF, in p1) beside the top-plate path adds 0.08 of
-       decay a clock. cmfb reads 2.5 to 3.5 mV with a decay of 0.81 to 0.83. The bench kicks after
+       decay a clock. cmfb reads 2.5 to 3.5 mV with a decay of 0.83 to 0.85. The bench kicks after
        64 clocks, refuses a start that still moves, sets its kick from a trial and prints the decay.
        Larger Cc alone loaded p1 too much (doc/failures.rst).
      - cmfb (err_mv, decay) at every corner.

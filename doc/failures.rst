@@ -583,3 +583,19 @@ p1, about 5 % of the output swing with three units at typical, and that residue 
 Cc and Cs2 is not linear in the swing. The step bench's share that grows with the step reads only
 p2 (0.24 % at slow), so it does not see this. The power row leaves no room for more current, so the
 next step is a common-mode path that leaves p1 alone, and the slow corner stays open (signoff/pending).
+
+A mismatch sample stopped through both timestep guards
+------------------------------------------------------
+With the new core, convert at typical, din = +0.3 and mismatch sample 1 stopped with "timestep too
+small" at 38.1 us with the fixture's guard and again 9 ns after the first rising clock edge with the
+full guard (signoff run, extracted first integrator). convert now retries a third time with a
+breakpoint every 0.25 ns from 2 ns to 16 ns after each rising edge as well, the tone deck's guard,
+and that run went through (about 400 s of CPU against about 150 s for a plain run).
+
+The startup and loop decks named nodes that are gone
+----------------------------------------------------
+The startup deck set the second integrator's second unit and every NMOS tail node to a rail, and
+the loop deck printed the operating point of the second stage's NMOS tail. With one unit and no
+NMOS tail both decks stopped at every corner (.ic syntax error, no such device). The startup deck
+now starts the PMOS tail nodes that remain, and the loop deck reads the unit's current from its
+PMOS tail.
