@@ -125,8 +125,9 @@ class FitError(measure.MeasureError):
 
 def against_model(din, decoded, folder):
     """The model at the same corner and din, decoded the same way, on the parameters that the
-    model bench's own runs give at this corner. Benches share no results, so those runs are made
-    here, in folder/model, and none of them is the record that the model is compared with."""
+    model bench's own runs give at this corner. Those runs are made here, in folder/model, or
+    copied from the same deck's run that another bench of this sign-off run made first
+    (parameters.transient), and none of them is the record that the model is compared with."""
     # imported here because parameters imports this module
     import parameters
 

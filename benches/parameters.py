@@ -1,8 +1,11 @@
 """The model's parameter runs at one corner, shared by the model, amp and convert benches."""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -50,7 +53,16 @@ OP_LIMIT = 10e-3
 
 
 def transient(folder):
-    """The modulator on a -6 dBFS sine for SETTLE + FIT clocks, then held in a long p2."""
+    """The modulator on a -6 dBFS sine for SETTLE + FIT clocks, then held in a long p2.
+
+    Within one sign-off run the convert runs of a corner (both din and every bench that fits the
+    model) would make this same run again and again. Its deck, with every file that it includes
+    written out, is the key: the first bench to need a key runs it into the run's shared folder
+    while the others wait on its lock, and each copies the results into its own folder. Decks
+    whose text or included files differ in anything but the header's din, which this deck does
+    not use, never share. Outside the sign-off tool every call makes its own run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     pulses = SETTLE + FIT + 1
     inputs = SINE.format(amplitude=AMPLITUDE, frequency=FIT_FREQUENCY)
 
@@ -58,9 +70,60 @@ def transient(folder):
         return convert.deck(0, SETTLE + FIT, full, inputs=inputs, pulses=pulses, stop=(pulses + 3) * PERIOD,
                             name="params", vectors=VECTORS)
 
-    convert.retried(lambda full: spice.run(text(full), folder, "params"), folder,
-                    lambda note: (Path(folder) / "params_rerun.txt").write_text(note + "\n"))
-    return measure.read_wrdata(Path(folder) / "params.dat", VECTORS)
+    def made(where):
+        where = Path(where)
+        convert.retried(lambda full: spice.run(text(full), where, "params"), where,
+                        lambda note: (where / "params_rerun.txt").write_text(note + "\n"))
+
+    store = shared_store(text(False), folder)
+    if store is None:
+        made(folder)
+    else:
+        with open(f"{store}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not (store / "done").exists():
+                shutil.rmtree(store, ignore_errors=True)
+                store.mkdir(parents=True)
+                made(store)
+                (store / "done").write_text("")
+        for name in ("params.sp", "params.log", "params.dat", "params_rerun.txt"):
+            if (store / name).exists():
+                shutil.copyfile(store / name, folder / name)
+        (folder / "params_shared.txt").write_text(f"the parameter transient was run in {store}\n")
+    return measure.read_wrdata(folder / "params.dat", VECTORS)
+
+
+INCLUDED = re.compile(r'(?m)^\.include\s+"?([^"\s]+)"?[ \t]*$')
+
+
+def deck_key(text, base, depth=0):
+    """The deck's text with each included file written out in place, its comment lines and the
+    sign-off header's din line left out, as the key of a shared run. An include that is not absolute is read from base,
+    the including file's folder, as ngspice reads it. A missing include is an error."""
+    if depth > 8:
+        raise measure.MeasureError("the deck's includes nest more than eight deep")
+
+    def one(match):
+        path = Path(match[1])
+        path = path if path.is_absolute() else Path(base) / path
+        if not path.is_file():
+            raise measure.MeasureError(f"the deck includes {match[1]}, which is missing from {base}")
+        return deck_key(path.read_text(), path.parent, depth + 1)
+    text = INCLUDED.sub(one, text)
+    return "\n".join(line for line in text.split("\n") if not line.startswith((".param din=", "*")))
+
+
+def shared_store(text, base):
+    """The shared folder for this deck within the sign-off run, or None outside the tool. The
+    tool runs each bench in OUT/spec/BENCH/RUN, so OUT/shared is common to the whole run; a run
+    folder not laid out so is not shared."""
+    given = os.environ.get("SIGNOFF_DIR")
+    if not given or len(Path(given).resolve().parents) < 3 or Path(given).resolve().parents[1].name != "spec":
+        return None
+    key = hashlib.sha256(deck_key(text, base).encode()).hexdigest()[:20]
+    shared = Path(given).resolve().parents[2] / "shared"
+    shared.mkdir(parents=True, exist_ok=True)
+    return shared / f"params_{key}"
 
 
 def static_deck(levels, with_noise=True):

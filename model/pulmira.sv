@@ -11,14 +11,14 @@
 module pulmira_model;
 
   // parameter file, every name required once
-  localparam int COUNT = 43;
+  localparam int COUNT = 49;
   string names [COUNT] = '{
     "vfs", "vmid", "cs1", "ci1", "cs2", "ci2",
     "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic1", "carry_p2_1", "settle_up1",
-    "settle_down1", "slew_up1", "slew_down1", "carry_p1_1", "kick1", "leak1", "drift1", "transfer1",
+    "settle_down1", "slew_up1", "slew_down1", "carry_p1_1", "kick1", "kick_bend1", "share1", "share_bend1", "leak1", "drift1", "transfer1",
     "cm1", "swing1",
     "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic2", "carry_p2_2", "settle_up2",
-    "settle_down2", "slew_up2", "slew_down2", "carry_p1_2", "kick2", "leak2", "drift2", "transfer2",
+    "settle_down2", "slew_up2", "slew_down2", "carry_p1_2", "kick2", "kick_bend2", "share2", "share_bend2", "leak2", "drift2", "transfer2",
     "cm2", "swing2",
     "vn_ktc", "vn_amp", "osr"
   };
@@ -63,6 +63,7 @@ module pulmira_model;
   real vfs, vmid, osr, vn_ktc, vn_amp;
   real offset [1:2], inv_gain [1:2], gain_droop [1:2], gain_bend [1:2], parasitic [1:2], carry_p2 [1:2], settle_up [1:2];
   real settle_down [1:2], slew_up [1:2], slew_down [1:2], carry_p1 [1:2], kick [1:2], leak [1:2];
+  real kick_bend [1:2], share [1:2], share_bend [1:2];
   real drift [1:2], transfer [1:2], cm [1:2], swing [1:2];
 
   task automatic take_params();
@@ -82,6 +83,9 @@ module pulmira_model;
       slew_down[stage] = p({"slew_down", n});
       carry_p1[stage] = p({"carry_p1_", n});
       kick[stage] = p({"kick", n});
+      kick_bend[stage] = p({"kick_bend", n});
+      share[stage] = p({"share", n});
+      share_bend[stage] = p({"share_bend", n});
       leak[stage] = p({"leak", n});
       drift[stage] = p({"drift", n});
       transfer[stage] = p({"transfer", n});
@@ -100,9 +104,13 @@ module pulmira_model;
   endfunction
 
   // p1: the summing node is isolated, so vo - (1 + cp) vx holds, while the amplifier settles
-  // what p2 left and takes the next stage's sampling load (vo against the last DAC level)
+  // what p2 left, the next stage's sampling load (vo against the last DAC level) and the
+  // common-mode path's capacitors (vo against vcm), each with a slewing term in its magnitude
   task automatic hold(inout real vo, inout real vx, input int y_last, input int stage);
-    real error = carry_p1[stage] * (vx - settled(vo, stage)) + kick[stage] * (vo - vfs * y_last);
+    real load = vo - vfs * y_last;
+    real error = carry_p1[stage] * (vx - settled(vo, stage))
+               + (kick[stage] + kick_bend[stage] * (load < 0 ? -load : load)) * load
+               + (share[stage] + share_bend[stage] * (vo < 0 ? -vo : vo)) * vo;
     real next = vo, vx_end;
     for (int k = 0; k < 8; k++) begin
       vx_end = settled(next, stage) + error;

@@ -21,7 +21,8 @@ PERIOD = 1 / FS
 BOLTZMANN = 1.380649e-23
 
 STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic", "carry_p2_", "settle_up", "settle_down",
-               "slew_up", "slew_down", "carry_p1_", "kick", "leak", "drift", "transfer", "cm", "swing"]
+               "slew_up", "slew_down", "carry_p1_", "kick", "kick_bend", "share", "share_bend", "leak", "drift",
+               "transfer", "cm", "swing"]
 NAMES = (["vfs", "vmid", "cs1", "ci1", "cs2", "ci2"]
          + [f"{name}{stage}" for stage in (1, 2) for name in STAGE_NAMES]
          + ["vn_ktc", "vn_amp", "osr"])
@@ -216,7 +217,8 @@ def _solve(columns, target, names, what):
 
 
 CURVE = ["offset", "inv_gain", "gain_droop", "gain_bend"]
-SETTLING = ["carry_p2_", "settle_up", "settle_down", "slew_up", "slew_down", "carry_p1_", "kick"]
+SETTLING = ["carry_p2_", "settle_up", "settle_down", "slew_up", "slew_down", "carry_p1_", "kick", "kick_bend", "share",
+            "share_bend"]
 
 
 def curve_columns(vo, cm, vmid):
@@ -239,10 +241,14 @@ def fit_curve(vo, vx, cm, vmid, stage, limit=0.5):
     return curve, rms
 
 
-def _settling(error1, error2, last_error2, up, down, load, stage):
-    """The unsettled terms, linear once the curve is known."""
+def _settling(error1, error2, last_error2, up, down, load, last_vo, stage):
+    """The unsettled terms, linear once the curve is known. In p1 the amplifier is left with what
+    p2 left, the next stage's sampling kick (load, the output against the last DAC level) and the
+    kick of the common-mode paths' capacitors that p1 connects to the output (in proportion to the
+    output), each with a term in itself times its magnitude for the slewing of the larger ones."""
     phase2, rms2 = _solve([error1, up, down, up ** 2, -down ** 2], error2, SETTLING[:5], f"stage {stage} p2 settling")
-    phase1, rms1 = _solve([last_error2, load], error1, SETTLING[5:], f"stage {stage} p1 settling")
+    phase1, rms1 = _solve([last_error2, load, load * np.abs(load), last_vo, last_vo * np.abs(last_vo)], error1,
+                          SETTLING[5:], f"stage {stage} p1 settling")
     return {**phase2, **phase1}, rms2, rms1
 
 
@@ -278,7 +284,7 @@ def fit_stage(samples, stage, c, vfs, vmid, curve, swing):
     up, down = np.maximum(step, 0), np.minimum(step, 0)
     values = np.array([curve[name] for name in CURVE])
     errors = [vx - curve_columns(vo, cm, vmid) @ values for vo, vx in ((vo1, vx1), (vo2, vx2), (last_vo2, last_vx2))]
-    settling, rms2, rms1 = _settling(*errors, up, down, load, stage)
+    settling, rms2, rms1 = _settling(*errors, up, down, load, last_vo2, stage)
 
     terms = {**{name: curve[name] for name in CURVE}, **settling, **balance, "cm": cm, "swing": swing}
     params = {f"{name}{stage}": value for name, value in terms.items()}
