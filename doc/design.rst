@@ -329,7 +329,8 @@ vx = offset - vo (inv_gain + gain_droop w^2 + gain_bend w^4), with w the larger 
 excursion from mid-rail (the output common mode cm shifts it), and the output stops at the
 amplifier's swing. What is not settled is a share of the previous phase's error plus a residual
 of the p2 step, and in p1 a kick from the next stage's sampling (its Cs2 leaves the last DAC level
-for vo1). The residual has a term in the step and one in step times its magnitude, each fitted
+for vo1) and one in proportion to vo from the common-mode paths' capacitors that p1 connects to
+the output, each kick with a further term in itself times its magnitude for slewing. The residual has a term in the step and one in step times its magnitude, each fitted
 apart for steps up and down. The second term stands for slewing, which leaves more of a large
 step than of a small one and so distorts. Whatever the amplifier leaves on the summing node at
 the end of p2 stays on Cs when it opens, so the integrator's step falls short by c times that

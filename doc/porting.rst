@@ -57,11 +57,12 @@ Changes
      - vdd/2 leaves the output common mode 30 mV off at each supply end before process
      - convert: cm_mv at every corner and in mismatch
    * - No common-mode path besides the CMFB
-     - Common-mode charge path through the sampling capacitors' top plates
+     - Common-mode charge paths through the sampling capacitors' top plates and through switched
+       capacitors Cx onto the summing nodes in p1
      - the tails alone cannot settle a common-mode step in 20 clocks and stay class AB
      - cmfb: err_mv and decay, convert: err_fs
    * - One amplifier per integrator
-     - Three amplifier units in the first integrator, two in the second
+     - Three amplifier units in the first integrator, one in the second
      - the integrators must settle within p2 at slow
      - step at slow (open), convert at slow, amp
    * - Capacitor values only (Table 4)
@@ -70,7 +71,8 @@ Changes
      - c1 = Cs1/CI1 is a loop coefficient and must track across the die
      - DRC and LVS of signoff/integ1.toml, every modulator bench on the extraction
    * - Transmission gates, sized in Figure 15
-     - Gates sized by path: 8/16 um for Cs1's paths, 4/8 um elsewhere, 0.3/0.6 um in the CMFB
+     - Gates sized by path: 8/16 um for Cs1's paths and the first DAC, 4/8 um elsewhere, 0.5/1 um
+       for Cx, 0.3/0.6 um in the CMFB
      - every femtofarad of gate is charged at 2.56 MHz from the supply
      - switch at slow, convert: power_uw
    * - Two non-overlapping phases
@@ -307,9 +309,10 @@ Switch sizing
 -------------
 
 Each switch is sized for its own path. Cs1's sampling and integrating paths use tgate_wide
-(NMOS 8 um, PMOS 16 um, 0.13 um long), which the switch bench shows above. The DAC, the
-common-mode path and every switch of the second integrator use tgate (4 um and 8 um), and the
-CMFB's switches are 0.3 um and 0.6 um. The clock generator also gives delayed phases p1d and p2d,
+(NMOS 8 um, PMOS 16 um, 0.13 um long), which the switch bench shows above, and so do the first
+integrator's DAC gates, which Cs1's integrating charge runs through. The top-plate common-mode path
+and every switch of the second integrator use tgate (4 um and 8 um), the summing-node path's Cx
+switches tgate_small (0.5 um and 1 um), and the CMFB's switches are 0.3 um and 0.6 um. The clock generator also gives delayed phases p1d and p2d,
 on which the bottom-plate switches open after the top-plate switches, so that their charge
 injection does not depend on the signal. Its gap, delay and high-time rows are met at every
 corner (clean-clone CI run).

@@ -78,8 +78,9 @@ empty HOME and nothing else running took 7,595 s of user and sys CPU (21 minutes
 on 8 cores) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for
 signoff/pulmira.toml, whose open rows are all in signoff/pending, with both planted faults caught.
 That is over the 7,000 s that CI may spend, and it stands in signoff/pending. On 2 cores it comes
-to about 63 minutes, inside CI's 120. convert makes the model bench's parameter runs at its own
-corner (about 110 s a run), and one mismatch sample of convert at typical stops with "timestep too
+to about 63 minutes, inside CI's 120. convert made the model bench's parameter runs at its own
+corner (about 110 s a run); that transient is now run once per corner within a sign-off run and
+shared by convert, model and amp, which has not yet been measured on a clean clone. One mismatch sample of convert at typical stops with "timestep too
 small" twice and goes through on the third, finer timestep guard (about 500 s in all). An earlier
 clean-clone run of f60dc6f, with the long transistor tones sharing the machine, took 8,050 s.
 
