@@ -330,8 +330,9 @@ excursion from mid-rail (the output common mode cm shifts it), and the output st
 amplifier's swing. What is not settled is a share of the previous phase's error plus a residual
 of the p2 step, and in p1 a kick from the next stage's sampling (its Cs2 leaves the last DAC level
 for vo1) and one in proportion to vo from the common-mode paths' capacitors that p1 connects to
-the output, each kick with a further term in itself times its magnitude for slewing. The residual has a term in the step and one in step times its magnitude, each fitted
-apart for steps up and down. The second term stands for slewing, which leaves more of a large
+the output, each kick with a further term in itself times its magnitude for slewing. The
+residual has a term in the step and one in step times its magnitude, each fitted apart for steps
+up and down. The second term stands for slewing, which leaves more of a large
 step than of a small one and so distorts. Whatever the amplifier leaves on the summing node at
 the end of p2 stays on Cs when it opens, so the integrator's step falls short by c times that
 error. As an example, a term in step times its magnitude that takes 0.2 % off the first
@@ -433,9 +434,9 @@ by hand on the parameters of the CI run's model bench), and the cause of the fas
 distortion is not found yet.
 
 The table and the paragraph above are of the earlier amplifier with triode tails on both sides. On
-the present design the model bench reads 77.7, 76.6 and 73.8 dB at tt, slow and fast, and convert,
+the present design the model bench reads 77.2, 76.5 and 73.6 dB at tt, slow and fast, and convert,
 on the same parameters, agrees with the transistors within 0.0044 of full scale (clean-clone CI run
-of f60dc6f, extracted first integrator). It does not track the present design's transistor tones
+of 39582cb, extracted first integrator). It does not track the present design's transistor tones
 yet. 2048-clock tones by hand read 66.1 dB at slow and 68.7 dB at fast (doc/failures.rst), and the
 model has no term for what the summing-node common-mode path samples from the end of p1. Its kT/C
 also counts Cs1 alone, while the noise bench adds Cx's share. The amplitude record and the

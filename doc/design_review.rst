@@ -235,7 +235,8 @@ present design (clean-clone CI run of f60dc6f), extracted first integrator, unle
      - Likely miss
      - The residual has a term in step times its magnitude for each sign, fitted from the model
        bench's sine record. On the earlier design the model then read 57.4 dB at slow against
-       56.2 dB on transistors. On the present design it reads 73.8 to 77.7 dB.
+       56.2 dB on transistors. On the present design it reads 73.6 to 77.2 dB (clean-clone CI run of
+       39582cb).
      - Model tests (0.2 % and 0.5 % give 74.7 and 70.6 dB), model.sndr_db at every corner.
    * - vrefn absorbs 0.68 uW at typical and was netted off the power.
      - Risk

@@ -604,22 +604,24 @@ Larger Cc in place of the summing-node path slewed p1
 -----------------------------------------------------
 With the summing-node path taken out and Cc raised to 6 pF and 8 pF a side, the cmfb bench read
 4.46 and 3.83 mV at slow (decay 0.857 and 0.850, signoff sim of the cmfb bench, extracted core).
-2048-clock tones (as in the table above) read 67.1 dB at slow and 69.7 dB at fast with 6 pF
+2048-clock tones (as in the table above, benches/diagnose.py baseline by hand, extracted core) read 67.1 dB at slow and 69.7 dB at fast with 6 pF
 (third harmonic -67.8 and -69.6 dBc) and 71.5 dB and 65.4 dB with 8 pF (-72.0 and -65.4 dBc). Cc
-loads the outputs in p1, when Cs2 samples them. In the model bench's sine transient with 8 pF the
-summing nodes of the first integrator held 32 mV rms at the end of p1 at slow, about a tenth of
+loads the outputs in p1, when Cs2 samples them. In the model bench's sine transient with 8 pF
+(signoff sim of the model bench, extracted core) the summing nodes of the first integrator held 32 mV rms at the end of p1 at slow, about a tenth of
 the output, so Cs2 took an output that had not recovered from Cc's kick, in a way that is not
 linear in the output. Cc is back at 2 pF.
 
 The model's p1 fit had no term for the common-mode path's kick
 --------------------------------------------------------------
-With Cc at 8 pF the model bench read 65.1 dB at slow. Its p1 fit had only what p2 left and the
+With Cc at 8 pF the model bench read 65.1 dB at slow (signoff sim by hand, extracted core). Its p1 fit had only what p2 left and the
 second integrator's load (the output against the last DAC level) as columns, so it explained
 only half of what the summing nodes held at the end of p1 (16 mV rms left) and put 376 on what p2
 left, a term that is a few tens of microvolts. The p1 fit now also has a term in the output itself,
 for the capacitors that the common-mode paths connect to it in p1, and a term in each of the two
-kicks times its magnitude, for slewing. Refitted on the same transient by hand, what is left fell
-to 0.4 mV rms at slow and 0.7 mV at fast.
+kicks times its magnitude, for slewing. Refitted by hand on the same transients of that design,
+what is left fell to 0.4 mV rms at slow and 0.7 mV at fast. On the design as committed the model
+bench then reads 77.2, 76.5 and 73.6 dB at tt, slow and fast (signoff sim of the model bench by
+hand, extracted core).
 
 A summing-node path that sampled the outputs on its bottom plates pushed the wrong way
 -------------------------------------------------------------------------------------
@@ -629,8 +631,8 @@ capacitor that samples on its bottom plate hands its charge on with the opposite
 samples on its top plate, so the path fed the output common mode back positively: the start-up
 common mode fell by only about 0.95 a clock, still 11.5 mV over the 8 clocks before the kick at
 slow, and the cmfb bench refused the run (signoff sim of the cmfb bench, extracted core). The
-path's free plates now go to the outputs in p1 and to the summing nodes in p2, with the other
-plates on vcm, which gives the top-plate path's sign.
+next try put the path's free plates on the outputs in p1 and on the summing nodes in p2, with the
+other plates on vcm, which gives the top-plate path's sign (below).
 
 A summing-node path switched onto the summing nodes in p2 slowed p2
 -------------------------------------------------------------------
@@ -638,10 +640,13 @@ With the free plates of the two 0.4 pF Cx of each summing node on outp and outn 
 summing node in p2 (other plates on vcm), the summing nodes are free in p1 and the sign is the
 top-plate path's. The cmfb bench read 1.86 mV at slow and 2.44 mV at fast (decay 0.82 and 0.83),
 convert read 0.0056 and 0.0008 FS at typical with 37.8 uW (signoff sim by hand, extracted core).
-The 8192-clock tones of make tone read 68.31 dB at slow and 70.08 dB at fast on transistors,
+The 8192-clock tones of make tone, run in a scratch copy of the project with that design (extracted
+core; the run folders were not kept), read 68.31 dB at slow and 70.08 dB at fast on transistors,
 against 76.83 and 74.18 dB from the model on its bench's parameters over the same records. But Cx
 then loads the summing nodes in p2 and hands them the outputs' swing at the start of it, and the
-step bench at the slow crossing (make crossings on that design) read a residual of 4.34 % and a
+step bench at the slow crossing (make crossings on that design in the same scratch copy,
+extracted core) read a residual of 4.34 % and a
 growing share of 0.79 % against the 0.5 % of step_nonlinear. The design was not taken. The same
-path with 0.3 pF Cx read 72.5 dB at slow and 70.7 dB at fast in 2048-clock tones and 2.89 mV in
-cmfb at slow, and its step figures have not been run.
+path with 0.3 pF Cx read 72.5 dB at slow and 70.7 dB at fast in 2048-clock tones (diagnose baseline,
+extracted core) and 2.89 mV in cmfb at slow (signoff sim, extracted core), and its step figures
+have not been run. The design as committed keeps the path in p1.

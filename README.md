@@ -25,15 +25,17 @@ its drawn layout (capacitance only), with the rest of the circuit as schematics 
 loads, so those figures are tagged extracted. The sign-off tool's own table says "on the schematic"
 for every row, since it names the rest of the circuit. sndr comes from the real-number model, whose
 parameters come from transistor runs of the same corner (extracted), and agree compares that same
-model, since convert makes the model bench's parameter runs at its own corner.
+model, since convert makes the model bench's parameter runs at its own corner. The sndr and agree
+rows come from the clean-clone CI run of 39582cb, after the model's p1 fit gained its terms for the
+common-mode paths' kick and for slewing; the circuit is the same in both runs.
 
 | Row | Limit | tt | slow | fast | Tag | Status |
 |---|---|---|---|---|---|---|
 | convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0031 / 0.0085 |  |  | extracted | met |
 | convert, the same at every corner | 0.02 FS | 0.0031 / 0.0085 | 0.0085 / 0.0119 | 0.0021 / 0.0090 | extracted | met |
-| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 77.7 | 76.6 | 73.8 | model | met |
-| sndr_stretch | 76 dB | 77.7 | 76.6 | 73.8 | model | stretch, missed at fast |
-| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0.0020 / 0.0044 | 0.0010 / 0.0024 | 0.0024 / 0.0039 | model and extracted | met |
+| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 77.2 | 76.5 | 73.6 | model | met |
+| sndr_stretch | 76 dB | 77.2 | 76.5 | 73.6 | model | stretch, missed at fast |
+| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0.0015 / 0.0034 | 0.0005 / 0.0024 | 0.0029 / 0.0044 | model and extracted | met |
 | cm, output common mode through the conversion | 60 mV | 11.6 / 12.0 | 15.7 / 15.9 | 11.4 / 11.7 | extracted | met |
 | power, supply and references at +0.3 / -0.3 FS | 40 uW | 38.4 / 38.3 |  |  | extracted | met |
 | cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 14.6 worst of 10 | | | extracted | met |
@@ -73,14 +75,14 @@ until its records are made again (signoff/pending).
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
-The whole `.ci/run` on a clean clone of 57cd6aa (the figures above, with docs updated) with an
-empty HOME and nothing else running took 7,595 s of user and sys CPU (21 minutes 50 seconds wall
-on 8 cores) and exited 0: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for
-signoff/pulmira.toml, whose open rows are all in signoff/pending, with both planted faults caught.
-That is over the 7,000 s that CI may spend, and it stands in signoff/pending. On 2 cores it comes
-to about 63 minutes, inside CI's 120. convert made the model bench's parameter runs at its own
-corner (about 110 s a run); that transient is now run once per corner within a sign-off run and
-shared by convert, model and amp, which has not yet been measured on a clean clone. One mismatch sample of convert at typical stops with "timestep too
+The whole `.ci/run` on a clean clone of 39582cb with an empty HOME and nothing else running took
+6,727 s of user and sys CPU (19 minutes 43 seconds wall on 8 cores), under the 7,000 s that CI may
+spend, and ended with SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for
+signoff/pulmira.toml, whose open rows (step_residual and step_peak) are both in signoff/pending,
+with both planted faults caught. Spread over 2 cores that CPU comes to about 56 minutes, inside
+CI's 120. The model's parameter transient (about 100 s a run) is run once per corner within a
+sign-off run and shared by convert, model and amp. The same run of 57cd6aa, which made it for
+each of them, took 7,595 s. One mismatch sample of convert at typical stops with "timestep too
 small" twice and goes through on the third, finer timestep guard (about 500 s in all). An earlier
 clean-clone run of f60dc6f, with the long transistor tones sharing the machine, took 8,050 s.
 
