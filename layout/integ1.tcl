@@ -22,7 +22,7 @@ set size {
 set unit_side 25.8
 set sense_side 8.1
 set flying_side 5.7
-set cx_side 16.3
+set cx_side 14.1
 set cs_units 2
 set ci_units 10
 set cc_units 2
@@ -37,10 +37,10 @@ set ports {inp inn outp outn d db p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vc
 # order of the two sides mirrors about r, which is held at vcm in p2. A vss in the track order
 # that falls between two of a channel's nets is drawn there as a shield.
 set spine {p1 p1b p1d p1db p2 p2b p2d p2db d db vdd inp inn vrefp vrefn dacp dacn vcm r
-    vss sp vss sn vss ap vss an vss tp vss tn vss xbpp xbpn xbnp xbnn vss xtp vss xtn vss gp vss gn
+    vss sp vss sn vss ap vss an vss tp vss tn vss cxpp cxpn cxnp cxnn vss gp vss gn
     vss oap iap ian oan vss bias vss cm vss - xp - vss - xn - vss - outp - vss - outn - vss}
-set tracks {p1 p1b p1d p1db d vdd inp vrefp dacp outp ap sp xp tp vss xbpp xbpn xtp vss gp oap iap
-    vss bias vss r vss cm vss ian oan gn vss xtn xbnn xbnp vss tn xn sn an outn dacn vrefn inn vcm db
+set tracks {p1 p1b p1d p1db d vdd inp vrefp dacp outp ap sp xp tp vss cxpp cxpn vss gp oap iap
+    vss bias vss r vss cm vss ian oan gn vss cxnn cxnp vss tn xn sn an outn dacn vrefn inn vcm db
     p2db p2d p2b p2}
 
 set spine_pitch 1.0
@@ -484,8 +484,8 @@ set y 0
 # CMFB and Cx capacitors, mirrored about the row's middle
 set row {}
 set x $x0
-foreach {side top bottom} [list $cx_side xtp xbpp $cx_side xtp xbpn $flying_side iap oap \
-        $sense_side cm outp $sense_side cm outn $flying_side ian oan $cx_side xtn xbnn $cx_side xtn xbnp] {
+foreach {side top bottom} [list $cx_side cxpp vcm $cx_side cxpn vcm $flying_side iap oap \
+        $sense_side cm outp $sense_side cm outn $flying_side ian oan $cx_side cxnn vcm $cx_side cxnp vcm] {
     lappend row [list [expr {$x + $side / 2.0 + 0.6}] $side $top $bottom]
     set x [expr {$x + $side + 3.0}]
 }
@@ -524,9 +524,8 @@ lassign [transistor_row dac $x0 $y $pitch $columns] right y
 
 # Cx switches, the n side mirroring the p side
 set columns {}
-foreach {a b en enb} {xtp gp p1 p1b xtp vcm p2 p2b xbpp outp p1d p1db xbpp vcm p2d p2db
-        xbpn outn p1d p1db xbpn vcm p2d p2db xbnn vcm p2d p2db xbnn outn p1d p1db
-        xbnp vcm p2d p2db xbnp outp p1d p1db xtn vcm p2 p2b xtn gn p1 p1b} {
+foreach {a b en enb} {cxpp gp p2 p2b cxpp outp p1d p1db cxpn outn p1d p1db cxpn gp p2 p2b
+        cxnn gn p2 p2b cxnn outn p1d p1db cxnp outp p1d p1db cxnp gn p2 p2b} {
     lappend columns [tgate $a $b $en $enb small]
 }
 lassign [transistor_row common $x0 $y $pitch $columns] right y

@@ -7,9 +7,8 @@
 + xp xn gp gn cm
 
 * amplifier, three units, and CMFB
-* Two units left 4 % of the step at the end of p2 at slow, and what they left on the summing
-* nodes at the end of p1 leaked through Cx for 0.011 of full scale at typical, so the first
-* integrator takes three units at nine tenths of the width.
+* Two units left 4 % of the step at the end of p2 at slow, so the first integrator takes three
+* units at nine tenths of the width.
 * gp drives the inverter whose output is outp, so the stage inverts from xp to outp as CI1 needs.
 xamp1 gn gp outp outn cm vdd vss amp
 xamp2 gn gp outp outn cm vdd vss amp
@@ -83,27 +82,21 @@ xran an vcm p2d p2db vdd vss tgate
 xrr r vcm p2 p2b vdd vss tgate
 
 * common-mode path through the summing nodes
-* In p1 each summing node meets both outputs through a 0.4 pF Cx, and in p2 every plate is
-* reset to vcm, so each clock takes 2 Cx times the summing node's offset from the output common
-* mode off CI1. That adds 2 Cx/CI1 = 0.08 of decay a clock, which the top-plate path alone cannot
-* reach. The differential outputs cancel in each pair, so what it takes off is 2 Cx times what
-* the summing nodes still hold at the end of p1, about 2 % of the output swing at typical. That
-* leak costs about 0.004 of full scale in the decoded value. Connected in p2 instead, the path
-* doubled the integrating phase's time constant.
-xcxpp xtp xbpp cap_cmim w=16.3e-6 l=16.3e-6 m=1
-xcxpn xtp xbpn cap_cmim w=16.3e-6 l=16.3e-6 m=1
-xcxnp xtn xbnp cap_cmim w=16.3e-6 l=16.3e-6 m=1
-xcxnn xtn xbnn cap_cmim w=16.3e-6 l=16.3e-6 m=1
-xsxtp xtp gp p1 p1b vdd vss tgate_small
-xsxtn xtn gn p1 p1b vdd vss tgate_small
-xrxtp xtp vcm p2 p2b vdd vss tgate_small
-xrxtn xtn vcm p2 p2b vdd vss tgate_small
-xsxbpp xbpp outp p1d p1db vdd vss tgate_small
-xsxbpn xbpn outn p1d p1db vdd vss tgate_small
-xsxbnp xbnp outp p1d p1db vdd vss tgate_small
-xsxbnn xbnn outn p1d p1db vdd vss tgate_small
-xrxbpp xbpp vcm p2d p2db vdd vss tgate_small
-xrxbpn xbpn vcm p2d p2db vdd vss tgate_small
-xrxbnp xbnp vcm p2d p2db vdd vss tgate_small
-xrxbnn xbnn vcm p2d p2db vdd vss tgate_small
+* Each summing node has two 0.3 pF Cx whose top plates sit on outp and outn in p1 and on the
+* summing node in p2, with the bottom plates on vcm. Each pair hands the summing node 2 Cx times
+* the output common-mode error, which adds 2 Cx/CI1 = 0.06 of decay a clock, and the outputs'
+* differential charge cancels in the pair. No plate meets a summing node in p1, where the summing
+* nodes are still recovering from Cs2's and Cc's kicks. 0.4 pF slowed p2 past the step rows.
+xcxpp cxpp vcm cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xcxpn cxpn vcm cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xcxnp cxnp vcm cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xcxnn cxnn vcm cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xsxpp cxpp outp p1d p1db vdd vss tgate_small
+xsxpn cxpn outn p1d p1db vdd vss tgate_small
+xsxnp cxnp outp p1d p1db vdd vss tgate_small
+xsxnn cxnn outn p1d p1db vdd vss tgate_small
+xtxpp cxpp gp p2 p2b vdd vss tgate_small
+xtxpn cxpn gp p2 p2b vdd vss tgate_small
+xtxnp cxnp gn p2 p2b vdd vss tgate_small
+xtxnn cxnn gn p2 p2b vdd vss tgate_small
 .ends integ1_core
