@@ -10,6 +10,7 @@ Pulmira clock generator bench with switch loads
 .include ../build/netlist/clkgen.spice
 .include ../build/netlist/tgate.spice
 .include ../build/netlist/tgate_wide.spice
+.include ../build/netlist/tgate_small.spice
 .include ../build/netlist/cmfb.spice
 .include ../build/netlist/latch.spice
 
@@ -35,13 +36,13 @@ Xgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 
 * switch loads, as the modulator puts them on each phase
 * A tgate puts 4 um of NMOS gate on its phase and 8 um of PMOS gate on the complement,
-* tgate_wide twice that, and each CMFB switch 0.3 um and 0.6 um. Per phase:
+* tgate_wide twice that, tgate_small an eighth, and each CMFB switch 0.3 um and 0.6 um. Per phase:
 *   p1   integ1 top plates 2 wide, integ2 top plates 2, both CMFBs, the latch's clock
-*   p1d  integ1 inputs 2 wide and Cc 2, integ2 inputs 2 and Cc 2
-*   p2   integ1 top plates 2 wide and r 1, integ2 top plates 2 and r 1, both CMFBs
+*   p1d  integ1 inputs 2 wide, Cc 2 and Cx 4 small, integ2 inputs 2 and Cc 2
+*   p2   integ1 top plates 2 wide, r 1 and Cx 4 small, integ2 top plates 2 and r 1, both CMFBs
 *   p2d  integ1 DAC 2 wide and Cc reset 2, integ2 DAC 2 and Cc reset 2
-* In tgate equivalents: p1 6.6 and the latch (2 um NMOS and 2 um PMOS on p1 alone), p1d 10,
-* p2 8.6 and p2d 10. The switch wells sit on their own supply, so that Vdd carries the
+* In tgate equivalents: p1 6.6 and the latch (2 um NMOS and 2 um PMOS on p1 alone), p1d 10.5,
+* p2 9.1 and p2d 10. The switch wells sit on their own supply, so that Vdd carries the
 * generator alone.
 
 * p1
@@ -67,6 +68,14 @@ Xswitch_p1d_5 bias hold_p1d_5 p1d p1db vdd_load 0 tgate
 Xhold_p1d_5 hold_p1d_5 bias cap_cmim w=18u l=18u
 Xswitch_p1d_6 bias hold_p1d_6 p1d p1db vdd_load 0 tgate
 Xhold_p1d_6 hold_p1d_6 bias cap_cmim w=18u l=18u
+Xswitch_p1d_small_1 bias hold_p1d_small_1 p1d p1db vdd_load 0 tgate_small
+Xhold_p1d_small_1 hold_p1d_small_1 bias cap_cmim w=14u l=14u
+Xswitch_p1d_small_2 bias hold_p1d_small_2 p1d p1db vdd_load 0 tgate_small
+Xhold_p1d_small_2 hold_p1d_small_2 bias cap_cmim w=14u l=14u
+Xswitch_p1d_small_3 bias hold_p1d_small_3 p1d p1db vdd_load 0 tgate_small
+Xhold_p1d_small_3 hold_p1d_small_3 bias cap_cmim w=14u l=14u
+Xswitch_p1d_small_4 bias hold_p1d_small_4 p1d p1db vdd_load 0 tgate_small
+Xhold_p1d_small_4 hold_p1d_small_4 bias cap_cmim w=14u l=14u
 
 * p2
 Xswitch_p2_1 bias hold_p2_1 p2 p2b vdd_load 0 tgate_wide
@@ -81,6 +90,14 @@ Xswitch_p2_5 bias hold_p2_5 p2 p2b vdd_load 0 tgate
 Xhold_p2_5 hold_p2_5 bias cap_cmim w=18u l=18u
 Xswitch_p2_6 bias hold_p2_6 p2 p2b vdd_load 0 tgate
 Xhold_p2_6 hold_p2_6 bias cap_cmim w=18u l=18u
+Xswitch_p2_small_1 bias hold_p2_small_1 p2 p2b vdd_load 0 tgate_small
+Xhold_p2_small_1 hold_p2_small_1 bias cap_cmim w=14u l=14u
+Xswitch_p2_small_2 bias hold_p2_small_2 p2 p2b vdd_load 0 tgate_small
+Xhold_p2_small_2 hold_p2_small_2 bias cap_cmim w=14u l=14u
+Xswitch_p2_small_3 bias hold_p2_small_3 p2 p2b vdd_load 0 tgate_small
+Xhold_p2_small_3 hold_p2_small_3 bias cap_cmim w=14u l=14u
+Xswitch_p2_small_4 bias hold_p2_small_4 p2 p2b vdd_load 0 tgate_small
+Xhold_p2_small_4 hold_p2_small_4 bias cap_cmim w=14u l=14u
 
 * p2d
 Xswitch_p2d_1 bias hold_p2d_1 p2d p2db vdd_load 0 tgate_wide
