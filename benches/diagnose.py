@@ -20,9 +20,18 @@ import tone  # noqa: E402
 from pulmira import measure  # noqa: E402
 
 FS, BAND = tone.FS, tone.BAND
-SETTLE, CLOCKS = tone.SETTLE, 2048
-CYCLES, AMPLITUDE = 2, 0.5
+SETTLE, CLOCKS = tone.SETTLE, 4320
+CYCLES, AMPLITUDE = 3, 0.5
 VARIANTS = ["baseline", "ideal1", "ideal2", "halfclock"]
+
+# A record ranks designs only where the ideal loop itself reads clean on it, since short
+# coherent tones carry the loop's own pattern into the band and onto the harmonics.
+IDEAL_SNDR_DB, IDEAL_HD3_DBC = 80.0, -85.0
+
+# Cs1 samples the input as p1 falls, one clock after the deck starts (1.003 periods in a convert
+# run at tt), so the ideal loop takes its n-th input one clock later than the model's tone does.
+DELAY = 1
+PHASES = 16
 
 # Voltage sources stand in for the amplifier, so its output has no current limit and no settling.
 # The output common mode is held at vcm from a source of its own, to keep the fixture's vcm pin
@@ -160,12 +169,68 @@ def tone_figures(values, tone_hz, fs=FS, band=BAND):
     return figures
 
 
+def ideal_bits(clocks, tone_hz, amplitude=AMPLITUDE, settle=SETTLE, delay=DELAY):
+    """Bits of the architecture's difference equation on a record's own tone, after its settling
+    clocks. tone_hz is at the clock's own rate."""
+    instants = (np.arange(settle + clocks) + delay) / FS
+    return measure.ideal_modulator(amplitude * np.sin(2 * np.pi * tone_hz * instants))[settle:]
+
+
+def ideal_figures(clocks, tone_hz, amplitude=AMPLITUDE, settle=SETTLE, delay=DELAY):
+    return tone_figures(ideal_bits(clocks, tone_hz, amplitude, settle, delay), tone_hz)
+
+
+def ideal_spread(clocks, tone_hz, amplitude=AMPLITUDE, settle=SETTLE, delay=DELAY):
+    """Lowest and highest SNDR and HD3 of the ideal loop over sampling instants spread across one
+    clock around delay. A single instant gives one draw of the loop's pattern, and a few
+    nanoseconds move it by several dB."""
+    figures = [ideal_figures(clocks, tone_hz, amplitude, settle, delay + (step + 0.5) / PHASES - 0.5)
+               for step in range(PHASES)]
+    return {name: (min(row[name] for row in figures), max(row[name] for row in figures))
+            for name in ("sndr_db", "hd3_dbc")}
+
+
+def check_ideal(ideal, what):
+    """Refuses a record on which the ideal loop misses the bounds."""
+    if "hd3_dbc" not in ideal:
+        raise measure.MeasureError(f"{what}: the third harmonic lies outside the band, so the record cannot rank designs")
+    if ideal["sndr_db"] < IDEAL_SNDR_DB or ideal["hd3_dbc"] > IDEAL_HD3_DBC:
+        raise measure.MeasureError(f"{what}: the ideal loop reads {ideal['sndr_db']:.2f} dB and {ideal['hd3_dbc']:.2f} dBc "
+                                   f"on this record, and a record that ranks designs needs at least "
+                                   f"{IDEAL_SNDR_DB:g} dB and at most {IDEAL_HD3_DBC:g} dBc")
+
+
 def report_line(figures):
     return ", ".join(f"{name} = {value:.2f}" for name, value in figures.items())
 
 
-def run(variant, folder, clocks, gain, minutes):
+def pair(figures):
+    return {name: figures[name] for name in ("sndr_db", "hd3_dbc") if name in figures}
+
+
+def comparison(figures, ideal, model=None):
+    """The record's figures, then the ideal loop's and the model's on the same record, each with
+    the record's difference from it."""
+    parts = [report_line(figures), f"ideal {report_line(pair(ideal))}",
+             "record - ideal " + report_line({name: figures[name] - value for name, value in pair(ideal).items()})]
+    if model is not None:
+        parts += [f"model {report_line(pair(model))}",
+                  "record - model " + report_line({name: figures[name] - value for name, value in pair(model).items()})]
+    return "; ".join(parts)
+
+
+def spread_line(spread):
+    return (f"ideal loop over {PHASES} sampling instants across one clock: "
+            + ", ".join(f"{name} {low:.2f} to {high:.2f}" for name, (low, high) in spread.items()))
+
+
+def run(variant, folder, clocks, gain, minutes, cycles=CYCLES, model_path=None):
     """One variant at the corner of SIGNOFF_HEADER: runs the deck, writes bits.txt and figures.txt."""
+    # the tone's bin at the clock's own rate, so the half clock reads as the others do
+    tone_hz = cycles * FS / clocks
+    ideal = ideal_figures(clocks, tone_hz)
+    check_ideal(ideal, f"{clocks} clocks with {cycles} cycles")
+    model = tone_figures(tone.read_bits(model_path, clocks), tone_hz) if model_path else None
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
         if not os.environ.get(name) or not Path(os.environ[name]).exists():
             raise measure.MeasureError(f"{name} must name the cells and the header, without its din line, "
@@ -173,7 +238,7 @@ def run(variant, folder, clocks, gain, minutes):
     vdd = header_vdd(os.environ["SIGNOFF_HEADER"])
     folder = Path(folder)
     period = convert.PERIOD * (2 if variant == "halfclock" else 1)
-    frequency = CYCLES / (clocks * period)
+    frequency = cycles / (clocks * period)
 
     def say(text):
         print(f"{clock.strftime('%H:%M:%S')} diagnose {variant}: {text}", flush=True)
@@ -184,14 +249,17 @@ def run(variant, folder, clocks, gain, minutes):
     bits = tone.decisions(data, SETTLE + clocks, vdd)[SETTLE:]
     tone.write_bits(folder / "bits.txt", bits, f"{clocks} decisions after {SETTLE} settling clocks, {variant}")
 
-    # the tone's bin at the clock's own rate, so the half clock reads as the others do
-    figures = tone_figures(bits, CYCLES * FS / clocks)
-    lines = [f"variant = {variant}", f"clocks = {clocks}", f"settle = {SETTLE}", f"cycles = {CYCLES}",
+    figures = tone_figures(bits, tone_hz)
+    lines = [f"variant = {variant}", f"clocks = {clocks}", f"settle = {SETTLE}", f"cycles = {cycles}",
              f"amplitude = {AMPLITUDE}", f"frequency_hz = {frequency:.6g}", f"gain = {gain:g}", f"cpu_s = {cpu:.0f}",
              f"netlist = {os.environ['SIGNOFF_NETLIST']}", f"header = {os.environ['SIGNOFF_HEADER']}",
-             *(f"{name} = {value:.2f}" for name, value in figures.items())]
+             *(f"{name} = {value:.2f}" for name, value in figures.items()),
+             *(f"ideal_{name} = {value:.2f}" for name, value in pair(ideal).items())]
+    if model is not None:
+        lines += [f"model = {model_path}", *(f"model_{name} = {value:.2f}" for name, value in pair(model).items())]
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")
-    say(f"{report_line(figures)} over {clocks} clocks, {cpu:.0f} s of CPU")
+    say(f"{comparison(figures, ideal, model)} over {clocks} clocks, {cpu:.0f} s of CPU")
+    say(spread_line(ideal_spread(clocks, tone_hz)))
 
 
 def record(path, tone_hz, clocks):
@@ -204,6 +272,30 @@ def record(path, tone_hz, clocks):
     return figures
 
 
+def reduce(path, tone_hz, clocks, amplitude=AMPLITUDE, settle=SETTLE, model_path=None):
+    """The figure lines of a bits file beside the ideal loop on the same record, then the refusal
+    of a record on which the ideal loop misses the bounds."""
+    figures = record(path, tone_hz, clocks)
+    model = tone_figures(tone.read_bits(model_path, clocks), tone_hz) if model_path else None
+    ideal = ideal_figures(clocks, tone_hz, amplitude, settle)
+    print(f"{path}: {comparison(figures, ideal, model)}")
+    print(f"{path}: {spread_line(ideal_spread(clocks, tone_hz, amplitude, settle))}", flush=True)
+    check_ideal(ideal, str(path))
+
+
+def show_ideal(clocks, cycles, amplitude=AMPLITUDE, settle=SETTLE, delay=DELAY):
+    """The ideal loop alone on a record, refused where it misses the bounds."""
+    tone_hz = cycles * FS / clocks
+    bits = ideal_bits(clocks, tone_hz, amplitude, settle, delay)
+    figures = tone_figures(bits, tone_hz)
+    if cycles >= 4:
+        figures["sndr_measure_db"] = measure.sndr(bits, FS, BAND, tone=tone_hz)
+    what = f"{clocks} clocks at {tone_hz:.6g} Hz, {amplitude:g} of full scale, first sample after {delay:g} clocks"
+    print(f"ideal loop, {what}: {report_line(figures)}")
+    print(spread_line(ideal_spread(clocks, tone_hz, amplitude, settle, delay)), flush=True)
+    check_ideal(figures, what)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     commands = parser.add_subparsers(dest="command", required=True)
@@ -211,18 +303,33 @@ def main():
     simulate.add_argument("variant", choices=VARIANTS)
     simulate.add_argument("--folder", type=Path, required=True)
     simulate.add_argument("--clocks", type=int, default=CLOCKS)
+    simulate.add_argument("--cycles", type=int, default=CYCLES, help="cycles of the tone in the record")
     simulate.add_argument("--gain", type=float, default=1e4, help="gain of the ideal amplifier")
     simulate.add_argument("--minutes", type=float, default=240)
-    reduce = commands.add_parser("bits", help="figures of a bits file")
-    reduce.add_argument("path", type=Path)
-    reduce.add_argument("--tone", type=float, default=tone.FREQUENCY, help="tone in Hz")
-    reduce.add_argument("--clocks", type=int, default=tone.CLOCKS)
+    simulate.add_argument("--model", type=Path, help="the model's bits file on the same record")
+    bits = commands.add_parser("bits", help="figures of a bits file")
+    bits.add_argument("path", type=Path)
+    bits.add_argument("--tone", type=float, default=tone.FREQUENCY, help="tone in Hz")
+    bits.add_argument("--clocks", type=int, default=tone.CLOCKS)
+    bits.add_argument("--amplitude", type=float, default=tone.AMPLITUDE, help="tone amplitude in full-scale units")
+    bits.add_argument("--settle", type=int, default=tone.SETTLE, help="settling clocks before the record")
+    bits.add_argument("--model", type=Path, help="the model's bits file on the same record")
+    ideal = commands.add_parser("ideal", help="the ideal loop alone on a record")
+    ideal.add_argument("--clocks", type=int, default=CLOCKS)
+    ideal.add_argument("--cycles", type=int, default=CYCLES)
+    ideal.add_argument("--amplitude", type=float, default=AMPLITUDE)
+    ideal.add_argument("--delay", type=float, default=DELAY,
+                       help="clocks from the start to the first input sample, 0 at the model's instants")
     arguments = parser.parse_args()
 
     if arguments.command == "run":
-        run(arguments.variant, arguments.folder, arguments.clocks, arguments.gain, arguments.minutes)
+        run(arguments.variant, arguments.folder, arguments.clocks, arguments.gain, arguments.minutes,
+            arguments.cycles, arguments.model)
+    elif arguments.command == "bits":
+        reduce(arguments.path, arguments.tone, arguments.clocks, arguments.amplitude, arguments.settle,
+               arguments.model)
     else:
-        print(f"{arguments.path}: {report_line(record(arguments.path, arguments.tone, arguments.clocks))}")
+        show_ideal(arguments.clocks, arguments.cycles, arguments.amplitude, delay=arguments.delay)
 
 
 if __name__ == "__main__":
