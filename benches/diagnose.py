@@ -273,14 +273,18 @@ def record(path, tone_hz, clocks):
 
 
 def reduce(path, tone_hz, clocks, amplitude=AMPLITUDE, settle=SETTLE, model_path=None):
-    """The figure lines of a bits file beside the ideal loop on the same record, then the refusal
-    of a record on which the ideal loop misses the bounds."""
+    """The figure lines of a bits file beside the ideal loop on the same record. A record on which
+    the ideal loop misses the bounds is still read, since the long records' tone is fixed, and a
+    third line says that its SNDR ranks nothing."""
     figures = record(path, tone_hz, clocks)
     model = tone_figures(tone.read_bits(model_path, clocks), tone_hz) if model_path else None
     ideal = ideal_figures(clocks, tone_hz, amplitude, settle)
     print(f"{path}: {comparison(figures, ideal, model)}")
     print(f"{path}: {spread_line(ideal_spread(clocks, tone_hz, amplitude, settle))}", flush=True)
-    check_ideal(ideal, str(path))
+    try:
+        check_ideal(ideal, str(path))
+    except measure.MeasureError as error:
+        print(f"{error}, so only its third harmonic and its difference from the ideal loop rank designs", flush=True)
 
 
 def show_ideal(clocks, cycles, amplitude=AMPLITUDE, settle=SETTLE, delay=DELAY):

@@ -207,11 +207,12 @@ def test_bits_beside_the_ideal_and_the_model(tmp_path, capsys):
     assert f"record - model sndr_db = {record_sndr - model_sndr:.2f}" in line
 
 
-def test_bits_of_a_refused_record_fail_after_their_line(tmp_path, capsys):
+def test_bits_of_a_record_below_the_bounds_say_that_its_sndr_ranks_nothing(tmp_path, capsys):
     record = _bits_file(tmp_path / "round.txt", 4096, 2500.0)
-    with pytest.raises(MeasureError, match="73.15 dB and -75.12 dBc"):
-        diagnose.reduce(record, 2500.0, 4096)
-    assert "record - ideal sndr_db = 0.00" in capsys.readouterr().out
+    diagnose.reduce(record, 2500.0, 4096)
+    lines = capsys.readouterr().out.splitlines()
+    assert "record - ideal sndr_db = 0.00" in lines[0]
+    assert "73.15 dB and -75.12 dBc" in lines[2] and "only its third harmonic" in lines[2]
 
 
 @pytest.mark.parametrize("case, reason", [("diagnose_bits_garbled.txt", "garbled"),
@@ -225,7 +226,10 @@ def test_garbled_or_missing_model_bits_fail(tmp_path, case, reason):
 def test_command_exits_non_zero_on_a_refused_record(tmp_path):
     script = Path(diagnose.__file__)
     record = _bits_file(tmp_path / "round.txt", 4096, 2500.0)
-    refused = subprocess.run([sys.executable, script, "bits", record, "--tone", "2500", "--clocks", "4096"],
+    read = subprocess.run([sys.executable, script, "bits", record, "--tone", "2500", "--clocks", "4096"],
+                          capture_output=True, text=True)
+    assert read.returncode == 0 and "ideal loop reads 73.15 dB" in read.stdout
+    refused = subprocess.run([sys.executable, script, "ideal", "--clocks", "4096", "--cycles", "4"],
                              capture_output=True, text=True)
     assert refused.returncode != 0 and "ideal loop reads 73.15 dB" in refused.stderr
     missing = subprocess.run([sys.executable, script, "bits", tmp_path / "none.txt", "--clocks", "4096"],
