@@ -2,8 +2,8 @@
 """noise bench: in-band input-referred noise of the first integrator, an estimate.
 
 kT/C of Cs1 (4kT/(Cs1 OSR), Cs1 simulated from the netlist's own capacitors at this corner), raised
-by Cx/Cs1 for the summing-node common-mode path, whose pair of capacitors on each summing node is
-reset and sampled once each clock as Cs1 is, is added to the .noise voltage between the first amplifier's inputs in p2, which is what Cs1 carries
+by Cx/Cs1 for the summing-node common-mode path, whose pair of capacitors on each summing node
+samples the outputs and meets the summing node once each clock as Cs1 does, is added to the .noise voltage between the first amplifier's inputs in p2, which is what Cs1 carries
 into CI1 every clock. That voltage is integrated over 10 Hz to 10 kHz, and its part above the
 band is folded in by sampling (1/OSR of it lands in the band). ngspice has no periodic noise
 analysis, so the figure is an estimate.
@@ -29,7 +29,7 @@ CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen"
 
 def sampling_caps(path=ROOT / "spice/integ1_core.spice", top="tp", bottom="sp", what="Cs1"):
     """The cap_cmim lines between nets top and bottom (bottom may be a regular expression) in
-    integ1_core: Cs1 on the p side by default, the p summing node's Cx with top="xtp", bottom=r"xb\\w+"."""
+    integ1_core: Cs1 on the p side by default, the p summing node's Cx with top=r"cxp\\w", bottom="vcm"."""
     text = Path(path).read_text()
     body = re.search(r"(?ms)^\.subckt integ1_core\b.*?^\.ends", text)
     if not body:
@@ -104,7 +104,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/noise"))
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     cs1 = capacitance(sampling_caps(), "cs1", folder)
-    cx = capacitance(sampling_caps(top="xtp", bottom=r"xb\w+", what="Cx"), "cx", folder)
+    cx = capacitance(sampling_caps(top=r"cxp\w", bottom="vcm", what="Cx"), "cx", folder)
     log = spice.run(noise_deck(), folder, "noise")
     found = re.search(r"(?m)^op_err1\s*=\s*(\S+)", log)
     if not found:

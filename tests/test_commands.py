@@ -124,8 +124,8 @@ def test_ktc_raised_by_the_summing_node_path():
 
 
 def test_summing_node_caps_read_from_the_first_integrator():
-    caps = noise.sampling_caps(top="xtp", bottom=r"xb\w+", what="Cx")
-    assert len(caps) == 2 and all("16.3e-6" in cap for cap in caps)
+    caps = noise.sampling_caps(top=r"cxp\w", bottom="vcm", what="Cx")
+    assert len(caps) == 2 and all("14.1e-6" in cap for cap in caps)
 
 
 def test_inband_and_folded_known_answers():
