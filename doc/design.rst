@@ -141,25 +141,30 @@ top plates of both sides meet at a node r instead of vcm, and capacitors Cc (2 p
 each output to r, reset to vcm in p2, pull r by Cc/(Cs1 + Cc) of the output common-mode error,
 which Cs1 carries into CI1 in p2. That removes about 0.1 of the error a clock and never more than
 Cs1/CI1 = 0.2, and the proportional CMFB on the tail scales the step and what is left of it alike,
-so the decay stays the same. Through the summing nodes, in p1 each summing node meets both outputs
-through a 0.4 pF Cx, and in p2 every plate of Cx is reset to vcm. Each clock this takes 2 Cx times
-the summing node's offset from the output common mode off CI1, which adds 2 Cx/CI1 = 0.08 of decay
-a clock. The two Cx of a side take equal and opposite differential charge, so the path leaks the
-integrator only by what the summing nodes still hold at the end of p1. The second integrator keeps
-its top-plate path alone (Cc = Cs2 = 1 pF).
+so the decay stays the same. Through the summing nodes, each summing node has two 0.3 pF Cx,
+one from each output. Their top plates sit on outp and outn in p1 and on the summing node in p2,
+and their bottom plates stay on vcm. Each pair hands its summing node 2 Cx times the output
+common-mode error in p2, which adds 2 Cx/CI1 = 0.06 of decay a clock. The two Cx of a pair carry
+equal and opposite differential charge, so the path moves common mode only, and no plate meets a
+summing node in p1, when the summing nodes are still recovering from the kicks of Cs2 and Cc. The
+second integrator keeps its top-plate path alone (Cc = Cs2 = 1 pF).
 
-The cmfb bench reads 2.5, 3.5 and 3.0 mV at tt, slow and fast, with a decay of 0.83, 0.85 and
-0.84 a clock (clean-clone CI run of f60dc6f, extracted first integrator). It waits out the 64
-start-up clocks that the startup row allows and refuses a run
-whose common mode still moved by more than 2 % of the step over the 8 clocks before the kick. It
-sets the kick from a trial run so that the output common mode steps by 100 mV, and prints the
-error to the settled level 20 clocks after the step, the per-clock decay over those clocks, and
-the step itself. The settled level is the asymptote of the decay, so a slow decay is not hidden by
-a record too short to finish it. Larger Cc alone was tried first. With 4 pF a side the decay was
-0.80 a clock with Cx, but in p1 the first amplifier then drives Cc through r and Cs2 together and
-the summing nodes still held a tenth of the output swing at the end of p1, which Cx turned into a
-leak. Cx switched in p2 instead doubled the integrating phase's time constant
+An earlier version joined each summing node to both outputs through Cx in p1 and reset every plate
+in p2. Each clock it took 2 Cx/CI1 of what the summing nodes held at the end of p1 off CI1, and
+that voltage is far from settled (5.6 mV rms off the settled curve at slow against 0.2 mV at the
+end of p2). The loss is not linear in the signal and set the transistor tones at slow and fast
 (doc/failures.rst).
+
+The cmfb bench reads 3.1, 2.9 and 4.1 mV at tt, slow and fast, with a decay of 0.841, 0.838 and
+0.849 a clock (signoff sim of the cmfb bench at each corner, extracted first integrator, commit
+3d7617f). It waits out the 64 start-up clocks that the startup row allows and refuses a run whose
+common mode still moved by more than 2 % of the step over the 8 clocks before the kick. It sets the
+kick from a trial run so that the output common mode steps by 100 mV, and prints the error to the
+settled level 20 clocks after the step, the per-clock decay over those clocks, and the step itself.
+The settled level is the asymptote of the decay, so a slow decay is not hidden by a record too
+short to finish it. Larger Cc alone was tried first. With 4 pF a side the decay was 0.80 a clock
+with Cx, but in p1 the first amplifier then drives Cc through r and Cs2 together, and the summing
+nodes still held a tenth of the output swing at the end of p1 (doc/failures.rst).
 
 Note that the input common mode enters the same path and moves the output common mode with it.
 `make inputcm` runs convert by hand at din = +0.3 with the inputs centred 50 mV either side of vcm,

@@ -649,4 +649,13 @@ extracted core) read a residual of 4.34 % and a
 growing share of 0.79 % against the 0.5 % of step_nonlinear. The design was not taken. The same
 path with 0.3 pF Cx read 72.5 dB at slow and 70.7 dB at fast in 2048-clock tones (diagnose baseline,
 extracted core) and 2.89 mV in cmfb at slow (signoff sim, extracted core), and its step figures
-have not been run. The design as committed keeps the path in p1.
+have not been run. The design then kept the path in p1.
+
+The path in p1 was later shown to set the tones (below), and the step figures that had turned
+the p2 path down read p2 alone, with two steps of opposite sign. The design now takes the p2 path
+with 0.3 pF Cx, whose top plates sample the outputs and meet the summing nodes, with the bottom
+plates on vcm. On it the cmfb bench reads 3.1, 2.9 and 4.1 mV at tt, slow and fast (decay 0.841,
+0.838 and 0.849), and convert decodes within 0.0041 FS at every corner, against 0.0119 FS at slow
+with the path in p1 (signoff sim of each bench by hand, extracted core, commit 3d7617f). The
+step bench of that time read a residual of 3.22 %, a growing share of 0.56 % and a peak ratio of
+1.80 at slow there, against 1.24 %, 0.24 % and 1.76 with the path in p1.
