@@ -651,7 +651,9 @@ path with 0.3 pF Cx read 72.5 dB at slow and 70.7 dB at fast in 2048-clock tones
 extracted core) and 2.89 mV in cmfb at slow (signoff sim, extracted core), and its step figures
 have not been run. The design then kept the path in p1.
 
-The path in p1 was later shown to set the tones (below), and the step figures that had turned
+The path in p1 was later shown to set the tones. With its one charge term (2 Cx/CI1 of what the
+summing nodes hold at the end of p1, taken off CI1 each clock) the model reads 68.9 dB at slow
+and at fast, where the transistors read 66 to 69 dB (Design review, fourth round). The step figures that had turned
 the p2 path down read p2 alone, with two steps of opposite sign. The design now takes the p2 path
 with 0.3 pF Cx, whose top plates sample the outputs and meet the summing nodes, with the bottom
 plates on vcm. On it the cmfb bench reads 3.1, 2.9 and 4.1 mV at tt, slow and fast (decay 0.841,
