@@ -6,6 +6,8 @@ Pulmira step: first integrator's settling after the tone's largest and smallest 
 .param tper=390.625n
 
 * input in full scale, pattern (1 the larger step's, 0 the smaller's), starting differential output
+* The first half clock is a p2 that empties Cs1's zero initial charge onto CI1 and moves the output
+* by c1 Vfs = 0.12 V, down for d = 1, so each run starts 0.12 V from the -0.03 V its pattern needs.
 .param level=0.5 big=1 start=0.09
 * clocks before the hold, p1 held after them (1) or p2 of the last one (0), d in the held p1
 .param clocks=24 p1hold=0 dnext=0
