@@ -35,7 +35,7 @@ CONVERT_DIN = "0.3"
 
 # printed figures worth a column beside the rows' own
 EXTRA = {"cmfb": ["step_mv"],
-         "step": ["residual_up_pct", "residual_down_pct", "peak_ratio_up", "peak_ratio_down"]}
+         "step": ["residual_small_pct", "p1_residual_uv", "p1_output_uv"]}
 
 TIMEOUT = 3600
 
