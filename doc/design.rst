@@ -69,16 +69,38 @@ sit at 0.6 V, run by hand) give:
 Note that the tail has almost no authority at slow. That is what makes the stack class AB there,
 and the common-mode paths below, not the tail, hold the output common mode.
 
-The step bench holds p2 after two DAC steps of about 1.3 and 0.7 units of full scale at slow. It
-prints the residual at the end of p2, the peak over quiescent supply current, and the share of
-the residual that grows with the step (as step times its magnitude at the larger step), which is
-what makes the loop's third harmonic. Three units at nine tenths of the width leave 1.24 % at
-slow with a growing share of 0.24 %, and 0.55 % at fast with 0.30 % (signoff sim of the step bench,
-extracted first integrator, run by hand on the design as committed). Two full units left 4.0 % and
-0.58 % at slow and 1.37 % at fast, and the old unit 11.1 % with a growing share of 6.7 % at slow.
-At fast the tail throttles the PMOS and the stack is class A on that side, which is what its
-growing share shows. The project's row step_nonlinear holds it to 0.5 % at slow and fast, where
-the model puts the -6 dBFS loop at about 70 dB.
+The step bench (benches/step.sp) runs the first integrator, loaded by the second as in the
+modulator, with its input at 0.5 FS and a fixed d pattern, and holds one phase for 1.2 us to read
+the settled value. Two runs hold p2 after the tone's largest DAC step (0.18 V differential, from
++0.5 FS against d = 0) and its smallest of the same sign (0.06 V, from -0.5 FS), both ending at
++0.45 V, the largest output of the -6 dBFS tone. A third run holds the next p1, after the tone's
+largest Cs2 kick (about 1.04 V). The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - residual_pct
+     - share of the larger step left at the end of p2
+   * - nonlinear_pct
+     - share of that residual that grows with the step, as step times its magnitude at the larger
+       step, from the two sizes
+   * - peak_ratio
+     - peak over quiescent supply current of the first integrator in the larger step's p2
+   * - p1_output_uv, p1_residual_uv
+     - the output and the summing node at the end of p1 against their settled values after the
+       largest kick
+
+On the present design it reads a residual of 3.27 % at slow and 1.46 % at fast, a growing share of
+0.70 % and 0.71 %, a peak ratio of 3.08 and 1.05, and 10,092 uV and 7,551 uV at the output at the
+end of p1 (signoff sim of the step bench by hand, extracted first integrator of 3d7617f). The
+p2 figures are over their rows at both corners. The same bench puts the design with the Cx path
+in p1 at 1.26 % and 0.46 % at slow, which it ranks ahead of the present design, while that design's
+tones are the worst recorded. The p1 figures order the recorded designs as their tones do
+(doc/failures.rst). At fast the tail throttles the PMOS and the stack is class A, which is what
+the peak ratio of 1.05 shows. The earlier bench applied half its stated input and took its two
+sizes from steps of opposite sign, which is why it read 1.24 % and 0.24 % at slow.
 
 The amp bench (benches/amp.py) reads each amplifier's gain where it works, in the frozen p2 copy
 of both integrators (benches/static_p2.inc) with the second integrator and the quantizer as

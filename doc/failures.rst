@@ -661,3 +661,148 @@ plates on vcm. On it the cmfb bench reads 3.1, 2.9 and 4.1 mV at tt, slow and fa
 with the path in p1 (signoff sim of each bench by hand, extracted core, commit 3d7617f). The
 step bench of that time read a residual of 3.22 %, a growing share of 0.56 % and a peak ratio of
 1.80 at slow there, against 1.24 %, 0.24 % and 1.76 with the path in p1.
+
+The step bench's input was half its stated level
+------------------------------------------------
+The step deck applied level (vrefp - vrefn)/4
+a side, so its +0.3 FS was 0.15 FS (0.09 V differential), and its steps of 132 mV and -95 mV were
+those of that input. It now applies level (vrefp - vrefn)/2 a side, as convert does with din.
+
+The step rows read p2 only, and a p2 figure missed the p1 leak
+--------------------------------------------------------------
+The earlier step bench held two
+steps of opposite sign from 0.15 FS (see above), both under the tone's largest, and judged the
+rows at slow only. The Cx path in p1 took the third harmonic at slow from -72.4 to -63.1 dBc while
+step_nonlinear stayed met, and the p2 variant was turned down on that row although its tones were
+better. The bench now holds the tone's largest and smallest steps of one sign at the tone's
+largest output, and a p1 after the tone's largest Cs2 kick, at slow and fast. On the recorded
+designs the p1 figures order them as their tones do, and the p2 figures do not (table below).
+
+The first walk of the step patterns ended 160 mV apart
+------------------------------------------------------
+With both runs started at -0.03 V, the
+larger step ran from 0.19 V to 0.36 V and the smaller from 0.46 V to 0.52 V at slow, and the
+check on the two ends refused the share that grows with the step. The bench's first half clock is
+a p2 that empties Cs1's zero initial charge onto CI1, which moves the output by c1 Vfs = 0.12 V,
+down for d = 1 and up for d = 0. Each run now starts 0.12 V away from the level that its
+pattern needs, so that the half clock brings it there, and the two steps end at 0.456 V and
+0.433 V at slow.
+
+The step rows did not order the recorded designs as their tones do
+-------------------------------------------------------------------
+
+Each design was extracted in the worktree from its own spice/integ1_core.spice and
+layout/integ1.tcl (`make layout && make build/extracted/integ1_core.spice`), and the step bench run
+at slow and fast. The tones are those recorded in the failure notes (2048-clock tones at 2.5 kHz,
+extracted core, benches/diagnose.py) except for the Cx path in p2 at 0.4 pF, whose only tones are
+the 8192-clock tones of make tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Tone SNDR, HD3
+     - residual_pct
+     - nonlinear_pct
+     - peak_ratio
+     - p1_residual_uv
+     - p1_output_uv
+   * - Cx in p1, 0.4 pF (17ab719)
+     - slow
+     - 66.1 dB, -67.5 dBc
+     - 1.26
+     - 0.46
+     - 3.04
+     - 14,931
+     - 21,276
+   * - 
+     - fast
+     - 68.7 dB, -69.5 dBc
+     - 0.62
+     - 0.41
+     - 1.10
+     - 11,951
+     - 14,988
+   * - Cx in p2, 0.4 pF
+     - slow
+     - 68.31 dB (8192 clocks)
+     - 4.35
+     - 1.05
+     - 3.10
+     - 10,529
+     - 11,912
+   * - 
+     - fast
+     - 70.08 dB (8192 clocks)
+     - 1.71
+     - 0.80
+     - 1.06
+     - 7,508
+     - 8,719
+   * - Cx in p2, 0.3 pF (3d7617f)
+     - slow
+     - 72.5 dB
+     - 3.27
+     - 0.70
+     - 3.08
+     - 8,920
+     - 10,092
+   * - 
+     - fast
+     - 70.7 dB
+     - 1.46
+     - 0.71
+     - 1.05
+     - 6,505
+     - 7,551
+
+The tones rank the designs in the same order at both corners: Cx in p2 at 0.3 pF first, then Cx in
+p2 at 0.4 pF, then Cx in p1. Note that the second design's tones come from another record, and that
+the fast corner's margins (0.6 dB and 1.4 dB) are within what a 2048-clock record at a round
+frequency moves by.
+
+- p1_residual_uv and p1_output_uv order all three designs as their tones do, at slow and at fast.
+- residual_pct and nonlinear_pct order the two designs with the path in p2 as their tones do
+  (0.3 pF ahead of 0.4 pF), but they put the design with the path in p1 first, which its tones put
+  last. That design loses its tone through what its Cx takes off CI1 from the summing nodes at the
+  end of p1, which no figure of p2 can see.
+- peak_ratio orders nothing. It spans 3.04 to 3.10 at slow and 1.05 to 1.10 at fast, and at fast
+  the design with the worst tone reads highest.
+
+So the rows step_residual and step_nonlinear do not order the recorded designs as their tones do,
+and step_peak does not rank them at all.
+
+The Cx path in p2 slowed the end of p2
+--------------------------------------
+
+At slow the committed design leaves 3.27 % of the larger step on the extracted core and 1.81 % on
+its schematic (nonlinear share 0.70 % and 0.36 %). With the four switches that join Cx to the
+summing nodes in p2 made 4/8 um tgates in place of 0.5/1 um tgate_small, the schematic reads
+1.18 % and 0.34 % (diagnostic run at slow, schematic core, not committed). Each Cx then hangs on its
+summing node through the small switch's resistance, and that slow branch leaves a tail on the
+summing node at the end of p2. The rest of the gap to 0.5 % is small-signal speed, which the design
+with the path in p1 also lacked (1.26 % extracted).
+
+A row on the whole p1 residue would fail designs whose tones pass
+-----------------------------------------------------------------
+
+A residue e at the first integrator's output at the end of p1 is what Cs2 samples, so the second
+integrator sees v1 + e. Referred to the input, e becomes e (1 - z^-1)/c1, which is 0.123 e at the
+band edge (10 kHz) and 0.081 e at the third harmonic of the 2.1875 kHz tone. -70 dBc of the
+-6 dBFS tone is 94.9 uV at the input, so a per-clock error at the output that makes -70 dBc in the
+band is 773 uV at the band edge, 607 uV if a bounded error's harmonic may reach 4/pi of its peak.
+
+The committed design reads 10,092 uV at slow and 7,551 uV at fast, ten times that bound, while its
+2048-clock tones read 72.5 dB and 70.7 dB. Most of the residue is linear in the kick. A part linear
+in v1 only scales c2, and a part linear in the second DAC level adds a delayed second DAC term, so
+neither makes a harmonic. A row at 0.77 mV on the whole residue would therefore fail a design
+whose tones pass, and no limit that the loop justifies applies to it. The step bench prints
+p1_output_uv and p1_residual_uv without a row. The share of the p1 residue that grows with the
+kick, from two kick sizes as for p2, is what the 773 uV bound would apply to, and it is not
+measured yet.
+
+p1_residual_uv bears on the loop only where a capacitor samples the summing node in p1, as the Cx
+path of 17ab719 did. There it takes 2Cx/CI1 of the residue off CI1 unshaped, 0.4 times the
+residue referred to the input with Cx = 0.4 pF, and the same -70 dBc allows 237 uV. That design
+read 14,931 uV at slow.
