@@ -691,9 +691,9 @@ pattern needs, so that the half clock brings it there, and the two steps end at 
 The step rows did not order the recorded designs as their tones do
 -------------------------------------------------------------------
 
-Each design was extracted in the worktree from its own spice/integ1_core.spice and
-layout/integ1.tcl (`make layout && make build/extracted/integ1_core.spice`), and the step bench run
-at slow and fast. The tones are those recorded in the failure notes (2048-clock tones at 2.5 kHz,
+Each design was extracted from its own spice/integ1_core.spice and layout/integ1.tcl (`make
+layout && make build/extracted/integ1_core.spice`), and the step bench of commit e9067f4 was run on
+it at slow and fast (signoff sim by hand). The tones are those recorded in the failure notes (2048-clock tones at 2.5 kHz,
 extracted core, benches/diagnose.py) except for the Cx path in p2 at 0.4 pF, whose only tones are
 the 8192-clock tones of make tone.
 
@@ -806,3 +806,143 @@ p1_residual_uv bears on the loop only where a capacitor samples the summing node
 path of 17ab719 did. There it takes 2Cx/CI1 of the residue off CI1 unshaped, 0.4 times the
 residue referred to the input with Cx = 0.4 pF, and the same -70 dBc allows 237 uV. That design
 read 14,931 uV at slow.
+
+Short round tones carried the ideal loop's own pattern
+------------------------------------------------------
+The diagnostic tones of benches/diagnose.py ran 2048 clocks with two cycles of a 0.5 full-scale
+sine (2.5 kHz, fs/1024). On that record the ideal loop, the difference equation of the
+architecture's loop with c1 = 0.2 and c2 = 0.4 and nothing else, reads only 73.47 dB with its
+third-harmonic bin at -79.38 dBc, and the 4096-clock record at 2.5 kHz reads 73.15 dB and
+-75.12 dBc. Designs were ranked by SNDR differences of 2 to 4 dB on such records, which is
+within what the loop does by itself. The design review (fourth round, row 35) found this.
+
+The driver now reads every record beside the ideal loop on the same record: the same amplitude,
+frequency, clock count, 64 settling clocks and Hann window, with the input sampled where Cs1
+samples it in the fixture. Each figure line of ``run`` and of ``bits`` gives the record's figures,
+then the ideal loop's SNDR and third harmonic and the record minus the ideal. With ``--model
+BITS`` it adds the model's figures on the same record and the record minus the model. A second
+line gives the ideal loop's range over 16 sampling instants across one clock (below). The driver
+refuses a record on which the ideal loop reads under 80 dB or its third harmonic over -85 dBc.
+``run`` refuses before it starts ngspice. ``bits`` reads any record and adds a line saying that its SNDR ranks nothing when the ideal loop misses the bounds on it, since the long records' tone is fixed.
+``python3 benches/diagnose.py ideal --clocks N --cycles K`` reads the ideal loop alone on a record.
+
+The default record is now 4320 clocks with three cycles (1777.78 Hz, fs/1440), so the third
+harmonic lies at 5.33 kHz, and each run still takes 64 settling clocks first. It is shorter
+than the 4480 clocks at 2285.7 Hz that the review proposed, which the ideal loop does not pass
+at the fixture's sampling instant. Every figure of the table is the ideal loop in Python, made by
+``python3 benches/diagnose.py ideal`` with the clocks and cycles of its row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - SNDR (dB)
+     - HD3 (dBc)
+     - SNDR over one clock of instants (dB)
+     - HD3 over one clock of instants (dBc)
+     - Verdict
+   * - 2048 clocks, 2.5 kHz (the former default)
+     - 73.47
+     - -79.38
+     - 73.31 to 81.32
+     - -92.20 to -75.75
+     - refused
+   * - 4096 clocks, 2.5 kHz
+     - 73.15
+     - -75.12
+     - 72.83 to 79.56
+     - -99.69 to -78.55
+     - refused
+   * - 4480 clocks, 2285.7 Hz
+     - 78.77
+     - -82.45
+     - 72.26 to 83.32
+     - -89.78 to -79.43
+     - refused
+   * - 4320 clocks, 1777.78 Hz (the default)
+     - 83.20
+     - -90.19
+     - 74.61 to 83.53
+     - -108.42 to -84.70
+     - taken
+   * - 8192 clocks, 2187.5 Hz (the tone record of benches/tone.py)
+     - 79.75
+     - -81.94
+     - 75.59 to 79.78
+     - -91.01 to -82.82
+     - refused
+
+The review's figures for the 4096 and 4480-clock records (71.4 and 80.3 dB, -72.2 and -88.7 dBc)
+come out with the input sampled one clock earlier, at the model's instants (``--delay 0``), with
+measure.sndr for the SNDR (71.37 and 80.32 dB) and the power of the three bins at the third
+harmonic against the tone's three bins for HD3. The driver reads HD3 from the centre bins
+(-74.10 and -89.75 dBc) and its own SNDR gives 71.10 and 79.90 dB there, so the 4480-clock record
+misses 80 dB at either instant (the three-bin HD3 is a hand check, not a figure the driver
+prints). We searched records of 2048 to 8192 clocks with tones from 1.5 to 3.3 kHz at the
+fixture's instant (a hand search with the driver's ideal loop, not kept) and took the one whose
+ideal loop stays best over sampling instants and small amplitude changes. Records with the tone
+near 1.5 to 1.8 kHz keep the third harmonic's bin lowest (see below).
+
+A single instant is one draw of the loop's pattern
+--------------------------------------------------
+The ideal loop on a short record is not a smooth function of its input. Sampling 0.01 of a clock
+(4 ns) earlier takes the default record from 83.20 to 79.03 dB (``--delay 0.99``), and 0.1 % more
+amplitude takes it to 76.36 dB (``--amplitude 0.5005``). Over one clock of instants it reads 74.61
+to 83.53 dB, so its 83.20 dB is a good draw, and at the model's instant the same record reads
+79.71 dB and -85.44 dBc. No record of 2048 to 8192 clocks that we tried holds 80 dB over a whole
+clock of instants, since the loop's SQNR at -6 dBFS is about 77 dB. The range narrows with
+length, to 75.59 to 79.78 dB over 8192 clocks and 76.69 to 79.14 dB over 65536 clocks at
+2187.5 Hz (``--clocks 65536 --cycles 56``). The transistor loop's noise and offsets move its
+pattern far more than a few nanoseconds do.
+
+Over 65536 clocks the ideal loop's third harmonic at 2187.5 Hz stays between -83.49 and
+-86.60 dBc over the clock of instants, well above its noise in one bin, so the loop itself
+makes a harmonic there near -84 dBc at -6 dBFS. At 1777.78 Hz (``--clocks 64800 --cycles 45``) it
+stays between -87.40 and -92.62 dBc, which is one more reason for the lower tone.
+
+A difference from the ideal loop therefore ranks designs only where it is larger than the ideal
+loop's range on that record, which is what the second line prints. On the default record that
+is about 9 dB of SNDR. The third harmonic stays the useful figure, since the ideal loop's bin
+stays at or under -84.7 dBc there while the recorded designs' third harmonics read -56 to
+-75 dBc.
+
+The 8192-clock transistor records beside the ideal loop
+-------------------------------------------------------
+The slow and fast transistor records of commit a96ccb0 (first integrator extracted, 8192 clocks
+at 2187.5 Hz), read by ``python3 benches/diagnose.py bits`` on each file, keep their figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (extracted first integrator)
+     - SNDR (dB)
+     - HD3 (dBc)
+     - Ideal loop SNDR, HD3
+     - Record minus ideal
+   * - slow: ss, 1.14 V, -20 C
+     - 56.24
+     - -56.28
+     - 79.75 dB, -81.94 dBc
+     - -23.50 dB, 25.67 dB
+   * - fast: ff, 1.26 V, 85 C
+     - 64.10
+     - -64.23
+     - 79.75 dB, -81.94 dBc
+     - -15.65 dB, 17.71 dB
+
+measure.sndr reads 56.24 and 64.11 dB on the same bits. Designs are to be decided on 8192-clock
+records, but at 2187.5 Hz the ideal loop reads 79.75 dB and -81.94 dBc, under both bounds, so the
+command adds a line to each saying that only the third harmonic and the difference from the
+ideal loop rank designs on it. These two records lie far
+enough below the ideal loop to show the harmonic, but two designs within a few dB of each other
+are not ranked on them by SNDR.
+
+Sampling instant of the model's tone
+------------------------------------
+In the fixture Cs1 samples the input as p1 falls, 1.003 periods after the deck starts (the
+convert bench at tt, signoff sim, extracted first integrator), so the n-th decision integrates
+the sine at n + 1 clocks. The model's tone (pulmira/model.py, used by the model half of
+benches/tone.py) takes it at n clocks, so the model's record leads the transistor record by one
+clock. On a short record the two read different draws of the loop's pattern, as the
+4320-clock record's 83.20 and 79.71 dB show, and even over 65536 clocks at 2187.5 Hz the ideal
+loop reads 78.13 dB at the fixture's instant and 77.23 dB at the model's.
