@@ -190,7 +190,7 @@ nodes still held a tenth of the output swing at the end of p1 (doc/failures.rst)
 
 Note that the input common mode enters the same path and moves the output common mode with it.
 `make inputcm` runs convert by hand at din = +0.3 with the inputs centred 50 mV either side of vcm,
-on transistors with the extracted first integrator (doc/records/inputcm.csv):
+on transistors with the extracted first integrator (doc/records/inputcm.csv, commit 3d7617f):
 
 .. list-table::
    :header-rows: 1
@@ -202,28 +202,28 @@ on transistors with the extracted first integrator (doc/records/inputcm.csv):
      - power_uw
    * - tt
      - 0.55
-     - 0.0031
-     - 26.6
-     - 39.6
+     - 0.0046
+     - 26.9
+     - 39.1
    * - tt
      - 0.65
      - 0.0026
-     - 8.1
-     - 37.1
+     - 9.2
+     - 36.4
    * - slow
      - 0.55
-     - 0.0095
-     - 39.7
-     - 33.9
+     - 0.0046
+     - 37.8
+     - 33.3
    * - slow
      - 0.65
-     - 0.0075
-     - 19.8
-     - 33.5
+     - 0.0026
+     - 21.0
+     - 32.9
 
 Convert and cm stay met over 0.55 V to 0.65 V at both corners, which is the range the datasheet
 states. A low input common mode eats into the cm margin, most at slow. At 0.55 V the typical
-power also rises to 39.6 uW, near the 40 uW row, which is judged at vcm. The fast corner was not
+power also rises to 39.1 uW, near the 40 uW row, which is judged at vcm. The fast corner was not
 run.
 
 Switches and clock
