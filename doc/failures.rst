@@ -799,14 +799,69 @@ in v1 only scales c2, and a part linear in the second DAC level adds a delayed s
 neither makes a harmonic. A row at 0.77 mV on the whole residue would therefore fail a design
 whose tones pass, and no limit that the loop justifies applies to it. The step bench prints
 p1_output_uv and p1_residual_uv without a row. The share of the p1 residue that grows with the
-kick, from two kick sizes as for p2, is what the 773 uV bound would apply to, and it is not
-measured yet.
+kick is treated below.
 
 p1_residual_uv bears on the loop only where a capacitor samples the summing node in p1, as the Cx
 path of 17ab719 did. There it takes 2Cx/CI1 of the residue off CI1 unshaped, 0.4 times the
 residue referred to the input with Cx = 0.4 pF, and the same -70 dBc allows 237 uV. That design
 read 14,931 uV at slow.
 
+The p1 residue's growing share does not set the tones
+------------------------------------------------------
+To find the part of the p1 residue that grows with the Cs2 kick, a version of the step bench held
+the same p1 three times with the output at +0.45 V, with Cs2 arriving from -0.6 V (a kick of
+1.06 V), from -0.05 V (0.50 V) and from +0.45 V (no kick), the last two by moving the second
+integrator's references 20 ns into the p1 before. Two kick sizes alone read the residue that does
+not come from the kick as growth, since it is divided by each kick in turn (a share of the wrong
+sign, 7.9 mV at slow). Fitted as e0 + a k + b k|k|, the growing part b k|k| at the largest kick
+read 1,905 and 1,803 uV for the Cx path in p1, 1,440 and 1,344 uV for the path in p2 at 0.4 pF and
+1,317 and 1,243 uV for the present design, at slow and fast (signoff sim of that version of the
+step bench by hand, extracted core). That orders the designs as their tones do, as p1_output_uv
+already does.
+
+The kick that Cs2 makes depends on the last bit: k = v1 - Vfs y[n-1]. With |v1| under Vfs the
+term b k|k| is b (2 Vfs v1 - y[n-1] (Vfs^2 + v1^2)), that is a part that scales c2, a delayed DAC
+term and a delayed DAC level modulated by v1^2. The first integrator shapes all three before they reach the
+input, and little of the last lands on the third harmonic. We put the term into the ideal loop,
+
+::
+
+  y[n]    = sgn(v2[n])
+  v1[n+1] = v1[n] + c1 (u[n] - Vfs y[n])
+  v2[n+1] = v2[n] + c2 (v1[n] + b k[n] |k[n]| - Vfs y[n]),   k[n] = v1[n] - Vfs y[n-1]
+
+with c1 = 0.2, c2 = 0.4, Vfs = 0.6 V and the -6 dBFS, 2.1875 kHz tone over 65536 clocks with a
+Hann window, and read the third harmonic and SNDR of y with b of the measured sign:
+
+.. list-table::
+   :header-rows: 1
+
+   * - b k|k| at a 1.05 V kick
+     - SNDR
+     - HD3
+   * - 0
+     - 77.3 dB
+     - -82.9 dBc
+   * - 1.3 mV (the present design)
+     - 78.2 dB
+     - -84.8 dBc
+   * - 20 mV
+     - 76.5 dB
+     - -80.6 dBc
+   * - 70 mV
+     - 70.8 dB
+     - -71.6 dBc
+   * - 80 mV
+     - 69.0 dB
+     - -69.6 dBc
+
+The term reaches -70 dBc between 70 and 80 mV (these figures come from the ideal loop in Python,
+not from transistors). The 773 uV above holds for an error whose whole amplitude lies at the band
+edge, and this term spreads over the band, so it is not the limit for it. The recorded designs
+read 40 to 60 times under 70 mV, so the k|k| part of what Cs2 samples is not what sets their
+tones. It only follows the first amplifier's recovery from the p1 kick. A row on it would be met
+by every design and rank none, and the two extra transients cost about 85 s of CPU a corner, so
+the version with three kicks was not kept.
 Short round tones carried the ideal loop's own pattern
 ------------------------------------------------------
 The diagnostic tones of benches/diagnose.py ran 2048 clocks with two cycles of a 0.5 full-scale
