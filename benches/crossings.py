@@ -185,7 +185,7 @@ def write_doc(results, command):
         "first integrator's core extracted from its layout (capacitance only) and the schematic",
         f"netlists of the other blocks with estimated wire loads, from one run of ``{command}``, and is judged by",
         "``signoff sim`` against the row of the same figure. A row that holds at fewer corners in",
-        "sign-off (power at tt, switch and step at slow) is still judged here, for information.",
+        "sign-off (power at tt, switch and step_peak at slow, step_peak_fast at fast) is still judged here, for information.",
         "",
         ".. list-table:: Crossings",
         "   :header-rows: 1",
