@@ -17,13 +17,27 @@ CLOCKS = 65536
 TONE = 2187.5
 
 
+def fit_figures(params, quality):
+    """Each fit's rms residual as the error it leaves on the first integrator's output each clock,
+    beside the error there that makes -70 dBc, and the largest ratio of the two, fit_excess. A
+    fit above the bound cannot judge the tone."""
+    bound = model.residual_bound(params, parameters.AMPLITUDE)
+    residuals = model.referred_residuals(params, quality, TONE)
+    figures = {"fit_bound_uv": bound * 1e6}
+    figures.update({f"fit_{name}_{stage}_uv": value * 1e6 for (name, stage), value in residuals.items()})
+    figures["fit_excess"] = max(residuals.values()) / bound
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model_bench"))
-    params = parameters.run(folder)
+    params, quality = parameters.run(folder)
     bits = model.simulate(folder / "params.txt", model.tone(CLOCKS, parameters.AMPLITUDE, TONE), seed=1, folder=folder)
     figures = {"c1": params["cs1"] / params["ci1"], "c2": params["cs2"] / params["ci2"],
+               "k1_p1": params["switched1_p1"] / params["ci1"], "k1_p2": params["switched1_p2"] / params["ci1"],
                "gain1_db": model.gain_db(params, 1), "gain2_db": model.gain_db(params, 2),
                "vn_uv": math.hypot(params["vn_ktc"], params["vn_amp"]) * 1e6,
+               **fit_figures(params, quality),
                "sndr_db": measure.sndr(bits, tone=TONE)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

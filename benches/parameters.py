@@ -16,19 +16,25 @@ from pulmira import measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 390.625e-9
-SETTLE, FIT = 16, 64
+SETTLE, FIT = 40, 104
 AMPLITUDE = 0.5
 
-# One whole cycle of the fitting sine over the fitted clocks, so that both integrators sweep the
-# swing that the -6 dBFS tone gives them.
-FIT_FREQUENCY = model.FS / FIT
+# The outputs' common mode starts 0.4 V off and is still 5 to 25 mV off at clock 24, which the
+# fit took for settling error, so the fitted clocks start at clock 40, within 1 to 3 mV.
+
+# Half a cycle of the fitting sine over the fitted clocks, from its crest at the first fitted
+# clock to its trough after the last, so that the input crosses the -6 dBFS tone's whole range at
+# 12.3 kHz. A whole cycle in the same clocks would run at twice that, further from the 2.19 kHz
+# tone, and a slower sine does not reach both crests within the transient's CPU budget.
+FIT_FREQUENCY = model.FS / (2 * FIT)
+FIT_PHASE = (90 - 360 * FIT_FREQUENCY * (SETTLE + 1) * PERIOD) % 360
 HOLDS = [("x1p", "v(xdut.xint1.xp)"), ("x1n", "v(xdut.xint1.xn)"), ("x2p", "v(xdut.xint2.xp)"),
          ("x2n", "v(xdut.xint2.xn)"), ("cm1", "v(xdut.xint1.cm)"), ("cm2", "v(xdut.xint2.cm)"),
          ("o1p", "v(xdut.o1p)"), ("o1n", "v(xdut.o1n)"), ("o2p", "v(xdut.o2p)"), ("o2n", "v(xdut.o2n)")]
 VECTORS = convert.VECTORS + ["v(xdut.xint1.cm)", "v(xdut.xint2.cm)"]
 
-SINE = ("vip ips 0 sin({{vcm}} {{0.3*{amplitude}}} {frequency} 0)\n"
-        "vin ins 0 sin({{vcm}} {{-0.3*{amplitude}}} {frequency} 0)")
+SINE = ("vip ips 0 sin({{vcm}} {{0.3*{amplitude}}} {frequency} 0 0 {phase:.4f})\n"
+        "vin ins 0 sin({{vcm}} {{-0.3*{amplitude}}} {frequency} 0 0 {phase:.4f})")
 
 # Both integrators' frozen p2 copy alone, held at the levels of the transient's last, long p2.
 STATIC_FIXTURE = """
@@ -64,7 +70,7 @@ def transient(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pulses = SETTLE + FIT + 1
-    inputs = SINE.format(amplitude=AMPLITUDE, frequency=FIT_FREQUENCY)
+    inputs = SINE.format(amplitude=AMPLITUDE, frequency=FIT_FREQUENCY, phase=FIT_PHASE)
 
     def text(full):
         return convert.deck(0, SETTLE + FIT, full, inputs=inputs, pulses=pulses, stop=(pulses + 3) * PERIOD,
@@ -191,7 +197,8 @@ def write_sweeps(curves, path):
 
 def run(folder):
     """Every model parameter at this corner, written to params.txt in folder, with the sweeps in
-    curves.csv and the fitted clocks in fit.csv. Returns the parameters."""
+    curves.csv and the fitted clocks in fit.csv. Returns the parameters and each fit's rms
+    residual (V, as fitted)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner = model.environment_corner()
@@ -207,12 +214,14 @@ def run(folder):
     for stage, (vx, vo) in curves_dc.items():
         curves[stage], quality[f"curve_rms{stage}"] = model.fit_curve(vo, vx, float(np.mean(samples[f"cm{stage}"])), vdd / 2, stage)
     write_sweeps(curves_dc, folder / "curves.csv")
+    model.write_fit(samples, folder / "fit.csv", caps, corner["vfs"])
     swings = {stage: float(np.max(np.abs(vo))) for stage, (_, vo) in curves_dc.items()}
     params, found = model.fit(samples, caps, corner["vfs"], vdd / 2, vn_ktc, vn_amp, curves, swings)
     quality.update(found)
     model.write_params(params, folder / "params.txt",
                        comment=f"model parameters at {os.environ.get('SIGNOFF_CORNER', 'tt')}, settling fitted from a {FIT}-clock "
                                f"sine transient, settled curves from DC sweeps of the frozen p2 copy\n"
-                               + " ".join(f"{name}={value:.3g}" for name, value in quality.items()))
-    model.write_fit(samples, folder / "fit.csv", caps, corner["vfs"])
-    return params
+                               + " ".join(f"{name}={value:.3g}" for name, value in quality.items()) + "\n"
+                               + "summing nodes' fixed capacitance over CI in the netlist: "
+                               + " ".join(f"{caps[f'fixed{stage}'] / caps[f'ci{stage}']:.4f}" for stage in (1, 2)))
+    return params, quality

@@ -4,20 +4,23 @@
 // Each phase is the charge balance of one summing node, with the amplifier's summing-node voltage
 // given by its settled curve (offset, gain falling with swing, a hard output limit) plus what is
 // not yet settled: the p2 step of either sign, linear and in step times its magnitude, and the
-// load that the next stage's sampling puts on it in p1, each carried in part into the next phase. Parameters come from a "name = value"
+// load that the next stage's sampling puts on it in p1, each carried in part into the next phase.
+// Capacitance that only one phase switches onto a summing node joins it with no differential
+// charge and leaves with what the summing node then holds. Parameters come from a "name = value"
 // file (+params=FILE), the input from one value a clock (+input=FILE, volts differential), and the
 // bits go to +bits=FILE.
 
 module pulmira_model;
 
   // parameter file, every name required once
-  localparam int COUNT = 49;
+  localparam int COUNT = 59;
   string names [COUNT] = '{
     "vfs", "vmid", "cs1", "ci1", "cs2", "ci2",
-    "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic1", "carry_p2_1", "settle_up1",
+    "switched1_p1", "switched1_p2", "coupling1", "switched2_p1", "switched2_p2", "coupling2",
+    "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic_p1_1", "parasitic_p2_1", "injection1", "carry_p2_1", "settle_up1",
     "settle_down1", "slew_up1", "slew_down1", "carry_p1_1", "kick1", "kick_bend1", "share1", "share_bend1", "leak1", "drift1", "transfer1",
     "cm1", "swing1",
-    "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic2", "carry_p2_2", "settle_up2",
+    "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic_p1_2", "parasitic_p2_2", "injection2", "carry_p2_2", "settle_up2",
     "settle_down2", "slew_up2", "slew_down2", "carry_p1_2", "kick2", "kick_bend2", "share2", "share_bend2", "leak2", "drift2", "transfer2",
     "cm2", "swing2",
     "vn_ktc", "vn_amp", "osr"
@@ -61,7 +64,8 @@ module pulmira_model;
 
   // parameters by name
   real vfs, vmid, osr, vn_ktc, vn_amp;
-  real offset [1:2], inv_gain [1:2], gain_droop [1:2], gain_bend [1:2], parasitic [1:2], carry_p2 [1:2], settle_up [1:2];
+  real offset [1:2], inv_gain [1:2], gain_droop [1:2], gain_bend [1:2], carry_p2 [1:2], settle_up [1:2];
+  real parasitic_p1 [1:2], parasitic_p2 [1:2], switched_p1 [1:2], switched_p2 [1:2], coupling [1:2], injection [1:2];
   real settle_down [1:2], slew_up [1:2], slew_down [1:2], carry_p1 [1:2], kick [1:2], leak [1:2];
   real kick_bend [1:2], share [1:2], share_bend [1:2];
   real drift [1:2], transfer [1:2], cm [1:2], swing [1:2];
@@ -75,7 +79,12 @@ module pulmira_model;
       inv_gain[stage] = p({"inv_gain", n});
       gain_droop[stage] = p({"gain_droop", n});
       gain_bend[stage] = p({"gain_bend", n});
-      parasitic[stage] = p({"parasitic", n});
+      parasitic_p1[stage] = p({"parasitic_p1_", n});
+      parasitic_p2[stage] = p({"parasitic_p2_", n});
+      injection[stage] = p({"injection", n});
+      switched_p1[stage] = p({"switched", n, "_p1"}) / p({"ci", n});
+      switched_p2[stage] = p({"switched", n, "_p2"}) / p({"ci", n});
+      coupling[stage] = p({"coupling", n}) / p({"ci", n});
       carry_p2[stage] = p({"carry_p2_", n});
       settle_up[stage] = p({"settle_up", n});
       settle_down[stage] = p({"settle_down", n});
@@ -103,46 +112,53 @@ module pulmira_model;
     return offset[stage] - vo * (inv_gain[stage] + gain_droop[stage] * square + gain_bend[stage] * square * square);
   endfunction
 
-  // p1: the summing node is isolated, so vo - (1 + cp) vx holds, while the amplifier settles
-  // what p2 left, the next stage's sampling load (vo against the last DAC level) and the
-  // common-mode path's capacitors (vo against vcm), each with a slewing term in its magnitude
+  // p1: the summing node keeps its charge, so vo - (1 + cp1) vx at the end of p2 becomes
+  // vo - (1 + cp1 + k1) vx, where k1 is what p1 switches onto it and takes away at its end, less
+  // the charge that p2's switches leave as they open, which follows the DAC level they held. The
+  // amplifier meanwhile settles what p2 left, the next stage's sampling load (vo against the last
+  // DAC level) and the common-mode path's capacitors (vo against vcm), each with a slewing term
+  // in its magnitude.
   task automatic hold(inout real vo, inout real vx, input int y_last, input int stage);
     real load = vo - vfs * y_last;
     real error = carry_p1[stage] * (vx - settled(vo, stage))
                + (kick[stage] + kick_bend[stage] * (load < 0 ? -load : load)) * load
                + (share[stage] + share_bend[stage] * (vo < 0 ? -vo : vo)) * vo;
+    real held = 1 + parasitic_p1[stage], joined = held + switched_p1[stage];
     real next = vo, vx_end;
     for (int k = 0; k < 8; k++) begin
       vx_end = settled(next, stage) + error;
-      next = vo + (1 + parasitic[stage]) * (vx_end - vx);
+      next = vo + joined * vx_end - held * vx + injection[stage] * y_last;
     end
 
     // a saturated output leaves the rest on the summing node
     if (next > swing[stage] || next < -swing[stage]) begin
       next = next > 0 ? swing[stage] : -swing[stage];
-      vx_end = vx + (next - vo) / (1 + parasitic[stage]);
+      vx_end = (next - vo + held * vx - injection[stage] * y_last) / joined;
     end
     vo = next;
     vx = vx_end;
   endtask
 
   // p2: charge balance with Cs on the summing node
-  //   vo' - (1 + c + cp) vx' = vo - (1 + cp) vx + (1 + transfer) c (x - vfs y) - leak vo + drift
-  // with vx' the settled curve plus carry_p2 of p1's error and the step's residual, whose term in
-  // step |step| stands for the slewing of the larger steps
+  //   vo' - (1 + c + cp2 + k2) vx' = vo - (1 + cp2) vx + (1 + transfer) c (x - vfs y) - (leak + kc) vo + drift
+  // with k2 what p2 switches onto the summing node besides Cs, kc the top-plate path's charge on
+  // Cs per volt of output, and vx' the settled curve plus carry_p2 of p1's error and the step's
+  // residual, whose term in step |step| stands for the slewing of the larger steps
   task automatic integrate(inout real vo, inout real vx, input real step, input real c, input int stage);
-    real charge = vo - (1 + parasitic[stage]) * vx + (1 + transfer[stage]) * step - leak[stage] * vo + drift[stage];
+    real charge = vo - (1 + parasitic_p2[stage]) * vx + (1 + transfer[stage]) * step
+                - (leak[stage] + coupling[stage]) * vo + drift[stage];
+    real joined = 1 + c + parasitic_p2[stage] + switched_p2[stage];
     real size = step < 0 ? -step : step;
     real error = carry_p2[stage] * (vx - settled(vo, stage))
                + (step > 0 ? settle_up[stage] + slew_up[stage] * size : settle_down[stage] + slew_down[stage] * size) * step;
     real next = vo + step, vx_end;
     for (int k = 0; k < 8; k++) begin
       vx_end = settled(next, stage) + error;
-      next = charge + (1 + c + parasitic[stage]) * vx_end;
+      next = charge + joined * vx_end;
     end
     if (next > swing[stage] || next < -swing[stage]) begin
       next = next > 0 ? swing[stage] : -swing[stage];
-      vx_end = (next - charge) / (1 + c + parasitic[stage]);
+      vx_end = (next - charge) / joined;
     end
     vo = next;
     vx = vx_end;

@@ -20,10 +20,14 @@ OSR = 128
 PERIOD = 1 / FS
 BOLTZMANN = 1.380649e-23
 
-STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic", "carry_p2_", "settle_up", "settle_down",
-               "slew_up", "slew_down", "carry_p1_", "kick", "kick_bend", "share", "share_bend", "leak", "drift",
-               "transfer", "cm", "swing"]
-NAMES = (["vfs", "vmid", "cs1", "ci1", "cs2", "ci2"]
+STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic_p1_", "parasitic_p2_", "injection", "carry_p2_",
+               "settle_up", "settle_down", "slew_up", "slew_down", "carry_p1_", "kick", "kick_bend", "share",
+               "share_bend", "leak", "drift", "transfer", "cm", "swing"]
+
+# capacitors read from the netlist, in farads
+NETLIST = ["cs1", "ci1", "cs2", "ci2", "switched1_p1", "switched1_p2", "coupling1", "switched2_p1", "switched2_p2",
+           "coupling2"]
+NAMES = (["vfs", "vmid"] + NETLIST
          + [f"{name}{stage}" for stage in (1, 2) for name in STAGE_NAMES]
          + ["vn_ktc", "vn_amp", "osr"])
 
@@ -252,16 +256,31 @@ def _settling(error1, error2, last_error2, up, down, load, last_vo, stage):
     return {**phase2, **phase1}, rms2, rms1
 
 
-def fit_stage(samples, stage, c, vfs, vmid, curve, swing):
-    """One stage's amplifier and charge terms from per-clock samples of a transient, with its
-    settled curve and output limit from a DC sweep.
+def _carries_in_range(settling, stage):
+    """A carry is the share of the last phase's error still left, so one outside 0 to 1 means the
+    fit has taken it for something else."""
+    for name in ("carry_p1_", "carry_p2_"):
+        value = settling[name]
+        if not 0 <= value <= 1:
+            raise measure.MeasureError(f"stage {stage}: {name}{stage} of {value:.3g} leaves 0 to 1, so the settling "
+                                       "fit does not describe the amplifier")
 
-    The charge balance of both phases gives the summing node's parasitic, the leak, the drift and
-    the charge-transfer error. The amplifier need not settle in either phase, so what each phase
-    leaves unsettled is fitted against the settled curve.
+
+def fit_stage(samples, stage, caps, vfs, vmid, curve, swing):
+    """One stage's amplifier and charge terms from per-clock samples of a transient, with the
+    netlist's capacitors, its settled curve and its output limit from a DC sweep.
+
+    Each phase's charge balance gives that phase's summing-node parasitic, with what the netlist
+    switches onto the summing node in that phase taken as read. p2's balance also gives the leak,
+    drift and charge-transfer error. The amplifier need not settle in either phase, so what each
+    phase leaves unsettled is fitted against the settled curve.
     """
     y, y_last = samples["y"], samples["y_last"]
     cm = float(np.mean(samples[f"cm{stage}"]))
+    ci = caps[f"ci{stage}"]
+    c = caps[f"cs{stage}"] / ci
+    joined_p1, joined_p2 = caps[f"switched{stage}_p1"] / ci, caps[f"switched{stage}_p2"] / ci
+    coupling = caps[f"coupling{stage}"] / ci
     x = samples["u"] if stage == 1 else samples["vo1_p1"]
     step = c * (x - vfs * y)
     vo1, vx1 = samples[f"vo{stage}_p1"], samples[f"vx{stage}_p1"]
@@ -269,15 +288,15 @@ def fit_stage(samples, stage, c, vfs, vmid, curve, swing):
     last_vo2 = np.concatenate(([samples[f"vo{stage}_before"]], vo2[:-1]))
     last_vx2 = np.concatenate(([samples[f"vx{stage}_before"]], vx2[:-1]))
 
-    # Charge balance of both phases. In p1 the summing node is isolated, so the output moves
-    # 1 + Cp/CI times as far as it does. In p2 Cs joins it, and what stays unexplained is the
-    # leak, drift and charge-transfer error. Where the amplifier settles, the summing node moves
-    # little in p1, so Cp is fitted over both phases at once.
-    zeros = np.zeros_like(vo2)
-    target = np.concatenate((vo1 - last_vo2 - (vx1 - last_vx2), vo2 - vo1 - step - (1 + c) * vx2 + vx1))
-    columns = [np.concatenate((vx1 - last_vx2, vx2 - vx1)), np.concatenate((zeros, -vo1)),
-               np.concatenate((zeros, np.ones_like(vo2))), np.concatenate((zeros, step))]
-    balance, balance_rms = _solve(columns, target, ["parasitic", "leak", "drift", "transfer"], f"stage {stage} charge balance")
+    # p1 keeps the summing node's charge but for what p2's switches leave as they open, p2 adds
+    # Cs's and what is unexplained there is the leak, drift and charge-transfer error
+    target = vo1 - last_vo2 - (1 + joined_p1) * vx1 + last_vx2
+    hold, hold_rms = _solve([vx1 - last_vx2, y_last.astype(float)], target, ["parasitic_p1_", "injection"],
+                            f"stage {stage} p1 charge balance")
+    target = vo2 - vo1 - step - (1 + c + joined_p2) * vx2 + vx1 + coupling * vo1
+    columns = [vx2 - vx1, -vo1, np.ones_like(vo2), step]
+    balance, balance_rms = _solve(columns, target, ["parasitic_p2_", "leak", "drift", "transfer"],
+                                  f"stage {stage} p2 charge balance")
 
     # what each phase leaves unsettled
     load = last_vo2 - vfs * y_last
@@ -285,10 +304,11 @@ def fit_stage(samples, stage, c, vfs, vmid, curve, swing):
     values = np.array([curve[name] for name in CURVE])
     errors = [vx - curve_columns(vo, cm, vmid) @ values for vo, vx in ((vo1, vx1), (vo2, vx2), (last_vo2, last_vx2))]
     settling, rms2, rms1 = _settling(*errors, up, down, load, last_vo2, stage)
+    _carries_in_range(settling, stage)
 
-    terms = {**{name: curve[name] for name in CURVE}, **settling, **balance, "cm": cm, "swing": swing}
+    terms = {**{name: curve[name] for name in CURVE}, **settling, **hold, **balance, "cm": cm, "swing": swing}
     params = {f"{name}{stage}": value for name, value in terms.items()}
-    quality = {f"balance_rms{stage}": balance_rms,
+    quality = {f"balance_p1_rms{stage}": hold_rms, f"balance_p2_rms{stage}": balance_rms,
                f"p2_settling_rms{stage}": rms2, f"p1_settling_rms{stage}": rms1}
     return params, quality
 
@@ -296,13 +316,66 @@ def fit_stage(samples, stage, c, vfs, vmid, curve, swing):
 def fit(samples, caps, vfs, vmid, vn_ktc, vn_amp, curves, swings):
     """Every model parameter from the samples of one transient and the netlist's capacitors, with
     each amplifier's settled curve and output limit from `curves` and `swings` (by stage)."""
-    params = {"vfs": vfs, "vmid": vmid, **caps, "vn_ktc": vn_ktc, "vn_amp": vn_amp, "osr": OSR}
+    missing = [name for name in NETLIST if name not in caps]
+    if missing:
+        raise measure.MeasureError(f"the netlist's capacitors lack {', '.join(missing)}")
+    params = {"vfs": vfs, "vmid": vmid, **{name: caps[name] for name in NETLIST}, "vn_ktc": vn_ktc, "vn_amp": vn_amp,
+              "osr": OSR}
     quality = {}
-    for stage, (cs, ci) in ((1, ("cs1", "ci1")), (2, ("cs2", "ci2"))):
-        found, rms = fit_stage(samples, stage, caps[cs] / caps[ci], vfs, vmid, curves[stage], swings[stage])
+    for stage in (1, 2):
+        found, rms = fit_stage(samples, stage, caps, vfs, vmid, curves[stage], swings[stage])
         params.update(found)
         quality.update(rms)
     return params, quality
+
+
+# what a fit's residual may be
+
+RESIDUALS = ["curve", "balance_p1", "balance_p2", "settling_p1", "settling_p2"]
+
+
+def residual_bound(params, amplitude, dbc=-70.0):
+    """The per-clock error on the first integrator's output, V peak, that makes a harmonic dbc
+    below a tone of the given amplitude (full-scale units): an error of e there each clock is one
+    of e/c1 at the input."""
+    return amplitude * params["vfs"] * 10 ** (dbc / 20) * params["cs1"] / params["ci1"]
+
+
+def referred_residuals(params, quality, tone):
+    """Each fit's rms residual as the error it leaves on the first integrator's output each clock,
+    V, by the model's own equations.
+
+    A charge-balance residual is charge on CI, output volts already. A summing-node error at the
+    end of p2 leaves with Cs and with what p2 switches on (c + k2), one at the end of p1 leaves with
+    what p1 switches on (k1) and the share that p2 carries, and the curve's error stands in both
+    phases. The first output at the end of p1 is also what Cs2 samples, which the first integrator
+    shapes, and everything on the second integrator is shaped by the first: at the third
+    harmonic of the tone each passes |1 - 1/z| of it, and the second's over c2.
+    """
+    if not 0 < tone < FS / 6:
+        raise measure.MeasureError(f"a tone of {tone:g} Hz has no third harmonic below fs/2")
+    shaping = 2 * math.sin(math.pi * 3 * tone / FS)
+    found = {}
+    for stage in (1, 2):
+        ci = params[f"ci{stage}"]
+        c = params[f"cs{stage}"] / ci
+        k1, k2 = params[f"switched{stage}_p1"] / ci, params[f"switched{stage}_p2"] / ci
+        p2 = c + k2
+        p1 = k1 + params[f"carry_p2_{stage}"] * p2
+        if stage == 1:
+            p1 += shaping * (1 + params["parasitic_p1_1"] + k1)
+            scale = 1.0
+        else:
+            scale = shaping / c
+        factors = {"curve": p2 + k1, "balance_p1": 1.0, "balance_p2": 1.0, "settling_p1": p1, "settling_p2": p2}
+        keys = {"curve": "curve_rms", "balance_p1": "balance_p1_rms", "balance_p2": "balance_p2_rms",
+                "settling_p1": "p1_settling_rms", "settling_p2": "p2_settling_rms"}
+        for name in RESIDUALS:
+            key = f"{keys[name]}{stage}"
+            if key not in quality or not math.isfinite(quality[key]):
+                raise measure.MeasureError(f"the fit gives no residual {key}")
+            found[(name, stage)] = quality[key] * abs(factors[name]) * scale
+    return found
 
 
 def write_fit(samples, path, caps, vfs):
@@ -339,6 +412,13 @@ def environment_corner():
 # CI's current, and with p2 high and both reference pins driven, it takes Cs's through the
 # switches, whichever level the DAC picks. The summing nodes and amplifier inputs are held by
 # sources, so nothing else reaches them.
+#
+# Then each integrator in each phase and with every switch open, its summing nodes (both of the
+# first one's, joined as the SPICE level integ1 joins them) driven apart and everything else held:
+# what a phase adds to the open reading is the capacitance that its switches put on the summing
+# nodes, which tells which phase a path joins them in. Last, each in p1 with its outputs driven
+# apart and its inputs held: the charge on the inputs is what the top-plate path puts on Cs's
+# top plates per volt of output.
 _CAPACITORS = """
 .include "{root}/spice/pulmira.spice"
 vdd vdd 0 {{vdd}}
@@ -348,6 +428,8 @@ vrn vrefn 0 {{vrefn}}
 vrp vrefp 0 {{vrefp}}
 vdrive_ci drive_ci 0 dc {{vcm}} ac 1
 vdrive_cs drive_cs 0 dc {{vcm}} ac 1
+vplus plus 0 dc {{vcm}} ac 1
+vminus minus 0 dc {{vcm}} ac 1 180
 
 * CI1, CI2: phases low, output driven
 xci1 mid mid drive_ci mid 0 high 0 high 0 high 0 high 0 high vrefp vrefn mid mid vdd 0 sum_ci1 mid mid mid mid integ1_core
@@ -360,31 +442,92 @@ xcs1 mid mid mid mid high 0 0 high 0 high high 0 high 0 drive_cs drive_cs mid mi
 vsum_cs1 sum_cs1 0 {{vcm}}
 xcs2 mid mid mid mid sum_cs2 mid high 0 0 high 0 high high 0 high 0 drive_cs drive_cs mid vdd 0 integ2_network
 vsum_cs2 sum_cs2 0 {{vcm}}
+{phases}
+* top-plate paths: p1, outputs driven apart, inputs held
+xtop1 in1p in1n plus minus high 0 high 0 high 0 0 high 0 high vrefp vrefn mid mid vdd 0 mid mid mid mid mid integ1_core
+vin1p in1p 0 {{vcm}}
+vin1n in1n 0 {{vcm}}
+xtop2 in2p in2n plus minus mid mid high 0 high 0 high 0 0 high 0 high vrefp vrefn mid vdd 0 integ2_network
+vin2p in2p 0 {{vcm}}
+vin2n in2n 0 {{vcm}}
 """
+
+# p1 p1b p1d p1db p2 p2b p2d p2db for each reading of the summing nodes
+PHASES = {"open": "0 high 0 high 0 high 0 high", "p1": "high 0 high 0 0 high 0 high", "p2": "0 high 0 high high 0 high 0"}
+
+
+def _phase_instances():
+    lines = []
+    for phase, levels in PHASES.items():
+        lines += [f"* summing nodes, {phase}",
+                  f"x{phase}1 mid mid mid mid high 0 {levels} vrefp vrefn mid mid vdd 0 s1p_{phase} s1n_{phase} "
+                  f"s1p_{phase} s1n_{phase} mid integ1_core",
+                  f"v{phase}1p s1p_{phase} 0 dc {{vcm}} ac 1", f"v{phase}1n s1n_{phase} 0 dc {{vcm}} ac 1 180",
+                  f"x{phase}2 mid mid mid mid s2p_{phase} s2n_{phase} high 0 {levels} vrefp vrefn mid vdd 0 integ2_network",
+                  f"v{phase}2p s2p_{phase} 0 dc {{vcm}} ac 1", f"v{phase}2n s2n_{phase} 0 dc {{vcm}} ac 1 180"]
+    return "\n".join(lines).replace("{", "{{").replace("}", "}}") + "\n"
+
+
+READINGS = ["ci1", "ci2", "cs1", "cs2"] + [f"sum{stage}_{phase}" for stage in (1, 2) for phase in PHASES] + ["top1", "top2"]
 
 
 def capacitor_deck():
+    # A source's current is negative into a capacitor that it drives, and each pair is read as
+    # half the difference of its two currents, so a reading is the capacitance on one side.
+    omega = "(2*pi*100e3)"
     control = [".control", "ac lin 1 100k 100k"]
-    control += [f"let {name} = abs(imag(i(vsum_{name})))/(2*pi*100e3)" for name in ("ci1", "ci2", "cs1", "cs2")]
-    control += ["print ci1 ci2 cs1 cs2", ".endc", ".end", ""]
+    control += [f"let {name} = abs(imag(i(vsum_{name})))/{omega}" for name in ("ci1", "ci2", "cs1", "cs2")]
+    control += [f"let sum{stage}_{phase} = -imag(i(v{phase}{stage}p) - i(v{phase}{stage}n))/(2*{omega})"
+                for stage in (1, 2) for phase in PHASES]
+    control += [f"let top{stage} = imag(i(vin{stage}p) - i(vin{stage}n))/(2*{omega})" for stage in (1, 2)]
+    control += [f"print {' '.join(READINGS[:8])}", f"print {' '.join(READINGS[8:])}", ".endc", ".end", ""]
     from . import spice
     return "\n".join(["* capacitors of both integrators at this corner", spice.netlist(ROOT, CELLS),
-                      _CAPACITORS.format(root=ROOT), spice.header(), *control])
+                      _CAPACITORS.format(root=ROOT, phases=_phase_instances()), spice.header(), *control])
 
 
 CELLS = ["amp", "cmfb", "cmbias", "tgate", "tgate_wide", "tgate_small", "clkgen", "preamp", "latch", "srlatch", "integ1_core"]
 
 
 def capacitors(folder):
-    """Cs1, CI1, Cs2 and CI2 in farads, simulated from the netlist at this corner."""
+    """The netlist's capacitors at this corner, in farads: Cs1, CI1, Cs2 and CI2, and for each
+    stage the capacitance that p1 and p2 switch onto its summing nodes besides Cs (switchedN_p1,
+    switchedN_p2) and the top-plate path's charge on Cs per volt of output in p1 (couplingN)."""
     from . import spice
     log = spice.run(capacitor_deck(), folder, "capacitors", minutes=5)
-    caps = {}
-    for name in ("cs1", "ci1", "cs2", "ci2"):
+    return read_capacitors(log)
+
+
+def read_capacitors(log):
+    readings = {}
+    for name in READINGS:
         found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
         if not found:
             raise measure.MeasureError(f"the capacitor run printed no {name}")
-        caps[name] = float(found.group(1))
-        if not 1e-13 < caps[name] < 1e-10:
-            raise measure.MeasureError(f"{name} of {caps[name]:g} F is not a capacitor of this design")
+        try:
+            readings[name] = float(found.group(1))
+        except ValueError:
+            raise measure.MeasureError(f"the capacitor run printed {name} = {found.group(1)}") from None
+    caps = {name: readings[name] for name in ("cs1", "ci1", "cs2", "ci2")}
+    for name, value in caps.items():
+        if not 1e-13 < value < 1e-10:
+            raise measure.MeasureError(f"{name} of {value:g} F is not a capacitor of this design")
+    for stage in (1, 2):
+        ci, cs = caps[f"ci{stage}"], caps[f"cs{stage}"]
+        opened = readings[f"sum{stage}_open"]
+        if not ci < opened < 2 * ci:
+            raise measure.MeasureError(f"stage {stage}: the open summing nodes read {opened:g} F against CI of {ci:g} F")
+        found = {"p1": readings[f"sum{stage}_p1"] - opened, "p2": readings[f"sum{stage}_p2"] - opened - cs}
+        found["coupling"] = readings[f"top{stage}"]
+
+        # A reading below zero by more than a hundredth of CI is no capacitor, so the run or
+        # the netlist is wrong.
+        for name, value in found.items():
+            if name != "coupling" and value < -0.01 * ci:
+                raise measure.MeasureError(f"stage {stage}: {name} takes {value:g} F off the summing nodes")
+            if abs(value) > ci:
+                raise measure.MeasureError(f"stage {stage}: {name} reads {value:g} F, more than CI")
+        caps[f"switched{stage}_p1"], caps[f"switched{stage}_p2"] = found["p1"], found["p2"]
+        caps[f"coupling{stage}"] = found["coupling"]
+        caps[f"fixed{stage}"] = opened - ci
     return caps

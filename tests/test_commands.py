@@ -397,6 +397,11 @@ def test_a_perturbed_parameter_file_moves_diff_fs(din, tmp_path, monkeypatch, ca
         assert found["diff_fs"] == pytest.approx(abs(din) / gain, abs=0.0015)
         assert abs(found["model_fs"]) < abs(found["decoded_fs"])
 
+    # a summing-node path of c1 CI1 in either phase doubles it, 0.019 FS
+    for phase in ("p1", "p2"):
+        found = figures(dict(model.ideal(), inv_gain1=1 / 31.6, **{f"switched1_{phase}": 2e-12}))
+        assert found["diff_fs"] == pytest.approx(2 * abs(din) / 31.6, abs=0.0015)
+
 
 def test_a_mismatch_sample_leaves_out_the_model(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(convert.spice, "run", lambda text, folder, name: "")

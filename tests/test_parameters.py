@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,3 +62,16 @@ def test_shared_store_lies_in_the_run_and_follows_the_key(tmp_path, monkeypatch)
     other = parameters.shared_store(write_deck(tmp_path / "c", cells="r1 a b 2k"), tmp_path / "c")
     assert first == again != other
     assert first.parent == tmp_path / "out/shared"
+
+
+def test_fitting_sine_runs_crest_to_trough_over_the_fitted_clocks():
+    def level(clock):
+        return np.sin(2 * np.pi * parameters.FIT_FREQUENCY * clock * parameters.PERIOD + np.radians(parameters.FIT_PHASE))
+
+    first = parameters.SETTLE + 1
+    assert level(first) == pytest.approx(1.0, abs=1e-6)
+    assert level(first + parameters.FIT) == pytest.approx(-1.0, abs=1e-6)
+    # in band's neighbourhood, not the 40 kHz of one cycle in 64 clocks
+    assert parameters.FIT_FREQUENCY == pytest.approx(12.3e3, rel=0.01)
+    text = parameters.SINE.format(amplitude=0.5, frequency=parameters.FIT_FREQUENCY, phase=parameters.FIT_PHASE)
+    assert text.count(f"{parameters.FIT_PHASE:.4f})") == 2
