@@ -16,16 +16,18 @@ from pulmira import measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 390.625e-9
-SETTLE, FIT = 40, 104
+SETTLE, FIT = 40, 80
 AMPLITUDE = 0.5
 
 # The outputs' common mode starts 0.4 V off and is still 5 to 25 mV off at clock 24, which the
-# fit took for settling error, so the fitted clocks start at clock 40, within 1 to 3 mV.
+# fit took for settling error, so the fitted clocks start at clock 40, within 1 to 3 mV. The
+# 120 clocks take 1.47 times the time points of the 81 that the record had before, which is
+# what the sign-off run's CPU budget allows for this run.
 
 # Half a cycle of the fitting sine over the fitted clocks, from its crest at the first fitted
 # clock to its trough after the last, so that the input crosses the -6 dBFS tone's whole range at
-# 12.3 kHz. A whole cycle in the same clocks would run at twice that, further from the 2.19 kHz
-# tone, and a slower sine does not reach both crests within the transient's CPU budget.
+# 16 kHz. A whole cycle in the same clocks would run at twice that, further from the 2.19 kHz
+# tone, and a slower sine does not reach both crests within the budget.
 FIT_FREQUENCY = model.FS / (2 * FIT)
 FIT_PHASE = (90 - 360 * FIT_FREQUENCY * (SETTLE + 1) * PERIOD) % 360
 HOLDS = [("x1p", "v(xdut.xint1.xp)"), ("x1n", "v(xdut.xint1.xn)"), ("x2p", "v(xdut.xint2.xp)"),

@@ -245,25 +245,38 @@ def fit_curve(vo, vx, cm, vmid, stage, limit=0.5):
     return curve, rms
 
 
+def _carried(columns, target, names, what):
+    """_solve with its first term a carry, the share of the last phase's error still left, which
+    only 0 to 1 can be. A carry outside that range by no more than twice its standard error is
+    set at the nearer end and the rest fitted again, since the record cannot tell it from there.
+    One further out means the fit has taken it for something else, and the fit fails."""
+    found, rms = _solve(columns, target, names, what)
+    carry = found[names[0]]
+    if 0 <= carry <= 1:
+        return found, rms
+    matrix = np.column_stack(columns)
+    spread = rms * math.sqrt(matrix.shape[0] / (matrix.shape[0] - matrix.shape[1])
+                             * np.linalg.inv(matrix.T @ matrix)[0, 0])
+    end = 0.0 if carry < 0 else 1.0
+    if abs(carry - end) > 2 * spread:
+        raise measure.MeasureError(f"{what}: {names[0]} of {carry:.3g} leaves 0 to 1 by more than twice its "
+                                   f"standard error of {spread:.2g}, so the fit does not describe the amplifier")
+    rest, rms = _solve(columns[1:], target - end * columns[0], names[1:], what)
+    return {names[0]: end, **rest}, rms
+
+
 def _settling(error1, error2, last_error2, up, down, load, last_vo, stage):
     """The unsettled terms, linear once the curve is known. In p1 the amplifier is left with what
     p2 left, the next stage's sampling kick (load, the output against the last DAC level) and the
     kick of the common-mode paths' capacitors that p1 connects to the output (in proportion to the
     output), each with a term in itself times its magnitude for the slewing of the larger ones."""
-    phase2, rms2 = _solve([error1, up, down, up ** 2, -down ** 2], error2, SETTLING[:5], f"stage {stage} p2 settling")
-    phase1, rms1 = _solve([last_error2, load, load * np.abs(load), last_vo, last_vo * np.abs(last_vo)], error1,
-                          SETTLING[5:], f"stage {stage} p1 settling")
+    phase2, rms2 = _carried([error1, up, down, up ** 2, -down ** 2], error2, [f"carry_p2_{stage}", *SETTLING[1:5]],
+                            f"stage {stage} p2 settling")
+    phase1, rms1 = _carried([last_error2, load, load * np.abs(load), last_vo, last_vo * np.abs(last_vo)], error1,
+                            [f"carry_p1_{stage}", *SETTLING[6:]], f"stage {stage} p1 settling")
+    phase2["carry_p2_"] = phase2.pop(f"carry_p2_{stage}")
+    phase1["carry_p1_"] = phase1.pop(f"carry_p1_{stage}")
     return {**phase2, **phase1}, rms2, rms1
-
-
-def _carries_in_range(settling, stage):
-    """A carry is the share of the last phase's error still left, so one outside 0 to 1 means the
-    fit has taken it for something else."""
-    for name in ("carry_p1_", "carry_p2_"):
-        value = settling[name]
-        if not 0 <= value <= 1:
-            raise measure.MeasureError(f"stage {stage}: {name}{stage} of {value:.3g} leaves 0 to 1, so the settling "
-                                       "fit does not describe the amplifier")
 
 
 def fit_stage(samples, stage, caps, vfs, vmid, curve, swing):
@@ -304,7 +317,6 @@ def fit_stage(samples, stage, caps, vfs, vmid, curve, swing):
     values = np.array([curve[name] for name in CURVE])
     errors = [vx - curve_columns(vo, cm, vmid) @ values for vo, vx in ((vo1, vx1), (vo2, vx2), (last_vo2, last_vx2))]
     settling, rms2, rms1 = _settling(*errors, up, down, load, last_vo2, stage)
-    _carries_in_range(settling, stage)
 
     terms = {**{name: curve[name] for name in CURVE}, **settling, **hold, **balance, "cm": cm, "swing": swing}
     params = {f"{name}{stage}": value for name, value in terms.items()}

@@ -242,6 +242,22 @@ def test_fit_fails_when_a_carry_leaves_0_to_1(name, value):
         model.fit(synthetic(dict(KNOWN, **{name: value}), 0.3), CAPS, 0.6, 0.6, 0, 0, CURVES, SWINGS)
 
 
+@pytest.mark.parametrize("true, expected", [(-0.001, 0.0), (1.001, 1.0)])
+def test_a_carry_just_outside_the_range_is_set_at_its_end(true, expected):
+    # a carry within twice its standard error of the range is set at the nearer end, and the
+    # other term fitted again
+    rng = np.random.default_rng(5)
+    carry, other = rng.normal(size=200), rng.normal(size=200)
+    noise = 0.02 * rng.normal(size=200)
+    found, _ = model._carried([carry, other], true * carry + 0.5 * other + noise, ["carry_p2_1", "settle_up"], "test")
+    assert found["carry_p2_1"] == expected
+    assert found["settle_up"] == pytest.approx(0.5, abs=0.01)
+    # three times further out than the noise allows, it fails
+    with pytest.raises(measure.MeasureError, match="more than twice its standard error"):
+        model._carried([carry, other], (expected + 3 * (true - expected) / 0.001 * 0.01) * carry + 0.5 * other + noise,
+                       ["carry_p2_1", "settle_up"], "test")
+
+
 def test_fit_keeps_carries_at_the_ends_of_the_range():
     params, _ = model.fit(synthetic(dict(KNOWN, carry_p1_1=0.999, carry_p2_2=0.001), 0.3), CAPS, 0.6, 0.6, 0, 0,
                           CURVES, SWINGS)

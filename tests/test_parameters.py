@@ -72,6 +72,6 @@ def test_fitting_sine_runs_crest_to_trough_over_the_fitted_clocks():
     assert level(first) == pytest.approx(1.0, abs=1e-6)
     assert level(first + parameters.FIT) == pytest.approx(-1.0, abs=1e-6)
     # in band's neighbourhood, not the 40 kHz of one cycle in 64 clocks
-    assert parameters.FIT_FREQUENCY == pytest.approx(12.3e3, rel=0.01)
+    assert parameters.FIT_FREQUENCY == pytest.approx(16e3, rel=0.01)
     text = parameters.SINE.format(amplitude=0.5, frequency=parameters.FIT_FREQUENCY, phase=parameters.FIT_PHASE)
     assert text.count(f"{parameters.FIT_PHASE:.4f})") == 2
