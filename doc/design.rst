@@ -69,16 +69,38 @@ sit at 0.6 V, run by hand) give:
 Note that the tail has almost no authority at slow. That is what makes the stack class AB there,
 and the common-mode paths below, not the tail, hold the output common mode.
 
-The step bench holds p2 after two DAC steps of about 1.3 and 0.7 units of full scale at slow. It
-prints the residual at the end of p2, the peak over quiescent supply current, and the share of
-the residual that grows with the step (as step times its magnitude at the larger step), which is
-what makes the loop's third harmonic. Three units at nine tenths of the width leave 1.24 % at
-slow with a growing share of 0.24 %, and 0.55 % at fast with 0.30 % (signoff sim of the step bench,
-extracted first integrator, run by hand on the design as committed). Two full units left 4.0 % and
-0.58 % at slow and 1.37 % at fast, and the old unit 11.1 % with a growing share of 6.7 % at slow.
-At fast the tail throttles the PMOS and the stack is class A on that side, which is what its
-growing share shows. The project's row step_nonlinear holds it to 0.5 % at slow and fast, where
-the model puts the -6 dBFS loop at about 70 dB.
+The step bench (benches/step.sp) runs the first integrator, loaded by the second as in the
+modulator, with its input at 0.5 FS and a fixed d pattern, and holds one phase for 1.2 us to read
+the settled value. Two runs hold p2 after the tone's largest DAC step (0.18 V differential, from
++0.5 FS against d = 0) and its smallest of the same sign (0.06 V, from -0.5 FS), both ending at
++0.45 V, the largest output of the -6 dBFS tone. A third run holds the next p1, after the tone's
+largest Cs2 kick (about 1.04 V). The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - residual_pct
+     - share of the larger step left at the end of p2
+   * - nonlinear_pct
+     - share of that residual that grows with the step, as step times its magnitude at the larger
+       step, from the two sizes
+   * - peak_ratio
+     - peak over quiescent supply current of the first integrator in the larger step's p2
+   * - p1_output_uv, p1_residual_uv
+     - the output and the summing node at the end of p1 against their settled values after the
+       largest kick
+
+On the present design it reads a residual of 3.27 % at slow and 1.46 % at fast, a growing share of
+0.70 % and 0.71 %, a peak ratio of 3.08 and 1.05, and 10,092 uV and 7,551 uV at the output at the
+end of p1 (signoff sim of the step bench by hand, extracted first integrator of 3d7617f). The
+p2 figures are over their rows at both corners. The same bench puts the design with the Cx path
+in p1 at 1.26 % and 0.46 % at slow, which it ranks ahead of the present design, while that design's
+tones are the worst recorded. The p1 figures order the recorded designs as their tones do
+(doc/failures.rst). At fast the tail throttles the PMOS and the stack is class A, which is what
+the peak ratio of 1.05 shows. The earlier bench applied half its stated input and took its two
+sizes from steps of opposite sign, which is why it read 1.24 % and 0.24 % at slow.
 
 The amp bench (benches/amp.py) reads each amplifier's gain where it works, in the frozen p2 copy
 of both integrators (benches/static_p2.inc) with the second integrator and the quantizer as
@@ -141,29 +163,34 @@ top plates of both sides meet at a node r instead of vcm, and capacitors Cc (2 p
 each output to r, reset to vcm in p2, pull r by Cc/(Cs1 + Cc) of the output common-mode error,
 which Cs1 carries into CI1 in p2. That removes about 0.1 of the error a clock and never more than
 Cs1/CI1 = 0.2, and the proportional CMFB on the tail scales the step and what is left of it alike,
-so the decay stays the same. Through the summing nodes, in p1 each summing node meets both outputs
-through a 0.4 pF Cx, and in p2 every plate of Cx is reset to vcm. Each clock this takes 2 Cx times
-the summing node's offset from the output common mode off CI1, which adds 2 Cx/CI1 = 0.08 of decay
-a clock. The two Cx of a side take equal and opposite differential charge, so the path leaks the
-integrator only by what the summing nodes still hold at the end of p1. The second integrator keeps
-its top-plate path alone (Cc = Cs2 = 1 pF).
+so the decay stays the same. Through the summing nodes, each summing node has two 0.3 pF Cx,
+one from each output. Their top plates sit on outp and outn in p1 and on the summing node in p2,
+and their bottom plates stay on vcm. Each pair hands its summing node 2 Cx times the output
+common-mode error in p2, which adds 2 Cx/CI1 = 0.06 of decay a clock. The two Cx of a pair carry
+equal and opposite differential charge, so the path moves common mode only, and no plate meets a
+summing node in p1, when the summing nodes are still recovering from the kicks of Cs2 and Cc. The
+second integrator keeps its top-plate path alone (Cc = Cs2 = 1 pF).
 
-The cmfb bench reads 2.5, 3.5 and 3.0 mV at tt, slow and fast, with a decay of 0.83, 0.85 and
-0.84 a clock (clean-clone CI run of f60dc6f, extracted first integrator). It waits out the 64
-start-up clocks that the startup row allows and refuses a run
-whose common mode still moved by more than 2 % of the step over the 8 clocks before the kick. It
-sets the kick from a trial run so that the output common mode steps by 100 mV, and prints the
-error to the settled level 20 clocks after the step, the per-clock decay over those clocks, and
-the step itself. The settled level is the asymptote of the decay, so a slow decay is not hidden by
-a record too short to finish it. Larger Cc alone was tried first. With 4 pF a side the decay was
-0.80 a clock with Cx, but in p1 the first amplifier then drives Cc through r and Cs2 together and
-the summing nodes still held a tenth of the output swing at the end of p1, which Cx turned into a
-leak. Cx switched in p2 instead doubled the integrating phase's time constant
+An earlier version joined each summing node to both outputs through Cx in p1 and reset every plate
+in p2. Each clock it took 2 Cx/CI1 of what the summing nodes held at the end of p1 off CI1, and
+that voltage is far from settled (5.6 mV rms off the settled curve at slow against 0.2 mV at the
+end of p2). The loss is not linear in the signal and set the transistor tones at slow and fast
 (doc/failures.rst).
+
+The cmfb bench reads 3.1, 2.9 and 4.1 mV at tt, slow and fast, with a decay of 0.841, 0.838 and
+0.849 a clock (signoff sim of the cmfb bench at each corner, extracted first integrator, commit
+3d7617f). It waits out the 64 start-up clocks that the startup row allows and refuses a run whose
+common mode still moved by more than 2 % of the step over the 8 clocks before the kick. It sets the
+kick from a trial run so that the output common mode steps by 100 mV, and prints the error to the
+settled level 20 clocks after the step, the per-clock decay over those clocks, and the step itself.
+The settled level is the asymptote of the decay, so a slow decay is not hidden by a record too
+short to finish it. Larger Cc alone was tried first. With 4 pF a side the decay was 0.80 a clock
+with Cx, but in p1 the first amplifier then drives Cc through r and Cs2 together, and the summing
+nodes still held a tenth of the output swing at the end of p1 (doc/failures.rst).
 
 Note that the input common mode enters the same path and moves the output common mode with it.
 `make inputcm` runs convert by hand at din = +0.3 with the inputs centred 50 mV either side of vcm,
-on transistors with the extracted first integrator (doc/records/inputcm.csv):
+on transistors with the extracted first integrator (doc/records/inputcm.csv, commit 3d7617f):
 
 .. list-table::
    :header-rows: 1
@@ -175,28 +202,28 @@ on transistors with the extracted first integrator (doc/records/inputcm.csv):
      - power_uw
    * - tt
      - 0.55
-     - 0.0031
-     - 26.6
-     - 39.6
+     - 0.0046
+     - 26.9
+     - 39.1
    * - tt
      - 0.65
      - 0.0026
-     - 8.1
-     - 37.1
+     - 9.2
+     - 36.4
    * - slow
      - 0.55
-     - 0.0095
-     - 39.7
-     - 33.9
+     - 0.0046
+     - 37.8
+     - 33.3
    * - slow
      - 0.65
-     - 0.0075
-     - 19.8
-     - 33.5
+     - 0.0026
+     - 21.0
+     - 32.9
 
 Convert and cm stay met over 0.55 V to 0.65 V at both corners, which is the range the datasheet
 states. A low input common mode eats into the cm margin, most at slow. At 0.55 V the typical
-power also rises to 39.6 uW, near the 40 uW row, which is judged at vcm. The fast corner was not
+power also rises to 39.1 uW, near the 40 uW row, which is judged at vcm. The fast corner was not
 run.
 
 Switches and clock

@@ -649,4 +649,300 @@ extracted core) read a residual of 4.34 % and a
 growing share of 0.79 % against the 0.5 % of step_nonlinear. The design was not taken. The same
 path with 0.3 pF Cx read 72.5 dB at slow and 70.7 dB at fast in 2048-clock tones (diagnose baseline,
 extracted core) and 2.89 mV in cmfb at slow (signoff sim, extracted core), and its step figures
-have not been run. The design as committed keeps the path in p1.
+have not been run. The design then kept the path in p1.
+
+The path in p1 was later shown to set the tones. With its one charge term (2 Cx/CI1 of what the
+summing nodes hold at the end of p1, taken off CI1 each clock) the model reads 68.9 dB at slow
+and at fast, where the transistors read 66 to 69 dB (Design review, fourth round). The step figures that had turned
+the p2 path down read p2 alone, with two steps of opposite sign. The design now takes the p2 path
+with 0.3 pF Cx, whose top plates sample the outputs and meet the summing nodes, with the bottom
+plates on vcm. On it the cmfb bench reads 3.1, 2.9 and 4.1 mV at tt, slow and fast (decay 0.841,
+0.838 and 0.849), and convert decodes within 0.0041 FS at every corner, against 0.0119 FS at slow
+with the path in p1 (signoff sim of each bench by hand, extracted core, commit 3d7617f). The
+step bench of that time read a residual of 3.22 %, a growing share of 0.56 % and a peak ratio of
+1.80 at slow there, against 1.24 %, 0.24 % and 1.76 with the path in p1.
+
+The step bench's input was half its stated level
+------------------------------------------------
+The step deck applied level (vrefp - vrefn)/4
+a side, so its +0.3 FS was 0.15 FS (0.09 V differential), and its steps of 132 mV and -95 mV were
+those of that input. It now applies level (vrefp - vrefn)/2 a side, as convert does with din.
+
+The step rows read p2 only, and a p2 figure missed the p1 leak
+--------------------------------------------------------------
+The earlier step bench held two
+steps of opposite sign from 0.15 FS (see above), both under the tone's largest, and judged the
+rows at slow only. The Cx path in p1 took the third harmonic at slow from -72.4 to -63.1 dBc while
+step_nonlinear stayed met, and the p2 variant was turned down on that row although its tones were
+better. The bench now holds the tone's largest and smallest steps of one sign at the tone's
+largest output, and a p1 after the tone's largest Cs2 kick, at slow and fast. On the recorded
+designs the p1 figures order them as their tones do, and the p2 figures do not (table below).
+
+The first walk of the step patterns ended 160 mV apart
+------------------------------------------------------
+With both runs started at -0.03 V, the
+larger step ran from 0.19 V to 0.36 V and the smaller from 0.46 V to 0.52 V at slow, and the
+check on the two ends refused the share that grows with the step. The bench's first half clock is
+a p2 that empties Cs1's zero initial charge onto CI1, which moves the output by c1 Vfs = 0.12 V,
+down for d = 1 and up for d = 0. Each run now starts 0.12 V away from the level that its
+pattern needs, so that the half clock brings it there, and the two steps end at 0.456 V and
+0.433 V at slow.
+
+The step rows did not order the recorded designs as their tones do
+-------------------------------------------------------------------
+
+Each design was extracted from its own spice/integ1_core.spice and layout/integ1.tcl (`make
+layout && make build/extracted/integ1_core.spice`), and the step bench of commit e9067f4 was run on
+it at slow and fast (signoff sim by hand). The tones are those recorded in the failure notes (2048-clock tones at 2.5 kHz,
+extracted core, benches/diagnose.py) except for the Cx path in p2 at 0.4 pF, whose only tones are
+the 8192-clock tones of make tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Tone SNDR, HD3
+     - residual_pct
+     - nonlinear_pct
+     - peak_ratio
+     - p1_residual_uv
+     - p1_output_uv
+   * - Cx in p1, 0.4 pF (17ab719)
+     - slow
+     - 66.1 dB, -67.5 dBc
+     - 1.26
+     - 0.46
+     - 3.04
+     - 14,931
+     - 21,276
+   * - 
+     - fast
+     - 68.7 dB, -69.5 dBc
+     - 0.62
+     - 0.41
+     - 1.10
+     - 11,951
+     - 14,988
+   * - Cx in p2, 0.4 pF
+     - slow
+     - 68.31 dB (8192 clocks)
+     - 4.35
+     - 1.05
+     - 3.10
+     - 10,529
+     - 11,912
+   * - 
+     - fast
+     - 70.08 dB (8192 clocks)
+     - 1.71
+     - 0.80
+     - 1.06
+     - 7,508
+     - 8,719
+   * - Cx in p2, 0.3 pF (3d7617f)
+     - slow
+     - 72.5 dB
+     - 3.27
+     - 0.70
+     - 3.08
+     - 8,920
+     - 10,092
+   * - 
+     - fast
+     - 70.7 dB
+     - 1.46
+     - 0.71
+     - 1.05
+     - 6,505
+     - 7,551
+
+The tones rank the designs in the same order at both corners: Cx in p2 at 0.3 pF first, then Cx in
+p2 at 0.4 pF, then Cx in p1. Note that the second design's tones come from another record, and that
+the fast corner's margins (0.6 dB and 1.4 dB) are within what a 2048-clock record at a round
+frequency moves by.
+
+- p1_residual_uv and p1_output_uv order all three designs as their tones do, at slow and at fast.
+- residual_pct and nonlinear_pct order the two designs with the path in p2 as their tones do
+  (0.3 pF ahead of 0.4 pF), but they put the design with the path in p1 first, which its tones put
+  last. That design loses its tone through what its Cx takes off CI1 from the summing nodes at the
+  end of p1, which no figure of p2 can see.
+- peak_ratio orders nothing. It spans 3.04 to 3.10 at slow and 1.05 to 1.10 at fast, and at fast
+  the design with the worst tone reads highest.
+
+So the rows step_residual and step_nonlinear do not order the recorded designs as their tones do,
+and step_peak does not rank them at all.
+
+The Cx path in p2 slowed the end of p2
+--------------------------------------
+
+At slow the committed design leaves 3.27 % of the larger step on the extracted core and 1.81 % on
+its schematic (nonlinear share 0.70 % and 0.36 %). With the four switches that join Cx to the
+summing nodes in p2 made 4/8 um tgates in place of 0.5/1 um tgate_small, the schematic reads
+1.18 % and 0.34 % (diagnostic run at slow, schematic core, not committed). Each Cx then hangs on its
+summing node through the small switch's resistance, and that slow branch leaves a tail on the
+summing node at the end of p2. The rest of the gap to 0.5 % is small-signal speed, which the design
+with the path in p1 also lacked (1.26 % extracted).
+
+A row on the whole p1 residue would fail designs whose tones pass
+-----------------------------------------------------------------
+
+A residue e at the first integrator's output at the end of p1 is what Cs2 samples, so the second
+integrator sees v1 + e. Referred to the input, e becomes e (1 - z^-1)/c1, which is 0.123 e at the
+band edge (10 kHz) and 0.081 e at the third harmonic of the 2.1875 kHz tone. -70 dBc of the
+-6 dBFS tone is 94.9 uV at the input, so a per-clock error at the output that makes -70 dBc in the
+band is 773 uV at the band edge, 607 uV if a bounded error's harmonic may reach 4/pi of its peak.
+
+The committed design reads 10,092 uV at slow and 7,551 uV at fast, ten times that bound, while its
+2048-clock tones read 72.5 dB and 70.7 dB. Most of the residue is linear in the kick. A part linear
+in v1 only scales c2, and a part linear in the second DAC level adds a delayed second DAC term, so
+neither makes a harmonic. A row at 0.77 mV on the whole residue would therefore fail a design
+whose tones pass, and no limit that the loop justifies applies to it. The step bench prints
+p1_output_uv and p1_residual_uv without a row. The share of the p1 residue that grows with the
+kick, from two kick sizes as for p2, is what the 773 uV bound would apply to, and it is not
+measured yet.
+
+p1_residual_uv bears on the loop only where a capacitor samples the summing node in p1, as the Cx
+path of 17ab719 did. There it takes 2Cx/CI1 of the residue off CI1 unshaped, 0.4 times the
+residue referred to the input with Cx = 0.4 pF, and the same -70 dBc allows 237 uV. That design
+read 14,931 uV at slow.
+
+Short round tones carried the ideal loop's own pattern
+------------------------------------------------------
+The diagnostic tones of benches/diagnose.py ran 2048 clocks with two cycles of a 0.5 full-scale
+sine (2.5 kHz, fs/1024). On that record the ideal loop, the difference equation of the
+architecture's loop with c1 = 0.2 and c2 = 0.4 and nothing else, reads only 73.47 dB with its
+third-harmonic bin at -79.38 dBc, and the 4096-clock record at 2.5 kHz reads 73.15 dB and
+-75.12 dBc. Designs were ranked by SNDR differences of 2 to 4 dB on such records, which is
+within what the loop does by itself. The design review (fourth round, row 35) found this.
+
+The driver now reads every record beside the ideal loop on the same record: the same amplitude,
+frequency, clock count, 64 settling clocks and Hann window, with the input sampled where Cs1
+samples it in the fixture. Each figure line of ``run`` and of ``bits`` gives the record's figures,
+then the ideal loop's SNDR and third harmonic and the record minus the ideal. With ``--model
+BITS`` it adds the model's figures on the same record and the record minus the model. A second
+line gives the ideal loop's range over 16 sampling instants across one clock (below). The driver
+refuses a record on which the ideal loop reads under 80 dB or its third harmonic over -85 dBc.
+``run`` refuses before it starts ngspice. ``bits`` reads any record and adds a line saying that its SNDR ranks nothing when the ideal loop misses the bounds on it, since the long records' tone is fixed.
+``python3 benches/diagnose.py ideal --clocks N --cycles K`` reads the ideal loop alone on a record.
+
+The default record is now 4320 clocks with three cycles (1777.78 Hz, fs/1440), so the third
+harmonic lies at 5.33 kHz, and each run still takes 64 settling clocks first. It is shorter
+than the 4480 clocks at 2285.7 Hz that the review proposed, which the ideal loop does not pass
+at the fixture's sampling instant. Every figure of the table is the ideal loop in Python, made by
+``python3 benches/diagnose.py ideal`` with the clocks and cycles of its row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - SNDR (dB)
+     - HD3 (dBc)
+     - SNDR over one clock of instants (dB)
+     - HD3 over one clock of instants (dBc)
+     - Verdict
+   * - 2048 clocks, 2.5 kHz (the former default)
+     - 73.47
+     - -79.38
+     - 73.31 to 81.32
+     - -92.20 to -75.75
+     - refused
+   * - 4096 clocks, 2.5 kHz
+     - 73.15
+     - -75.12
+     - 72.83 to 79.56
+     - -99.69 to -78.55
+     - refused
+   * - 4480 clocks, 2285.7 Hz
+     - 78.77
+     - -82.45
+     - 72.26 to 83.32
+     - -89.78 to -79.43
+     - refused
+   * - 4320 clocks, 1777.78 Hz (the default)
+     - 83.20
+     - -90.19
+     - 74.61 to 83.53
+     - -108.42 to -84.70
+     - taken
+   * - 8192 clocks, 2187.5 Hz (the tone record of benches/tone.py)
+     - 79.75
+     - -81.94
+     - 75.59 to 79.78
+     - -91.01 to -82.82
+     - refused
+
+The review's figures for the 4096 and 4480-clock records (71.4 and 80.3 dB, -72.2 and -88.7 dBc)
+come out with the input sampled one clock earlier, at the model's instants (``--delay 0``), with
+measure.sndr for the SNDR (71.37 and 80.32 dB) and the power of the three bins at the third
+harmonic against the tone's three bins for HD3. The driver reads HD3 from the centre bins
+(-74.10 and -89.75 dBc) and its own SNDR gives 71.10 and 79.90 dB there, so the 4480-clock record
+misses 80 dB at either instant (the three-bin HD3 is a hand check, not a figure the driver
+prints). We searched records of 2048 to 8192 clocks with tones from 1.5 to 3.3 kHz at the
+fixture's instant (a hand search with the driver's ideal loop, not kept) and took the one whose
+ideal loop stays best over sampling instants and small amplitude changes. Records with the tone
+near 1.5 to 1.8 kHz keep the third harmonic's bin lowest (see below).
+
+A single instant is one draw of the loop's pattern
+--------------------------------------------------
+The ideal loop on a short record is not a smooth function of its input. Sampling 0.01 of a clock
+(4 ns) earlier takes the default record from 83.20 to 79.03 dB (``--delay 0.99``), and 0.1 % more
+amplitude takes it to 76.36 dB (``--amplitude 0.5005``). Over one clock of instants it reads 74.61
+to 83.53 dB, so its 83.20 dB is a good draw, and at the model's instant the same record reads
+79.71 dB and -85.44 dBc. No record of 2048 to 8192 clocks that we tried holds 80 dB over a whole
+clock of instants, since the loop's SQNR at -6 dBFS is about 77 dB. The range narrows with
+length, to 75.59 to 79.78 dB over 8192 clocks and 76.69 to 79.14 dB over 65536 clocks at
+2187.5 Hz (``--clocks 65536 --cycles 56``). The transistor loop's noise and offsets move its
+pattern far more than a few nanoseconds do.
+
+Over 65536 clocks the ideal loop's third harmonic at 2187.5 Hz stays between -83.49 and
+-86.60 dBc over the clock of instants, well above its noise in one bin, so the loop itself
+makes a harmonic there near -84 dBc at -6 dBFS. At 1777.78 Hz (``--clocks 64800 --cycles 45``) it
+stays between -87.40 and -92.62 dBc, which is one more reason for the lower tone.
+
+A difference from the ideal loop therefore ranks designs only where it is larger than the ideal
+loop's range on that record, which is what the second line prints. On the default record that
+is about 9 dB of SNDR. The third harmonic stays the useful figure, since the ideal loop's bin
+stays at or under -84.7 dBc there while the recorded designs' third harmonics read -56 to
+-75 dBc.
+
+The 8192-clock transistor records beside the ideal loop
+-------------------------------------------------------
+The slow and fast transistor records of commit a96ccb0 (first integrator extracted, 8192 clocks
+at 2187.5 Hz), read by ``python3 benches/diagnose.py bits`` on each file, keep their figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (extracted first integrator)
+     - SNDR (dB)
+     - HD3 (dBc)
+     - Ideal loop SNDR, HD3
+     - Record minus ideal
+   * - slow: ss, 1.14 V, -20 C
+     - 56.24
+     - -56.28
+     - 79.75 dB, -81.94 dBc
+     - -23.50 dB, 25.67 dB
+   * - fast: ff, 1.26 V, 85 C
+     - 64.10
+     - -64.23
+     - 79.75 dB, -81.94 dBc
+     - -15.65 dB, 17.71 dB
+
+measure.sndr reads 56.24 and 64.11 dB on the same bits. Designs are to be decided on 8192-clock
+records, but at 2187.5 Hz the ideal loop reads 79.75 dB and -81.94 dBc, under both bounds, so the
+command adds a line to each saying that only the third harmonic and the difference from the
+ideal loop rank designs on it. These two records lie far
+enough below the ideal loop to show the harmonic, but two designs within a few dB of each other
+are not ranked on them by SNDR.
+
+Sampling instant of the model's tone
+------------------------------------
+In the fixture Cs1 samples the input as p1 falls, 1.003 periods after the deck starts (the
+convert bench at tt, signoff sim, extracted first integrator), so the n-th decision integrates
+the sine at n + 1 clocks. The model's tone (pulmira/model.py, used by the model half of
+benches/tone.py) takes it at n clocks, so the model's record leads the transistor record by one
+clock. On a short record the two read different draws of the loop's pattern, as the
+4320-clock record's 83.20 and 79.71 dB show, and even over 65536 clocks at 2187.5 Hz the ideal
+loop reads 78.13 dB at the fixture's instant and 77.23 dB at the model's.
