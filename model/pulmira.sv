@@ -13,14 +13,14 @@
 module pulmira_model;
 
   // parameter file, every name required once
-  localparam int COUNT = 59;
+  localparam int COUNT = 61;
   string names [COUNT] = '{
     "vfs", "vmid", "cs1", "ci1", "cs2", "ci2",
     "switched1_p1", "switched1_p2", "coupling1", "switched2_p1", "switched2_p2", "coupling2",
-    "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic_p1_1", "parasitic_p2_1", "injection1", "carry_p2_1", "settle_up1",
+    "offset1", "inv_gain1", "gain_droop1", "gain_bend1", "parasitic_p1_1", "parasitic_p2_1", "injection1", "drift_p1_1", "carry_p2_1", "settle_up1",
     "settle_down1", "slew_up1", "slew_down1", "carry_p1_1", "kick1", "kick_bend1", "share1", "share_bend1", "leak1", "drift1", "transfer1",
     "cm1", "swing1",
-    "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic_p1_2", "parasitic_p2_2", "injection2", "carry_p2_2", "settle_up2",
+    "offset2", "inv_gain2", "gain_droop2", "gain_bend2", "parasitic_p1_2", "parasitic_p2_2", "injection2", "drift_p1_2", "carry_p2_2", "settle_up2",
     "settle_down2", "slew_up2", "slew_down2", "carry_p1_2", "kick2", "kick_bend2", "share2", "share_bend2", "leak2", "drift2", "transfer2",
     "cm2", "swing2",
     "vn_ktc", "vn_amp", "osr"
@@ -66,6 +66,7 @@ module pulmira_model;
   real vfs, vmid, osr, vn_ktc, vn_amp;
   real offset [1:2], inv_gain [1:2], gain_droop [1:2], gain_bend [1:2], carry_p2 [1:2], settle_up [1:2];
   real parasitic_p1 [1:2], parasitic_p2 [1:2], switched_p1 [1:2], switched_p2 [1:2], coupling [1:2], injection [1:2];
+  real drift_p1 [1:2];
   real settle_down [1:2], slew_up [1:2], slew_down [1:2], carry_p1 [1:2], kick [1:2], leak [1:2];
   real kick_bend [1:2], share [1:2], share_bend [1:2];
   real drift [1:2], transfer [1:2], cm [1:2], swing [1:2];
@@ -82,6 +83,7 @@ module pulmira_model;
       parasitic_p1[stage] = p({"parasitic_p1_", n});
       parasitic_p2[stage] = p({"parasitic_p2_", n});
       injection[stage] = p({"injection", n});
+      drift_p1[stage] = p({"drift_p1_", n});
       switched_p1[stage] = p({"switched", n, "_p1"}) / p({"ci", n});
       switched_p2[stage] = p({"switched", n, "_p2"}) / p({"ci", n});
       coupling[stage] = p({"coupling", n}) / p({"ci", n});
@@ -114,7 +116,8 @@ module pulmira_model;
 
   // p1: the summing node keeps its charge, so vo - (1 + cp1) vx at the end of p2 becomes
   // vo - (1 + cp1 + k1) vx, where k1 is what p1 switches onto it and takes away at its end, less
-  // the charge that p2's switches leave as they open, which follows the DAC level they held. The
+  // the charge that p2's switches leave as they open, which follows the DAC level they held, and
+  // a constant charge of p1's own switches. The
   // amplifier meanwhile settles what p2 left, the next stage's sampling load (vo against the last
   // DAC level) and the common-mode path's capacitors (vo against vcm), each with a slewing term
   // in its magnitude.
@@ -127,13 +130,13 @@ module pulmira_model;
     real next = vo, vx_end;
     for (int k = 0; k < 8; k++) begin
       vx_end = settled(next, stage) + error;
-      next = vo + joined * vx_end - held * vx + injection[stage] * y_last;
+      next = vo + joined * vx_end - held * vx + injection[stage] * y_last + drift_p1[stage];
     end
 
     // a saturated output leaves the rest on the summing node
     if (next > swing[stage] || next < -swing[stage]) begin
       next = next > 0 ? swing[stage] : -swing[stage];
-      vx_end = (next - vo + held * vx - injection[stage] * y_last) / joined;
+      vx_end = (next - vo + held * vx - injection[stage] * y_last - drift_p1[stage]) / joined;
     end
     vo = next;
     vx = vx_end;

@@ -20,9 +20,9 @@ OSR = 128
 PERIOD = 1 / FS
 BOLTZMANN = 1.380649e-23
 
-STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic_p1_", "parasitic_p2_", "injection", "carry_p2_",
-               "settle_up", "settle_down", "slew_up", "slew_down", "carry_p1_", "kick", "kick_bend", "share",
-               "share_bend", "leak", "drift", "transfer", "cm", "swing"]
+STAGE_NAMES = ["offset", "inv_gain", "gain_droop", "gain_bend", "parasitic_p1_", "parasitic_p2_", "injection",
+               "drift_p1_", "carry_p2_", "settle_up", "settle_down", "slew_up", "slew_down", "carry_p1_", "kick",
+               "kick_bend", "share", "share_bend", "leak", "drift", "transfer", "cm", "swing"]
 
 # capacitors read from the netlist, in farads
 NETLIST = ["cs1", "ci1", "cs2", "ci2", "switched1_p1", "switched1_p2", "coupling1", "switched2_p1", "switched2_p2",
@@ -301,11 +301,11 @@ def fit_stage(samples, stage, caps, vfs, vmid, curve, swing):
     last_vo2 = np.concatenate(([samples[f"vo{stage}_before"]], vo2[:-1]))
     last_vx2 = np.concatenate(([samples[f"vx{stage}_before"]], vx2[:-1]))
 
-    # p1 keeps the summing node's charge but for what p2's switches leave as they open, p2 adds
+    # p1 keeps the summing node's charge but for what the switches leave as they open, p2 adds
     # Cs's and what is unexplained there is the leak, drift and charge-transfer error
     target = vo1 - last_vo2 - (1 + joined_p1) * vx1 + last_vx2
-    hold, hold_rms = _solve([vx1 - last_vx2, y_last.astype(float)], target, ["parasitic_p1_", "injection"],
-                            f"stage {stage} p1 charge balance")
+    hold, hold_rms = _solve([vx1 - last_vx2, y_last.astype(float), np.ones_like(vx1)], target,
+                            ["parasitic_p1_", "injection", "drift_p1_"], f"stage {stage} p1 charge balance")
     target = vo2 - vo1 - step - (1 + c + joined_p2) * vx2 + vx1 + coupling * vo1
     columns = [vx2 - vx1, -vo1, np.ones_like(vo2), step]
     balance, balance_rms = _solve(columns, target, ["parasitic_p2_", "leak", "drift", "transfer"],

@@ -167,7 +167,8 @@ def synthetic(params, amplitude, caps=None, vfs=0.6, vmid=0.6, clocks=256):
             new = vo
             for _ in range(40):
                 new_vx = settled(new, stage) + error
-                new = vo + (held + joined[stage, "p1"]) * new_vx - held * vx + params[f"injection{stage}"] * y_last
+                new = (vo + (held + joined[stage, "p1"]) * new_vx - held * vx + params[f"injection{stage}"] * y_last
+                       + params[f"drift_p1_{stage}"])
             state[stage] = [new, new_vx]
             samples[f"vo{stage}_p1"][n], samples[f"vx{stage}_p1"][n] = state[stage]
         for stage in (1, 2):
@@ -191,11 +192,13 @@ def synthetic(params, amplitude, caps=None, vfs=0.6, vmid=0.6, clocks=256):
 
 
 KNOWN = {"offset1": 2e-4, "inv_gain1": 0.02, "gain_droop1": 0.05, "gain_bend1": 0.3, "parasitic_p1_1": 0.1,
-         "parasitic_p2_1": 0.13, "injection1": 6e-5, "carry_p2_1": 0.2, "settle_up1": 0.03, "settle_down1": 0.01, "slew_up1": -0.2,
+         "parasitic_p2_1": 0.13, "injection1": 6e-5, "drift_p1_1": 3e-5,
+         "carry_p2_1": 0.2, "settle_up1": 0.03, "settle_down1": 0.01, "slew_up1": -0.2,
          "slew_down1": -0.05, "carry_p1_1": 0.1, "kick1": 0.002,
          "leak1": 0.002, "drift1": 1e-5, "transfer1": -0.004, "cm1": 0.62,
          "offset2": -1e-4, "inv_gain2": 0.01, "gain_droop2": 0.02, "gain_bend2": 0.1, "parasitic_p1_2": 0.2,
-         "parasitic_p2_2": 0.17, "injection2": -2e-5, "carry_p2_2": 0.05, "settle_up2": 0.005, "settle_down2": 0.02, "slew_up2": 0.03,
+         "parasitic_p2_2": 0.17, "injection2": -2e-5, "drift_p1_2": -1e-5,
+         "carry_p2_2": 0.05, "settle_up2": 0.005, "settle_down2": 0.02, "slew_up2": 0.03,
          "slew_down2": -0.1, "carry_p1_2": 0.3, "kick2": -0.001,
          "leak2": 0.004, "drift2": -2e-5, "transfer2": 0.003, "cm2": 0.59}
 CAPS = {"cs1": 2e-12, "ci1": 10e-12, "cs2": 1e-12, "ci2": 2.5e-12, "switched1_p1": 0.8e-12, "switched1_p2": 0.6e-12,
