@@ -21,8 +21,8 @@ AMPLITUDE = 0.5
 
 # The outputs' common mode starts 0.4 V off and is still 5 to 25 mV off at clock 24, which the
 # fit took for settling error, so the fitted clocks start at clock 40, within 1 to 3 mV. The
-# 120 clocks take 1.47 times the time points of the 81 that the record had before, which is
-# what the sign-off run's CPU budget allows for this run.
+# 120 clocks cost about 17,200 time points, 1.47 times an 81-clock record, which is as much as
+# the sign-off run's CPU budget gives this run.
 
 # Half a cycle of the fitting sine over the fitted clocks, from its crest at the first fitted
 # clock to its trough after the last, so that the input crosses the -6 dBFS tone's whole range at
