@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import parameters  # noqa: E402
-from pulmira import measure, model  # noqa: E402
+from pulmira import measure, model, spice  # noqa: E402
 
 CLOCKS = 65536
 TONE = 2187.5
@@ -31,7 +31,19 @@ def fit_figures(params, quality):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model_bench"))
-    params, quality = parameters.run(folder)
+
+    # A model that cannot be fitted prints an sndr of 0 dB, which fails the row, with the reason in
+    # model_failed.txt, as convert prints diff_fs = 1. The sign-off tool counts a bench that stops
+    # under a planted fault as an error, and CI2 at a tenth stops the fit at tt. A failed
+    # simulation still stops the bench.
+    try:
+        params, quality = parameters.run(folder)
+    except spice.SimulationError:
+        raise
+    except measure.MeasureError as error:
+        (folder / "model_failed.txt").write_text(f"{error}\n")
+        print("sndr_db = 0")
+        return
     bits = model.simulate(folder / "params.txt", model.tone(CLOCKS, parameters.AMPLITUDE, TONE), seed=1, folder=folder)
     figures = {"c1": params["cs1"] / params["ci1"], "c2": params["cs2"] / params["ci2"],
                "k1_p1": params["switched1_p1"] / params["ci1"], "k1_p2": params["switched1_p2"] / params["ci1"],

@@ -326,6 +326,33 @@ def test_model_bench_prints_the_worst_fit_against_its_bound(worse):
     assert len([name for name in figures if name.startswith("fit_")]) == 12
 
 
+def test_model_bench_fails_the_sndr_row_when_the_fit_fails(tmp_path, monkeypatch, capsys):
+    bench = _bench()
+
+    def unfit(folder):
+        raise measure.MeasureError("stage 1 p1 settling: carry_p1_1 of 1.48 leaves 0 to 1")
+
+    monkeypatch.setattr(bench.parameters, "run", unfit)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench.main()
+    assert capsys.readouterr().out.splitlines() == ["sndr_db = 0"]
+    assert "carry_p1_1 of 1.48" in (tmp_path / "model_failed.txt").read_text()
+
+
+def test_model_bench_stops_when_a_simulation_fails(tmp_path, monkeypatch):
+    from pulmira import spice
+    bench = _bench()
+
+    def broken(folder):
+        raise spice.SimulationError("ngspice failed on params.sp: timestep too small")
+
+    monkeypatch.setattr(bench.parameters, "run", broken)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        bench.main()
+    assert not (tmp_path / "model_failed.txt").exists()
+
+
 # capacitors of the netlist
 
 def test_capacitors_of_the_p2_path():
