@@ -46,7 +46,7 @@ def main():
         return
     bits = model.simulate(folder / "params.txt", model.tone(CLOCKS, parameters.AMPLITUDE, TONE), seed=1, folder=folder)
     figures = {"c1": params["cs1"] / params["ci1"], "c2": params["cs2"] / params["ci2"],
-               "k1_p1": params["switched1_p1"] / params["ci1"], "k1_p2": params["switched1_p2"] / params["ci1"],
+               "k_p1": params["switched1_p1"] / params["ci1"], "k_p2": params["switched1_p2"] / params["ci1"],
                "gain1_db": model.gain_db(params, 1), "gain2_db": model.gain_db(params, 2),
                "vn_uv": math.hypot(params["vn_ktc"], params["vn_amp"]) * 1e6,
                **fit_figures(params, quality),
