@@ -21,6 +21,7 @@ from pulmira import measure  # noqa: E402
 FS, BAND = 2.56e6, 10e3
 AMPLITUDE, FREQUENCY = 0.5, 2187.5
 SETTLE, CLOCKS = 64, 8192
+FIXTURE_DELAY = 1
 VECTORS = ["v(d)", "v(db)", "v(xdut.p1)", "v(xdut.o2p)", "v(xdut.o2n)"]
 CORNERS = ["tt", "slow", "fast"]
 FOLDER = ROOT / "build/records"
@@ -253,7 +254,9 @@ def model_half(folder, model_run, csv_path, png_path):
                                          "sndr_db": f"{spice_sndr:.2f}", "status": "done", "run": inside(folder)}
 
     params = model.read_params(model_file(model_run, "params.txt", corner))
-    u = model.tone(SETTLE + clocks, amplitude=AMPLITUDE, frequency=FREQUENCY)
+    # In the fixture Cs1 first samples the sine as p1 falls, one clock after its zero, so the model
+    # takes each sample a clock later too, to read the same record.
+    u = model.tone(SETTLE + clocks, amplitude=AMPLITUDE, frequency=FREQUENCY, delay=FIXTURE_DELAY)
     model_bits = np.asarray(model.simulate(params, u, seed=1, folder=folder / "model"))[SETTLE:]
     write_bits(folder / "model_bits.txt", model_bits, f"{clocks} model decisions after {SETTLE} settling clocks, {corner}")
     model_sndr = measure.sndr(model_bits, FS, BAND, tone=FREQUENCY)

@@ -134,9 +134,10 @@ def simulate(params, u, seed=1, folder=None):
     return bits
 
 
-def tone(clocks, amplitude=0.5, frequency=2187.5):
-    """A sine in full-scale units, one value a clock, sampled at the end of each p1."""
-    return amplitude * np.sin(2 * np.pi * frequency * np.arange(clocks) / FS)
+def tone(clocks, amplitude=0.5, frequency=2187.5, delay=0):
+    """A sine in full-scale units, one value a clock, sampled at the end of each p1, delay clocks
+    after the sine's zero."""
+    return amplitude * np.sin(2 * np.pi * frequency * (np.arange(clocks) + delay) / FS)
 
 
 def ktc_noise(cs1, temperature):

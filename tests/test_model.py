@@ -493,3 +493,12 @@ def test_clock_samples_take_each_phase_end():
 def test_clock_samples_refuse_a_short_record():
     with pytest.raises(measure.MeasureError, match="strobes"):
         model.clock_samples(_phased_record(10), 1.2, 4, 8)
+
+
+def test_tone_delay_takes_each_sample_a_clock_later():
+    early = model.tone(8, amplitude=0.5, frequency=160e3)
+    late = model.tone(8, amplitude=0.5, frequency=160e3, delay=1)
+    # 160 kHz is 16 clocks a cycle, so the delayed record is the early one moved by one sample
+    assert early[0] == 0 and late[0] == pytest.approx(0.5 * np.sin(2 * np.pi / 16))
+    assert np.allclose(late[:-1], early[1:])
+    assert not np.allclose(late, early)
