@@ -345,135 +345,274 @@ within 3 ns at every corner (quant bench, schematic).
 Real-number model
 -----------------
 The model (model/pulmira.sv, run with Icarus) steps the loop once a clock. Its state is each
-integrator's differential output vo and summing-node voltage vx at the end of p2, and each phase
-is a charge balance of one summing node. In p1 the summing node is isolated, so vo - (1 + cp) vx
-holds while the amplifier settles. In p2, with c = Cs/CI and cp = Cp/CI,
+integrator's differential output vo and summing-node voltage vx. The settled curve of each
+amplifier is vx = offset - vo (inv_gain + gain_droop w^2 + gain_bend w^4), with w the larger
+single-ended excursion from mid-rail, and the output stops at the amplifier's swing. What is not
+settled at the end of a phase is a share of the previous phase's error (a carry) plus a residual
+of that phase's step or kick, each with a term in the step and one in step times its magnitude,
+fitted apart for steps up and down. The second term stands for slewing, which leaves more of a
+large step than of a small one and so distorts. Input-referred noise (kT/C of Cs1 plus the first
+amplifier's in-band noise) is added to the input from a seeded Gaussian source. With every term
+off the model gives the ideal loop's bits exactly, 77.3 dB at -6 dBFS.
 
-    vo' - (1 + c + cp) vx' = vo - (1 + cp) vx + (1 + transfer) c (x - vfs y) - leak vo + drift
+The model steps each integrator through p1 and p2 as two charge balances of its summing node. A
+capacitor that only one phase switches onto the summing node joins it with no differential charge
+and leaves at the end of that phase with what the summing node then holds. The summing node's own
+capacitance has one value in each phase, and neither can hold charge that such a capacitor takes
+away. With c = Cs/CI, k1 and k2 the capacitance that p1 and p2 switch onto the summing node over
+CI, y this clock's decision and y_last the one before, the two phases are
 
-and vx' is the amplifier's settled curve plus what it has not settled yet. The settled curve is
-vx = offset - vo (inv_gain + gain_droop w^2 + gain_bend w^4), with w the larger single-ended
-excursion from mid-rail (the output common mode cm shifts it), and the output stops at the
-amplifier's swing. What is not settled is a share of the previous phase's error plus a residual
-of the p2 step, and in p1 a kick from the next stage's sampling (its Cs2 leaves the last DAC level
-for vo1) and one in proportion to vo from the common-mode paths' capacitors that p1 connects to
-the output, each kick with a further term in itself times its magnitude for slewing. The
-residual has a term in the step and one in step times its magnitude, each fitted apart for steps
-up and down. The second term stands for slewing, which leaves more of a large
-step than of a small one and so distorts. Whatever the amplifier leaves on the summing node at
-the end of p2 stays on Cs when it opens, so the integrator's step falls short by c times that
-error. As an example, a term in step times its magnitude that takes 0.2 % off the first
-integrator's largest step (0.18 V at -6 dBFS) drops the ideal loop from 77.3 dB to 74.7 dB, and
-0.5 % drops it to 70.6 dB (model tests, 65536 clocks, Hann). A linear term of either size only
-scales the step, and the loop stays at 77 dB or more (model runs by hand). The second integrator
-samples the first one's output at the end of p1, and the quantizer reads v2 at the end of p2.
-Input-referred noise (kT/C of Cs1 plus the first amplifier's in-band noise) is added to the input
-from a seeded Gaussian source. With every term off the model gives the ideal loop's bits exactly,
-77.3 dB at -6 dBFS.
+::
+
+    p1:  vo' - (1 + cp1 + k1) vx' = vo - (1 + cp1) vx + injection y_last + drift_p1
+    p2:  vo' - (1 + c + cp2 + k2) vx' = vo - (1 + cp2) vx + (1 + transfer) c (x - vfs y)
+                                        - (leak + kc) vo + drift
+
+where vx' is the amplifier's settled curve plus what it has not settled, as before. The terms and
+where each coefficient comes from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path or term
+     - p1
+     - p2
+     - Coefficient from
+   * - Cs1, input and DAC
+     - not on the summing node
+     - c1 (x - vfs y)
+     - Cs1 and CI1 of the netlist (AC run)
+   * - Cx path of the present design (top plates on the outputs in p1, on the summing nodes in p2)
+     - none
+     - k2 = 0.077 at tt, 0.076 at slow, 0.079 at fast
+     - switched1_p2 of the netlist (AC run)
+   * - Cx path of the earlier design (on the summing nodes in p1, reset in p2)
+     - k1 = 0.084 at slow, 0.086 at fast
+     - none
+     - switched1_p1 of the netlist (AC run of the earlier core)
+   * - Top-plate path through r (Cc)
+     - puts r on Cs1's top plates
+     - kc = 3.2e-4 (0 on the schematic)
+     - coupling1 of the netlist (AC run)
+   * - Summing node's own capacitance
+     - cp1 = 0.176 at tt, 0.146 at slow, 0.204 at fast
+     - cp2 = 0.148, 0.128, 0.176
+     - fit of each phase's charge balance
+   * - Charge left by the switches as p2 ends
+     - injection = 49, 58 and 53 uV per DAC level, drift_p1 = 3.7, 5.4 and 3.7 uV
+     - none
+     - fit of the p1 charge balance
+   * - Leak, drift, charge-transfer error
+     - none
+     - leak, drift, transfer
+     - fit of the p2 charge balance
+
+The values are from the model bench on the present design (`signoff sim signoff/pulmira.toml
+model --corner CORNER`, extracted first integrator), and the earlier design's from the same bench
+run in a scratch copy of the project at 17ab719. The second integrator has the same terms, with
+nothing switched on in p1 and its top plates' wiring (0.017 of CI2) in p2.
+
+The netlist reading is one AC run at 100 kHz at the corner. Each integrator's summing nodes (the
+first integrator's two copies joined, as the SPICE level integ1 joins them) are driven apart with
+the outputs, inputs and references held, once with every switch open, once in p1 and once in p2.
+What a phase adds to the open reading is the capacitance that its switches put on the summing
+nodes, less Cs in p2. The run therefore tells which phase a path joins in from the netlist alone.
+On the schematic the present core reads 0.66 pF in p2 and nothing in p1, and the earlier core
+0.81 pF in p1 and 0.05 pF in p2 (Cs1's top-plate switches). An AC run cannot see what a path
+sampled in its other phase, so the model takes every such path to bring no differential charge.
+That holds because each summing node meets one capacitor from each output, or plates reset to
+vcm. A path that sampled one output alone would need a term of its own. The top-plate path is
+read in p1 with the outputs driven apart and the inputs held, as the charge on the input pins,
+which is the charge r puts on Cs1's top plates per volt of output. r is shared by both sides, so
+this is zero on the schematic and 3.5 fF on the extraction, which also counts any direct coupling
+from the outputs to Cs1's bottom plates. The open reading less CI is the summing node's fixed
+capacitance (0.153, 0.123 and 0.180 of CI1 at tt, slow and fast), which the parameter file prints
+beside the fitted terms. cp2 lands within 0.005 of it at every corner, and cp1 0.02 to 0.03 above.
+
+Two known answers follow from the equations and are tested. With an amplifier of gain A, a path
+of k CI1 in either phase adds k vx to the charge that leaves each clock, so the decoded error
+grows from din/A to din (1 + k/c1)/A. Whatever the summing node holds at the end of p2 costs
+c1 + k2 of it, so a p2 path scales the loss from settling by 1 + k2/c1 (1.38 for the present Cx),
+and a p1 path does the same to the share of it that p1 carries. A shortfall of 0.2 % of the
+largest step with k = 1.5 c1 costs what 0.5 % costs alone (70.6 dB on the ideal loop).
+
+The settling and charge terms are fitted from the parameter transient: 40 clocks to settle, then
+80 fitted clocks of half a cycle of a -6 dBFS sine at 16 kHz, from its crest to its trough. The
+record had one cycle of 40 kHz in 64 clocks after 16. It now takes 1.47 times the time points
+(17,208 against 11,711 at slow, 17,584 against 12,000 at fast). A carry is the share of the last
+phase's error still left, so it must lie between 0 and 1. A carry outside that range by more than
+twice its standard error fails the fit. One within twice its standard error is set at the nearer
+end and the other terms fitted again, since at tt p2 settles the p1 error completely and
+carry_p2_1 read -0.0008. A fit that fails, for this or any other reason short of a failed
+simulation, makes the model bench print sndr_db = 0 with the reason in model_failed.txt, as
+convert prints diff_fs = 1. The sign-off tool counts a bench that stops under a planted fault as
+an error, and with CI2 at a tenth the fit fails at tt (carry_p1_1 = 1.48, standard error 0.24).
+That fault now reads 0, -22.3 and -22.3 dB at tt, slow and fast (signoff sim of the model bench in
+a patched copy, extracted first integrator). A failed simulation still stops the bench.
+
+Each fit's rms residual is printed as the error it leaves on the first integrator's output each
+clock, beside the error there that makes a -70 dBc harmonic of the -6 dBFS tone (fit_bound_uv,
+0.3 V x 10^(-70/20) x c1 = 19.0 uV, which the plan rounds to about 25 uV). A charge-balance
+residual is output volts already. A settling residual is on the summing node and counts by what
+leaves with it: c + k2 at the end of p2, k1 and the carried share at the end of p1, plus, at the
+end of p1 of the first integrator, the output that Cs2 samples, which the first integrator
+shapes. Every residual of the second integrator is shaped by the first, which at the third
+harmonic passes 2 sin(3 pi f/fs) = 0.016 of it, over c2. fit_excess is the largest ratio of
+residual to bound. The bench still prints sndr_db when fit_excess exceeds 1, so that the figure
+can be compared, and we propose a project row to judge it:
+
+::
+
+    [[spec]]
+    name = "model_fit"
+    figure = "model.fit_excess"
+    max = 1
+    about = "Largest residual of the model's fits over the per-clock error on the first integrator's output that makes -70 dBc"
+
+On the present design it would fail at every corner (1.42 to 1.63), from the first integrator's
+p2 charge balance alone, and would stand in the pending list until that term is found.
+
+The model bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - c1, c2
+     - Cs/CI of each integrator from the netlist
+   * - k_p1, k_p2
+     - k1 and k2 of the first integrator
+   * - gain1_db, gain2_db, vn_uv
+     - as before
+   * - fit_bound_uv
+     - error on the first integrator's output each clock that makes -70 dBc
+   * - fit_NAME_STAGE_uv
+     - each fit's rms residual on the first integrator's output (curve, balance_p1, balance_p2,
+       settling_p1, settling_p2, for stage 1 and 2)
+   * - fit_excess
+     - largest fit_NAME_STAGE_uv over fit_bound_uv
+   * - sndr_db
+     - the model on the -6 dBFS tone, 65536 clocks
 
 Every parameter comes from the corner that the model is judged at, through the model bench
-(benches/model.py):
+(benches/model.py). The capacitor ratios and the switched capacitance of each phase come from the
+AC run above. A CI2 drawn at a tenth of its size reads as c2 = 3.98, and that planted fault takes
+sndr to 0 dB at tt, where its fit fails, and -22.3 dB at slow and fast. The settled curve and the
+swing of each amplifier come from DC sweeps of the frozen p2 copy (benches/static_p2.inc), held
+at the levels that the parameter transient reaches, from -12 to +12 mV of differential input about
+zero in 0.25 mV steps. The amplifier noise comes from .noise of the frozen copy at those levels.
 
-- Cs1, CI1, Cs2 and CI2 from an AC run of both integrators' netlists, with the switches of one
-  phase closed. A CI2 drawn at a tenth of its size reads as c2 = 3.98 and takes sndr to
-  -22.3 dB at tt and fast and 44.0 dB at slow (planted fault, clean-clone CI run of f5050c7).
-  While sndr misses at slow without it, the sign-off cannot count the fault as caught.
-- The settled curve and the swing of each amplifier from DC sweeps of the frozen p2 copy
-  (benches/static_p2.inc), held at the levels that a transient reaches, from -12 to +12 mV of
-  differential input about zero in 0.25 mV steps. Each sweep is one dc analysis of a source
-  (vsw1 or vsw2) that moves the held pair apart about its common mode, so every point starts
-  from the last one's solution. A sweep that does not saturate the output only lowers the swing
-  that the model allows.
-- cp, leak, drift, transfer and the settling terms, both linear and in step times its
-  magnitude, from a 64-clock transient of the whole modulator on a -6 dBFS sine at fs/64, after
-  16 clocks, which then stops in a long p2.
-- The amplifier noise from .noise of the frozen copy at those levels (as the noise bench), and
-  kT/C from the simulated Cs1 at the corner's temperature.
+The parameter runs live in benches/parameters.py, which the model, amp and convert benches share
+within one sign-off run. Benches share no results across runs, so convert makes the same runs at its
+own corner, then runs the model at its din and decodes it as it decodes the transistors. The model
+that agree compares is therefore the model that sndr judges, and convert never fits the record
+that it judges. A test (tests/test_commands.py) checks that the comparison sees the parameters: a
+first amplifier of 31.6 or 63.2 in the parameter file moves diff_fs by din/A, and a switched path
+by din (1 + k/c1)/A. A mismatch sample of convert leaves the model out, since only the cm row judges
+those runs.
 
-The parameter runs live in benches/parameters.py, which the model, amp and convert benches share.
-Benches share no results, so convert makes the same runs at its own corner, in a folder model
-beside its deck, then runs the model at its din and decodes it as it decodes the transistors. The
-model that agree compares is therefore the model that sndr judges, and convert never fits the
-record that it judges. Before, convert fitted every parameter, a constant charge term among them,
-to its own 128 decoded clocks, so the model reproduced that window's mean and agree read 0 to
-0.0005 FS at every corner by construction. A test (tests/test_commands.py) checks that the
-comparison sees the parameters: with a first amplifier of 31.6 or 63.2 in the parameter file,
-diff_fs moves by din/A. A mismatch sample of convert leaves the model out, since only the cm
-row judges those runs. In the clean-clone CI run of f5050c7 the parameter files that convert
-made matched the model bench's exactly at every corner, and agree read 0.0005 and 0 FS at tt,
-0.0015 and 0.0005 FS at slow and 0 at fast (+0.3 and -0.3 FS). With the second DAC swapped
-(planted fault) the model decodes -1 at both inputs, so agree fails beside convert_tt.
-
-Before the DC sweeps, the settled curve came from the ends of p1 alone. At slow the first
-amplifier has not settled there either, so the fit read a gain of 30 dB with a strong droop and
-the model gave 55 dB. The frozen copy reads 39.0 dB at slow, flat to 0.4 V of output
-(doc/failures.rst).
-
-The model bench's figures below come from the clean-clone CI run of f5050c7 (`bash .ci/run`,
-extracted first integrator for every transistor run, SNDR from the model). The residual column is
-the part of the largest step (0.18 V) that the fitted settling terms leave on the first summing
-node at the end of p2, for a step up and a step down, negative where the integrator falls short
-of the step.
+Model bench on the present design (0.3 pF Cx in p2), extracted first integrator, `signoff sim
+signoff/pulmira.toml model --corner CORNER --out build/sim/model_CORNER`, residuals on the first
+integrator's output in uV:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - c1, c2
-     - Gain 1, 2 at zero swing (dB)
-     - Swing 1, 2 (V differential)
-     - Residual up, down (%)
-     - Noise (uV)
      - sndr_db (model)
+     - p1 balance
+     - p2 balance
+     - p1 settling
+     - p2 settling
+     - curve
+     - fit_excess
    * - tt
-     - 0.2005, 0.4005
-     - 38.4, 38.6
-     - 0.61, 0.62
-     - 0.2, 0.2
-     - 13.9
-     - 77.1
+     - 78.1
+     - 7.9
+     - 31.1
+     - 0.4
+     - 6.2
+     - 1.2
+     - 1.63
    * - slow
-     - 0.2004, 0.4004
-     - 39.0, 39.3
-     - 0.64, 0.65
-     - -13.1, -14.7
-     - 13.3
-     - 57.4
+     - 73.3
+     - 6.7
+     - 26.9
+     - 2.1
+     - 4.9
+     - 0.3
+     - 1.42
    * - fast
-     - 0.2005, 0.4005
-     - 37.0, 36.9
-     - 0.52, 0.52
-     - 0.1, 0.0
-     - 15.3
-     - 74.2
+     - 71.5
+     - 9.1
+     - 27.9
+     - 0.3
+     - 10.6
+     - 10.6
+     - 1.47
 
-At slow the first integrator slews. The fit from the sine record leaves 13 to 15 % of the largest
-step on the summing node, almost all of it in the term in step times its magnitude, which is of
-the same order as the 11.1 % of the output's step that the step bench leaves at the end of p2.
-sndr misses 70 dB at slow and stands in signoff/pending. With those terms set to zero the same
-parameters give 61.9 dB (model run by hand), and the linear model that the bench fitted before
-read 74.7 dB at slow (clean-clone CI run of 2da8bbe). The model now follows the transistors
-there. Over the 8192 clocks of the transistor tone recorded at slow (56.2 dB, extracted first
-integrator, netlists of the a96ccb0 CI run), the model on this run's slow parameters reads 57.5 to
-57.6 dB with seeds 1 to 4, where the linear model read 73.9 to 76.9 dB. At fast it does not. The
-transistor tone reads 64.1 dB and the model 74.2 to 76.6 dB over the same 8192 clocks (model runs
-by hand on the parameters of the CI run's model bench), and the cause of the fast tone's
-distortion is not found yet.
+The second integrator's residuals stay under 7.1 uV on the first output at every corner. The
+carries read 0.17, 0, 0.010 and 0.14 at tt, 0.10, 0.005, 0.011 and 0.19 at slow and 0.26, 0.007,
+0.009 and 0.05 at fast (carry_p1_1, carry_p2_1, carry_p1_2, carry_p2_2). The model as committed
+before these terms read 75.5 and 74.2 dB at slow and fast on the same design (same command). The
+bench takes about 2 minutes 20 seconds at each corner. The amp bench's figures on the new
+transient are within 0.03 dB of those on the old one at slow and fast (its static runs by hand
+on each transient, both stages checked against the transient's outputs). convert at slow, on the
+parameter file that the model bench writes (the two are equal), reads agree = 0.0005 FS at +0.3
+and 0.0010 FS at -0.3 (`signoff sim signoff/pulmira.toml convert --corner slow --samples 0`,
+extracted first integrator).
 
-The table and the paragraph above are of the earlier amplifier with triode tails on both sides. On
-the present design the model bench reads 77.2, 76.5 and 73.6 dB at tt, slow and fast, and convert,
-on the same parameters, agrees with the transistors within 0.0044 of full scale (clean-clone CI run
-of 39582cb, extracted first integrator). It does not track the present design's transistor tones
-yet. 2048-clock tones by hand read 66.1 dB at slow and 68.7 dB at fast (doc/failures.rst), and the
-model has no term for what the summing-node common-mode path samples from the end of p1. Its kT/C
-also counts Cs1 alone, while the noise bench adds Cx's share. The amplitude record and the
-8192-clock tone at typical below are of the earlier design too.
+The transistor tones of the present design have not been run. On the records of the tones that
+were run on it and its predecessors, the model reads as below. These are model runs by hand on
+each bench's parameter file, with the input taken where Cs1 samples it in the fixture (one clock
+after the model bench's tone), seeds 1 to 4, 64 settling clocks dropped, read with
+diagnose.tone_figures (Hann). The 0.4 pF design is the present layout with the Cx capacitors
+drawn at 16.3 um, in a scratch copy of the project, rather than the layout of its tones. The
+earlier design is the commit 17ab719 in a scratch copy, with this model and bench.
 
-The figure also depends on the record that the settling terms are fitted to and on the seed. With
-the earlier linear model and 96 fitted clocks after 24, the same bench read 77.9, 74.3 and
-72.1 dB, and the seed moved the SNDR by up to about 0.8 dB (76.7 to 78.3 dB at tt over seeds 1 to
-3, model runs by hand). At tt noise dithers the ideal loop's tones, which is why the figure can
-read above the noiseless 77.3 dB.
+.. list-table::
+   :header-rows: 1
+
+   * - Record and design
+     - Transistors, slow and fast
+     - Model, slow
+     - Model, fast
+   * - 2048 clocks at 2.5 kHz, 0.3 pF Cx in p2
+     - 72.5 dB, 70.7 dB
+     - 72.2 to 76.9 dB
+     - 68.9 to 74.3 dB
+   * - 8192 clocks at 2187.5 Hz, 0.3 pF Cx in p2
+     - not run
+     - 71.9 to 74.8 dB
+     - 70.8 to 71.4 dB
+   * - 8192 clocks at 2187.5 Hz, 0.4 pF Cx in p2
+     - 68.31 dB, 70.08 dB
+     - 72.0 to 72.8 dB
+     - 71.0 to 71.8 dB
+   * - 2048 clocks at 2.5 kHz, Cx in p1 (17ab719)
+     - 66.1 dB, 68.7 dB
+     - 57.5 to 57.7 dB
+     - 68.0 to 68.1 dB
+   * - 4320 clocks at 1777.78 Hz, Cx in p1 (17ab719)
+     - 67.7 dB, 70.1 dB
+     - 57.3 to 57.5 dB
+     - 67.6 to 68.1 dB
+
+The ideal loop reads 73.5, 83.2 and 79.8 dB over the 2048, 4320 and 8192-clock records. The
+model of its time read 76.83 and 74.18 dB over the 0.4 pF design's records, at the model's own
+sampling instant, so the new model is 3.7 to 4.5 dB above the transistors at slow, where that
+model was 8.5 dB above, and 0.9 to 1.7 dB above at fast, where it was 4.1 dB above. The model
+bench reads 73.0 and 71.1 dB on that design at slow and fast (k2 = 0.096 and 0.100). The
+2048-clock record holds 8 in-band bins, and the model's spread over seeds there (up to 5.4 dB) is
+wider than any difference it could show. On the earlier design the model lands within 0.7 dB of
+the 2048-clock tone at fast and 2.0 to 2.5 dB under the 4320-clock tone, but 8.4 to 10.4 dB under
+both tones at slow, where its p1 charge balance leaves 107 uV (fit_excess 5.6, against 1.25 at
+fast). The review gives its held-out tones as records of about 4,000 clocks, which we take to be
+the diagnostic driver's 4320-clock record.
+
+The model_fit row holds fit_excess to 1. It stands in signoff/pending, since the first
+integrator's p2 charge balance leaves 27 to 31 uV at every corner.
 
 SNDR against input amplitude on the model at each corner is recorded by `make amplitude` in
 doc/records/sndr_amplitude.csv. It peaks at 77.6 dB (tt, -6 dBFS), 74.9 dB (slow, -5 dBFS) and

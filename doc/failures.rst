@@ -1001,3 +1001,45 @@ benches/tone.py) takes it at n clocks, so the model's record leads the transisto
 clock. On a short record the two read different draws of the loop's pattern, as the
 4320-clock record's 83.20 and 79.71 dB show, and even over 65536 clocks at 2187.5 Hz the ideal
 loop reads 78.13 dB at the fixture's instant and 77.23 dB at the model's.
+
+The fit record's first clocks held the start-up common mode
+------------------------------------------------------------
+With 16 settling clocks and 104 fitted clocks at 12.3 kHz, the second integrator's p2 fit read
+carry_p2_2 = -0.90 at fast (standard error 0.29), and the bench failed there (`signoff sim
+signoff/pulmira.toml model --corner fast`, extracted first integrator). The output common modes
+start 0.4 V off and were still 12 to 65 mV off at clock 18 and 5 to 25 mV off at clock 24, and the
+second integrator's p2 residue on the first fitted clocks was up to three times that of later
+clocks of the same step. The fitted clocks now start at clock 40, where both common modes are
+within 1 to 3 mV, and every carry lies between 0 and 1 at every corner (Figures). 144 clocks
+cost 1.76 times the time points of the old record, so the fitted clocks were cut from 104 to 80.
+
+The p1 charge balance left a charge that follows the DAC
+--------------------------------------------------------
+With cp1 alone, the first integrator's p1 charge balance left 57 uV rms at slow and 47 uV at fast
+on the present design (same runs as above). A term in the last decision takes it to 7.4 and 8.7
+uV, with 58 and 54 uV per DAC level. The summing node moves by about 0.5 mV while p2 falls (1.5
+ns), after the last sample of p2, as p2's switches open with Cs1's bottom plates still on the
+DAC. The term is a constant charge of either sign, so it scales the DAC slightly and adds no
+distortion. On the earlier design the same balance left 304 and 434 uV at slow and fast, and a
+constant charge beside it (0.44 mV a clock at fast, from the p1 path's small switches as they
+open) takes fast to 9.5 uV, so the p1 balance now has both terms.
+
+The earlier design's p1 balance at slow is not understood
+---------------------------------------------------------
+On the earlier design (Cx in p1, 17ab719 in a scratch copy, `signoff sim signoff/pulmira.toml
+model --corner slow`, extracted core), the p1 charge balance leaves 107 uV with both terms, and
+cp1 reads 0.36 against 0.19 at fast. The model then reads 57.4 dB where the transistor tones read
+66.1 and 67.7 dB. What is left repeats with the decisions' four-clock pattern, and the previous
+clock's summing-node voltage at the end of p1 takes it to 57 uV, so the p1 path carries charge
+from one clock to the next that the model has no term for. fit_excess reads 5.6 there, so the
+residual bound marks this model as unable to judge the tone. The present design has no p1 path.
+
+The first integrator's p2 charge balance stays above the bound
+---------------------------------------------------------------
+The p2 charge balance of the first integrator leaves 26.9 uV at slow and 27.9 uV at fast, 1.4 to
+1.5 times the bound. No further term in the outputs, the step or the decisions lowers it at
+every corner. Terms in the common modes of the summing nodes and outputs at the end of p1 take it
+to 13.9 uV at slow and 9.4 uV at tt but only to 21.9 uV at fast, with coefficients that change
+sign and size from corner to corner, and the model carries no common mode. On the 104-clock record at 12.3 kHz of the first failure note it read 21.5 uV over
+the first 80 clocks at slow and 27.8 uV over all of them, so it grows toward the sine's trough.
+It is open.
