@@ -268,3 +268,87 @@ present design (clean-clone CI run of f60dc6f), extracted first integrator, unle
        step figure.
      - step_nonlinear at slow and fast; 2048-clock tones recorded in doc/failures.rst; the
        8192-clock tones of make tone (open).
+
+Fourth review: the redesigned first integrator and its tones
+------------------------------------------------------------
+
+The redesign with a PMOS tail alone and three units at nine tenths of the width was read again
+with its CI run, the model bench's per-clock samples, the step and loop logs and transistor tones
+of about 4,000 clocks at each corner. Those tones read 78.4, 67.7 and 70.1 dB at typical, slow and
+fast, and the model with one added charge term for the Cx path in p1 landed within 3 dB of each.
+Figures in the right-hand columns come from signoff sim runs of the named bench by hand on the
+present design (commit 3d7617f, extracted first integrator) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The Cx path joined each summing node to both outputs in p1 and was reset in p2, so each
+       clock it took 2 Cx/CI1 of the differential summing-node voltage at the end of p1 off CI1,
+       unshaped, while that voltage was far from settled (5.6 mV rms off the settled curve at
+       slow). With that one charge term the model read 68.9 dB at slow and fast, as the
+       transistor tones did.
+     - Blocks
+     - The Cx path's top plates sample the outputs in p1 and meet the summing nodes in p2, with
+       the bottom plates on vcm, 0.3 pF each, so no plate meets a summing node in p1 and the path
+       carries common mode only. cmfb reads 3.1, 2.9 and 4.1 mV (decay 0.841, 0.838 and 0.849),
+       and convert decodes within 0.0041 FS at every corner.
+     - 8192-clock transistor tones at tt, slow and fast against the model (make tone,
+       doc/records/tone.csv); cmfb and convert at every corner.
+   * - The model could not hold that loss. p1 and p2 shared one summing-node parasitic, the p1
+       fit left 60 to 90 times the error behind a -67.5 dBc harmonic, carries read outside 0 to
+       1, and the fit record was one cycle of 40 kHz in 64 clocks.
+     - Blocks
+     - Every capacitance that a phase switches onto a summing node is read from the netlist in
+       that phase and carries its own charge term. The two phases have their own parasitics, a
+       carry outside 0 to 1 fails the fit, the record is 80 clocks of a 16 kHz half cycle after
+       40 settling clocks, and each fit's residual is printed beside the 19 uV that makes
+       -70 dBc. The first integrator's p2 balance still leaves 27 to 31 uV.
+     - model_fit (pending), model.sndr_db at every corner, the model's tests of the new terms, the
+       tones against the model.
+   * - No bench saw p1, the step bench's steps stayed under the tone's largest, and its two sizes
+       were of opposite sign. The bench also applied half its stated input.
+     - Likely miss
+     - The step bench runs from 0.5 FS with the tone's largest and smallest steps of one sign,
+       both ending at the tone's largest output, and holds a p1 after the tone's largest Cs2 kick.
+       The p1 figures order the recorded designs as their tones do, the p2 figures do not, so
+       step_residual and step_nonlinear stand in signoff/pending with that ordering beside them.
+       The share of the p1 residue that grows with the kick sits 40 to 60 times under what the
+       loop allows, so it is not what sets the tones (doc/failures.rst).
+     - step at slow and fast (residual_pct, nonlinear_pct, peak_ratio, p1_output_uv,
+       p1_residual_uv); the recorded designs beside their tones in doc/failures.rst.
+   * - Short tones at round frequencies carry the ideal loop's own pattern, and variants were
+       ranked by SNDR differences of 2 to 4 dB on them.
+     - Likely miss
+     - The diagnostic driver reads every record beside the ideal loop on the same record, refuses
+       a screening record whose ideal loop reads under 80 dB or over -85 dBc at the third
+       harmonic, and prints the ideal loop's spread over one clock of sampling instants. Its
+       default record is 4320 clocks at 1777.78 Hz (83.2 dB, -90.2 dBc). The model's tone in the
+       tone record samples the sine where the fixture does.
+     - tests/test_diagnose.py; the driver's lines beside each record.
+   * - In p1 the first amplifier drives Cc, Cx and Cs2, each precharged elsewhere, so p1 is the
+       slow phase (4 % of the kick left at slow).
+     - Likely miss
+     - With the path in p2 nothing samples a summing node in p1, and what p1 leaves on the output
+       reaches the second integrator shaped by the first. The present design leaves 10.1 and
+       7.6 mV at the output after the tone's largest kick at slow and fast, and the part of it
+       that grows with the kick is about 1.3 mV against the 70 mV that makes -70 dBc. p1 was not
+       lightened further.
+     - step p1 figures at slow and fast; the tones.
+   * - At fast the PMOS tail is a saturated current source and the stack is class A, while the
+       step rows were judged at slow only.
+     - Likely miss
+     - The step rows hold at slow and fast, step_peak at fast as a row of its own. It reads 1.05
+       at fast against 3 and stands in signoff/pending. A tail kept out of saturation at fast has
+       not been tried.
+     - step at slow and fast and at the crossings; the fast tone.
+   * - Power sits where it buys the least: the clock generator and the second integrator take a
+       third of the budget.
+     - Risk
+     - Not taken up yet. The Cx path now uses eight small switches in place of twelve, and the
+       clock bench carries them. Power reads 37.8 uW at typical.
+     - power at typical; the power record by block (not made again on this design).
