@@ -19,72 +19,66 @@ sets this design apart from an OTA-based one. Decimation runs in the microcontro
 
 ## Results
 
-The figures below come from the clean-clone CI run of f60dc6f (`bash .ci/run`, one `signoff run` of
+The figures below come from the clean-clone CI run of 25e6e95 (`bash .ci/run`, one `signoff run` of
 each configuration). Every transistor bench simulates the first integrator's core extracted from
 its drawn layout (capacitance only), with the rest of the circuit as schematics with estimated wire
 loads, so those figures are tagged extracted. The sign-off tool's own table says "on the schematic"
 for every row, since it names the rest of the circuit. sndr comes from the real-number model, whose
 parameters come from transistor runs of the same corner (extracted), and agree compares that same
-model, since convert makes the model bench's parameter runs at its own corner. The sndr and agree
-rows come from the clean-clone CI run of 39582cb, after the model's p1 fit gained its terms for the
-common-mode paths' kick and for slewing; the circuit is the same in both runs.
+model, since convert makes the model bench's parameter runs at its own corner.
 
 | Row | Limit | tt | slow | fast | Tag | Status |
 |---|---|---|---|---|---|---|
-| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0031 / 0.0085 |  |  | extracted | met |
-| convert, the same at every corner | 0.02 FS | 0.0031 / 0.0085 | 0.0085 / 0.0119 | 0.0021 / 0.0090 | extracted | met |
-| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 77.2 | 76.5 | 73.6 | model | met |
-| sndr_stretch | 76 dB | 77.2 | 76.5 | 73.6 | model | stretch, missed at fast |
-| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0.0015 / 0.0034 | 0.0005 / 0.0024 | 0.0029 / 0.0044 | model and extracted | met |
-| cm, output common mode through the conversion | 60 mV | 11.6 / 12.0 | 15.7 / 15.9 | 11.4 / 11.7 | extracted | met |
-| power, supply and references at +0.3 / -0.3 FS | 40 uW | 38.4 / 38.3 |  |  | extracted | met |
-| cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 14.6 worst of 10 | | | extracted | met |
+| convert_tt, decoded DC error at +0.3 / -0.3 FS | 0.02 FS | 0.0041 / 0.0007 |  |  | extracted | met |
+| convert, the same at every corner | 0.02 FS | 0.0041 / 0.0007 | 0.0036 / 0.0003 | 0.0036 / 0.0007 | extracted | met |
+| sndr, -6 dBFS 2.1875 kHz tone, 65536 clocks | 70 dB | 78.1 | 73.3 | 71.5 | model | met |
+| sndr_stretch | 76 dB | 78.1 | 73.3 | 71.5 | model | stretch, missed at slow and fast |
+| agree, model against transistors at +0.3 / -0.3 FS | 0.01 FS | 0.0015 / 0 | 0.0005 / 0.0010 | 0.0005 / 0.0005 | model and extracted | met |
+| model_fit, worst fit residual over the -70 dBc bound | 1 | 1.63 | 1.42 | 1.47 | model | open |
+| cm, output common mode through the conversion | 60 mV | 11.2 / 11.4 | 13.3 / 13.4 | 11.2 / 11.3 | extracted | met |
+| power, supply and references at +0.3 / -0.3 FS | 40 uW | 37.8 / 37.8 |  |  | extracted | met |
+| cm_mismatch, five fixed-seed samples at tt, both inputs | 60 mV | 15.5 worst of 10 | | | extracted | met |
 | gain1, first amplifier's DC gain | 30 dB | 42.9 | 43.6 | 42.0 | extracted | met |
 | gain2, second amplifier's DC gain | 30 dB | 42.9 | 43.5 | 41.9 | extracted | met |
 | gain1_swing, first amplifier's lowest gain over +-0.44 V | 30 dB | 39.4 | 41.9 | 31.5 | extracted | met |
-| gain2_swing, second amplifier's lowest gain over +-0.35 V | 30 dB | 41.2 | 42.7 | 37.0 | extracted | met |
-| pm1, first integrator's phase margin | 60 deg | 87.4 | 94.9 | 86.1 | extracted | met |
-| pm2, second integrator's phase margin | 45 deg | 88.6 | 94.7 | 87.6 | extracted | met |
-| cmfb, error 20 clocks after a 100 mV step | 5 mV | 2.51 | 3.53 | 3.01 | extracted | met |
+| gain2_swing, second amplifier's lowest gain over +-0.35 V | 30 dB | 41.2 | 42.7 | 36.9 | extracted | met |
+| pm1, first integrator's phase margin | 60 deg | 88.5 | 98.1 | 87.0 | extracted | met |
+| pm2, second integrator's phase margin | 45 deg | 88.6 | 94.6 | 87.6 | extracted | met |
+| cmfb, error 20 clocks after a 100 mV step | 5 mV | 3.12 | 2.89 | 4.06 | extracted | met |
 | startup, clocks from rail 0 / rail 1 | 64 | 1 / 19 | 2 / 25 | 4 / 18 | extracted | met |
-| noise, in-band input-referred at 85 C (estimate) | 20 uV | 15.6 | 15.7 | 15.6 | extracted | met |
-| switch, Cs1 sampling residual at slow | -80 dB |  | -103.3 |  | extracted | met |
-| step_residual, first integrator at the end of p2 | 0.5 % |  | 1.24 |  | extracted | open |
-| step_nonlinear, share of that residual growing with the step | 0.5 % |  | 0.24 | 0.30 | extracted | met |
-| step_peak, peak over quiescent supply current at the step | 3 |  | 1.76 |  | extracted | open |
+| noise, in-band input-referred at 85 C (estimate) | 20 uV | 15.3 | 15.5 | 15.2 | extracted | met |
+| switch, Cs1 sampling residual at slow | -80 dB |  | -101.1 |  | extracted | met |
+| step_residual, first integrator at the end of p2, tone's largest step | 0.5 % |  | 3.27 | 1.46 | extracted | open |
+| step_nonlinear, share of that residual growing with the step | 0.5 % |  | 0.70 | 0.71 | extracted | open |
+| step_peak, peak over quiescent supply current at that step | 3 |  | 3.08 |  | extracted | met |
+| step_peak_fast, the same at fast | 3 |  |  | 1.05 | extracted | open |
 
 Power is judged at typical only. The drawn core (signoff/integ1.toml) signs off: DRC clean, LVS
-matched, 155,991 um2, and pm1 on its own loop bench, extracted. Its planted fault (one CI1 unit's top
+matched, 149,880 um2, and pm1 on its own loop bench, extracted. Its planted fault (one CI1 unit's top
 plate left unwired) fails LVS. In signoff/pulmira.toml the swapped second DAC fails convert_tt, and
-CI2 drawn at a tenth of its size fails sndr (the model reads c2 = 3.98 from the netlist). The clock
-generator's and the quantizer's own rows are met at every corner. Everything that is not met is
-listed, with its reason, in signoff/pending.
+CI2 drawn at a tenth of its size fails sndr. The clock generator's and the quantizer's own rows are
+met at every corner. Everything that is not met is listed, with its reason, in signoff/pending.
 
-The first integrator was redesigned for linearity. Its amplifier units keep a PMOS tail alone,
-which is a switch at slow, and their NMOS sits on vss, so the stack is class AB where current is
-scarce and its current hardly moves over the corners. Three units at nine tenths of the width serve
-the first integrator and one the second. A switched summing-node path beside the top-plate path
-settles the output common mode after a step. doc/design.rst (Amplifier, Common mode) gives the
-design and doc/failures.rst the steps that led to it. On transistors the -6 dBFS tone is not yet
-at 70 dB at slow. 2048-clock tones run by hand on the extracted first integrator read 66.1 dB at
-slow and 68.7 dB at fast, against 55.8 and 64.8 dB for the earlier design, and the 8192-clock
-records of `make tone` have not been run on this design (signoff/pending). The model, its
-parameters and its records are described in doc/design.rst (Real-number model), the changes from
-the 1 V original in doc/porting.rst. doc/datasheet.rst still gives the earlier design's figures
-until its records are made again (signoff/pending).
+The first integrator's amplifier units keep a PMOS tail alone, which is a switch at slow, and
+their NMOS sits on vss, so the stack is class AB where current is scarce. Three units at nine
+tenths of the width serve the first integrator and one the second. Beside the top-plate
+common-mode path, a pair of 0.3 pF capacitors on each summing node samples both outputs in p1 and
+hands their common mode to the summing node in p2, so no capacitor meets a summing node in p1.
+doc/design.rst gives the design, doc/failures.rst the steps that led to it, and
+doc/design_review.rst the faults found at each review with the run that covers each. The
+8192-clock transistor tones of `make tone` at tt, slow and fast are recorded in
+doc/records/tone.csv beside the model over the same record. The changes from the 1 V original are
+in doc/porting.rst.
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
-The whole `.ci/run` on a clean clone of 39582cb with an empty HOME and nothing else running took
-6,727 s of user and sys CPU (19 minutes 43 seconds wall on 8 cores), under the 7,000 s that CI may
-spend, and ended with SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for
-signoff/pulmira.toml, whose open rows (step_residual and step_peak) are both in signoff/pending,
-with both planted faults caught. Spread over 2 cores that CPU comes to about 56 minutes, inside
-CI's 120. The model's parameter transient (about 100 s a run) is run once per corner within a
-sign-off run and shared by convert, model and amp. The same run of 57cd6aa, which made it for
-each of them, took 7,595 s. One mismatch sample of convert at typical stops with "timestep too
-small" twice and goes through on the third, finer timestep guard (about 500 s in all). An earlier
-clean-clone run of f60dc6f, with the long transistor tones sharing the machine, took 8,050 s.
+The whole `.ci/run` on a clean clone of 25e6e95 with an empty HOME took 6,490 s of user and sys CPU
+(24 minutes 17 seconds wall on 8 cores, with three long transistor tones running beside it), under
+the 7,000 s that CI may spend, and ended with SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN
+for signoff/pulmira.toml, whose open rows (model_fit, step_residual, step_nonlinear and
+step_peak_fast) are all in signoff/pending, with both planted faults caught. Spread over 2 cores
+that CPU comes to about 54 minutes, inside CI's 120. The model's parameter transient is run once
+per corner within a sign-off run and shared by convert, model and amp.
 
 ## Getting started
 
