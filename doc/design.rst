@@ -250,29 +250,25 @@ spice/integ1_core.spice, spice/integ2.spice, the cmfb leaf and the quantizer:
      - two wide and two plain gates, both CMFBs, the latch's clock
      - 6.6 and the latch
    * - p1d
-     - two wide and six plain gates
-     - 10
+     - two wide, six plain and four small gates (the Cx path)
+     - 10.5
    * - p2
-     - two wide and four plain gates, both CMFBs
-     - 8.6
+     - two wide, four plain and four small gates, both CMFBs
+     - 9.1
    * - p2d
      - two wide and six plain gates
      - 10
 
-A wide gate counts as two plain ones and a CMFB switch (0.3 um / 0.6 um) as 0.075. The latch puts
+A wide gate counts as two plain ones, a small gate (0.5 um / 1 um) as 0.125 and a CMFB switch (0.3 um / 0.6 um) as 0.075. The latch puts
 2 um of NMOS and 2 um of PMOS gate on p1 alone. We hold the bench clock low for its first half
 period and give the generator's nodes that state with .ic, because the operating point of its
 cross-coupled gates otherwise fails at slow and ngspice falls back to a transient one. With both,
-the logs at tt, slow and fast show a direct operating point. On the schematic
-(`signoff sim signoff/pulmira.toml clkgen --corner C`) the gaps read 5.27 and 5.26 ns at tt, 7.04
-and 7.03 ns at slow and 4.16 ns at fast, the smallest spare is 1.46 ns (fast), the high times are
-at least 185.0 ns and the skew at most 0.21 ns, so every clkgen row is met at every corner.
-At the five corners that benches/crossings.toml adds (`signoff sim benches/crossings.toml clkgen
---corner C`, schematic) every row is met too, with the smallest spare 1.45 ns at fast_low and the
-skew at most 0.21 ns. doc/crossings.rst still holds the figures of the earlier, heavier load.
-These counts were made on the core before the Cx path, whose twelve small gates add about 0.25
-plain-gate equivalents to p1 and p2 and 0.5 to p1d and p2d, so the bench now loads each phase up to
-5 % less than the modulator does (signoff/pending). The clock generator's rows inside the whole
+the logs at tt, slow and fast show a direct operating point. On the schematic (`signoff sim signoff/pulmira.toml clkgen --corner C`, commit 555ae4c) the gaps
+read 5.28 and 5.26 ns at tt, 7.05 and 7.03 ns at slow and 4.17 and 4.16 ns at fast, the smallest
+spare is 1.47 ns (fast), the high times are at least 185.0 ns and the skew at most 0.21 ns, so
+every clkgen row is met at every corner. At the five corners that benches/crossings.toml adds (make
+crossings, doc/crossings.rst) every row is met too, with the smallest spare 1.45 ns at fast_low.
+The clock generator's rows inside the whole
 modulator are not measured.
 
 Power
@@ -312,7 +308,7 @@ Layout of the first integrator
 
 The first integrator's core (spice/integ1_core.spice) is drawn by layout/integ1.tcl from the kit's
 Magic device generators. The capacitor array holds Cs1, CI1 and Cc as 1 pF units inside a ring of
-dummy units with both plates on vss, and the four 0.4 pF Cx sit in the CMFB's capacitor row,
+dummy units with both plates on vss, and the four 0.3 pF Cx sit in the CMFB's capacitor row,
 mirrored about its middle. Mirror pairs of positions are filled from the centre out, Cs1
 first, then CI1 and Cc alternating between the sides, so a gradient moves both sides alike. The
 amplifier units sit in one row between dummy transistors, with the CMFB's switches continuing the

@@ -58,7 +58,7 @@ Changes
      - convert: cm_mv at every corner and in mismatch
    * - No common-mode path besides the CMFB
      - Common-mode charge paths through the sampling capacitors' top plates and through switched
-       capacitors Cx onto the summing nodes in p1
+       capacitors Cx that sample both outputs in p1 and meet the summing nodes in p2
      - the tails alone cannot settle a common-mode step in 20 clocks and stay class AB
      - cmfb: err_mv and decay, convert: err_fs
    * - One amplifier per integrator
