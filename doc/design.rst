@@ -259,17 +259,17 @@ spice/integ1_core.spice, spice/integ2.spice, the cmfb leaf and the quantizer:
      - two wide and six plain gates
      - 10
 
-A wide gate counts as two plain ones, a small gate (0.5 um / 1 um) as 0.125 and a CMFB switch (0.3 um / 0.6 um) as 0.075. The latch puts
-2 um of NMOS and 2 um of PMOS gate on p1 alone. We hold the bench clock low for its first half
-period and give the generator's nodes that state with .ic, because the operating point of its
-cross-coupled gates otherwise fails at slow and ngspice falls back to a transient one. With both,
-the logs at tt, slow and fast show a direct operating point. On the schematic (`signoff sim signoff/pulmira.toml clkgen --corner C`, commit 555ae4c) the gaps
-read 5.28 and 5.26 ns at tt, 7.05 and 7.03 ns at slow and 4.17 and 4.16 ns at fast, the smallest
-spare is 1.47 ns (fast), the high times are at least 185.0 ns and the skew at most 0.21 ns, so
-every clkgen row is met at every corner. At the five corners that benches/crossings.toml adds (make
+A wide gate counts as two plain ones, a small gate (0.5 um / 1 um) as 0.125 and a CMFB switch (0.3
+um / 0.6 um) as 0.075. The latch puts 2 um of NMOS and 2 um of PMOS gate on p1 alone. We hold the
+bench clock low for its first half period and give the generator's nodes that state with .ic,
+because the operating point of its cross-coupled gates otherwise fails at slow and ngspice falls
+back to a transient one. With both, the logs at tt, slow and fast show a direct operating point. On
+the schematic (`signoff sim signoff/pulmira.toml clkgen --corner C`, commit 555ae4c) the gaps read
+5.28 and 5.26 ns at tt, 7.05 and 7.03 ns at slow and 4.17 and 4.16 ns at fast, the smallest spare
+is 1.47 ns (fast), the high times are at least 185.0 ns and the skew at most 0.21 ns, so every
+clkgen row is met at every corner. At the five corners that benches/crossings.toml adds (make
 crossings, doc/crossings.rst) every row is met too, with the smallest spare 1.45 ns at fast_low.
-The clock generator's rows inside the whole
-modulator are not measured.
+The clock generator's rows inside the whole modulator are not measured.
 
 Power
 -----
