@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """SNDR against input amplitude on the model, at each corner, with the model bench's parameters."""
 
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,7 +28,10 @@ def parameters(corner):
         # one output folder a corner, since the runs go side by side
         done = subprocess.run(["signoff", "sim", "signoff/pulmira.toml", "model", "--corner", corner, "--samples", "0",
                                "--out", str(RUNS / corner), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0 or not path.exists():
+        # signoff sim exits non-zero when a row is missed, so the bench's own line is what shows
+        # that it ran through
+        ran = re.search(rf"(?m)^model {corner}: .*\bsndr_db=", done.stdout)
+        if not ran or not path.exists() or (path.parent / "model_failed.txt").exists():
             raise measure.MeasureError(f"the model bench at {corner} failed: {done.stdout}{done.stderr}")
     return path
 
