@@ -275,8 +275,8 @@ Power
 -----
 
 Power at typical by block, from benches/power.py with one supply a block (doc/records/power.csv,
-written by `make doc/records/power.csv`, transistors with the extracted first integrator,
-din = +0.3, each source by its magnitude):
+written by `make doc/records/power.csv` on commit 25e6e95, transistors with the extracted first
+integrator, din = +0.3, each source by its magnitude):
 
 .. list-table::
    :header-rows: 1
@@ -284,20 +284,22 @@ din = +0.3, each source by its magnitude):
    * - Block
      - Power (uW)
    * - First integrator (three amplifier units, CMFB, Cx path)
-     - 19.0
+     - 18.9
    * - Second integrator (one unit, CMFB)
      - 6.5
    * - Quantizer
      - 2.1
    * - Clock generator and switch drive
-     - 6.4
+     - 5.9
    * - Replica bias
      - 1.6
    * - References (vrefp, vrefn, vcm)
-     - 2.9
+     - 2.8
    * - Total
-     - 38.4
+     - 37.8
 
+The Cx path in p2 uses eight small switches in place of twelve, and the clock generator's share
+fell from 6.4 to 5.9 uW with it.
 The total is under the 40 uW limit but above the 30 uW design target. The three first-stage units
 take the room that the power row leaves, which is why they are at nine tenths of the width: three
 full-width units read 41.4 uW (convert by hand at +0.3, extracted core). Every source counts by its
