@@ -299,7 +299,7 @@ integrator, din = +0.3, each source by its magnitude):
      - 37.8
 
 The Cx path in p2 uses eight small switches in place of twelve, and the clock generator's share
-fell from 6.4 to 5.9 uW with it.
+reads 5.9 uW against 6.4 uW with the path in p1.
 The total is under the 40 uW limit but above the 30 uW design target. The three first-stage units
 take the room that the power row leaves, which is why they are at nine tenths of the width: three
 full-width units read 41.4 uW (convert by hand at +0.3, extracted core). Every source counts by its
