@@ -613,10 +613,11 @@ The model_fit row holds fit_excess to 1. It stands in signoff/pending, since the
 integrator's p2 charge balance leaves 27 to 31 uV at every corner.
 
 SNDR against input amplitude on the model at each corner is recorded by `make amplitude` in
-doc/records/sndr_amplitude.csv. It peaks at 77.6 dB (tt, -6 dBFS), 74.9 dB (slow, -5 dBFS) and
-73.3 dB (fast, -6 dBFS), and the small-signal line gives a dynamic range of 77.8, 73.4 and
-73.1 dB. Its -6 dBFS points are 0.501 of full scale, not the bench's 0.5, and read 77.6, 74.1 and
-73.3 dB. At 0 dBFS the loop overloads (46, 52 and 30 dB).
+doc/records/sndr_amplitude.csv (model bench parameters of commit 25e6e95's design, extracted first
+integrator). It peaks at 79.2 dB (tt, -5 dBFS), 74.5 dB (slow, -5 dBFS) and 71.3 dB (fast,
+-6 dBFS), and the small-signal line gives a dynamic range of 74.3, 74.1 and 70.5 dB. At fast the model
+falls to 66.2 dB at -5 dBFS and 57.0 dB at -3 dBFS, so the fast corner has no headroom above the
+-6 dBFS tone. At 0 dBFS the loop overloads at every corner (53.1, 53.2 and 32.7 dB).
 
 The 8192-clock transistor tone at typical (`make tone`, extracted first integrator, 10,160 s of
 one core with a timestep guard every 0.25 ns from 2 to 16 ns after each rising clock edge) reads
