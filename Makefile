@@ -139,7 +139,7 @@ doc/records/power.csv: | $(PYTHON)
 	$(RECORD_ENV) $(PYTHON) doc/datasheet.py record-power
 
 datasheet: $(MODEL_RUN)/done doc/records/power.csv | $(PYTHON)
-	$(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN)
+	$(PYTHON) doc/datasheet.py --signoff-run $(SIGNOFF_RUN) --model-run $(MODEL_RUN) $(if $(SIGNOFF_LABEL),--label "$(SIGNOFF_LABEL)")
 
 clean:
 	rm -rf build

@@ -503,7 +503,7 @@ def value_text(value):
     return f"{value:.4g}"
 
 
-def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
+def write(run, model_run, out=ROOT / "doc/datasheet.rst", label=None):
     run, model_run = Path(run), Path(model_run)
     entries = results(run)
     tone = read_tone()
@@ -536,7 +536,7 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst"):
     plot_amplitude(curves, FIGURES / "sndr_amplitude.png")
     plot_gain(stages, params, FIGURES / "gain_swing.png")
     verdict = re.search(r'"verdict":\s*"(\w+)"', (run / "report.json").read_text()) if (run / "report.json").is_file() else None
-    run_name = f"the sign-off run in ``{shown(run)}``" + (
+    run_name = f"the sign-off run in ``{shown(run)}``" + (f", {label}," if label else "") + (
         f" (verdict {verdict[1]})" if verdict else "")
     model_name = f"``{shown(model_run)}``"
     bins = int(BAND * tone["transistors"]["clocks"] / 2.56e6)
@@ -630,11 +630,12 @@ def main():
     parser.add_argument("action", nargs="?", choices=["write", "record-power"], default="write")
     parser.add_argument("--signoff-run", type=Path, default=ROOT / "build/signoff/pulmira")
     parser.add_argument("--model-run", type=Path, default=ROOT / "build/records/model_tt")
+    parser.add_argument("--label", help="what the sign-off run is, such as the commit of a clean-clone CI run")
     arguments = parser.parse_args()
     if arguments.action == "record-power":
         record_power()
     else:
-        write(arguments.signoff_run, arguments.model_run)
+        write(arguments.signoff_run, arguments.model_run, label=arguments.label)
 
 
 if __name__ == "__main__":
