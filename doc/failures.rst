@@ -1043,3 +1043,48 @@ to 13.9 uV at slow and 9.4 uV at tt but only to 21.9 uV at fast, with coefficien
 sign and size from corner to corner, and the model carries no common mode. On the 104-clock record at 12.3 kHz of the first failure note it read 21.5 uV over
 the first 80 clocks at slow and 27.8 uV over all of them, so it grows toward the sine's trough.
 It is open.
+
+The Cx path in p2 brought a second harmonic
+--------------------------------------------
+The 8192-clock tones of make tone on the design with the Cx path in p2 (commit 3d7617f, extracted
+first integrator, about 11,700 to 12,100 s of one core each) read 64.21, 62.52 and 68.18 dB at tt,
+slow and fast. The model over the same records reads 77.62, 73.29 and 71.11 dB
+(doc/records/tone.csv). Read with ``benches/diagnose.py bits``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors: SNDR, HD2, HD3
+     - Model: SNDR, HD2, HD3
+   * - tt
+     - 64.2 dB, -64.4 dBc, -87.5 dBc
+     - 76.9 dB, -98.7 dBc, -98.7 dBc
+   * - slow
+     - 62.5 dB, -62.8 dBc, -77.2 dBc
+     - 73.0 dB, -102.5 dBc, -77.0 dBc
+   * - fast
+     - 68.2 dB, -71.0 dBc, -72.8 dBc
+     - 70.9 dB, -104.4 dBc, -72.8 dBc
+
+The third harmonic of the model lands within 0.2 dB of the transistors' at slow and fast, so the
+model now holds the odd-order mechanism. What it misses is a second harmonic, which sets the
+transistor SNDR at every corner. Taken off, the rest of each record comes to about 78 dB at tt and
+74 dB at slow, within about 1 dB of the model (arithmetic on the figures above). The earlier design,
+with the Cx path in p1, read 78.4 dB at tt in a record of about 4,000 clocks (Design review,
+fourth round), and the Cx path is the only circuit change since, so the second harmonic comes with
+it.
+
+A fully differential stage makes even harmonics only through an asymmetry. Each summing node's
+pair of Cx hands it the common mode of the outputs, which moves with the square of the signal, so
+any difference between the two pairs turns that common mode into a differential charge. The
+extracted core shows such a difference. To vss the p pair carries 20.9 and 13.3 fF on its top
+plates and the n pair 14.9 and 26.4 fF, 7.1 fF apart, and only the n pair's cxnp couples 3.0 fF to
+p1 (extraction of commit 3d7617f). The cap row and the switch row of the Cx path were also drawn
+mirrored end for end, not with the p side's devices facing their n-side partners. Drawing both
+rows and the channel tracks as proper p-to-n mirrors was tried by hand: it passed DRC and LVS and
+balanced the couplings to the summing nodes and outputs (2.72 against 2.73 fF, 2.93 against
+2.93 fF), but the pairs still carried 34.3 and 41.6 fF to vss, since those come from the trunks'
+places in the spine, so it was not kept. The common mode's second harmonic in the tone and how much
+of the harmonic each asymmetry makes have not been run. The model carries no common mode, so it
+cannot show this loss.
