@@ -619,9 +619,10 @@ integrator). It peaks at 79.2 dB (tt, -5 dBFS), 74.5 dB (slow, -5 dBFS) and 71.3
 falls to 66.2 dB at -5 dBFS and 57.0 dB at -3 dBFS, so the fast corner has no headroom above the
 -6 dBFS tone. At 0 dBFS the loop overloads at every corner (53.1, 53.2 and 32.7 dB).
 
-The 8192-clock transistor tone at typical (`make tone`, extracted first integrator, 10,160 s of
-one core with a timestep guard every 0.25 ns from 2 to 16 ns after each rising clock edge) reads
-76.7 dB, and the model over the same record and tone 77.7 dB (doc/records/tone.csv). A record
-this short holds 32 in-band bins, so both figures are coarse. Two earlier attempts at this run,
-with the fixture's guard and with convert's full guard, stopped with "timestep too small" at clocks
-2930 and 828.
+The 8192-clock transistor tones of `make tone` (extracted first integrator of 3d7617f, about 11,700
+to 12,100 s of one core each, with a timestep guard every 0.25 ns from 2 to 16 ns after each rising
+clock edge) read 64.2, 62.5 and 68.2 dB at tt, slow and fast, and the model over the same records
+77.6, 73.3 and 71.1 dB (doc/records/tone.csv). The model takes each sample of the sine one clock
+after its zero, where Cs1 first samples it in the fixture. Each transistor record is set by a
+second harmonic that the model cannot show, since it carries no common mode (doc/failures.rst). A
+record this short holds 32 in-band bins, so every figure of it is coarse.

@@ -298,7 +298,9 @@ present design (commit 3d7617f, extracted first integrator) unless a row names a
        carries common mode only. cmfb reads 3.1, 2.9 and 4.1 mV (decay 0.841, 0.838 and 0.849),
        and convert decodes within 0.0041 FS at every corner.
      - 8192-clock transistor tones at tt, slow and fast against the model (make tone,
-       doc/records/tone.csv); cmfb and convert at every corner.
+       doc/records/tone.csv): 64.2, 62.5 and 68.2 dB against 77.6, 73.3 and 71.1 dB. The third
+       harmonic fell to -77.2 dBc at slow, but a second harmonic came with the path (-64.4, -62.8
+       and -71.0 dBc), which is open; cmfb and convert at every corner.
    * - The model could not hold that loss. p1 and p2 shared one summing-node parasitic, the p1
        fit left 60 to 90 times the error behind a -67.5 dBc harmonic, carries read outside 0 to
        1, and the fit record was one cycle of 40 kHz in 64 clocks.

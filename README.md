@@ -66,8 +66,10 @@ common-mode path, a pair of 0.3 pF capacitors on each summing node samples both 
 hands their common mode to the summing node in p2, so no capacitor meets a summing node in p1.
 doc/design.rst gives the design, doc/failures.rst the steps that led to it, and
 doc/design_review.rst the faults found at each review with the run that covers each. The
-8192-clock transistor tones of `make tone` at tt, slow and fast are recorded in
-doc/records/tone.csv beside the model over the same record. The changes from the 1 V original are
+8192-clock transistor tones of `make tone` at tt, slow and fast (doc/records/tone.csv) read 64.2,
+62.5 and 68.2 dB, under 70 dB at every corner, against 77.6, 73.3 and 71.1 dB from the model over
+the same records. A second harmonic that came with the Cx path in p2 sets each of them, while the
+model's third harmonic lands within 0.2 dB of the transistors' at slow and fast (doc/failures.rst). The changes from the 1 V original are
 in doc/porting.rst.
 
 ![First integrator, drawn](doc/integ1_layout.png)
