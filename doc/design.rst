@@ -561,8 +561,8 @@ parameter file that the model bench writes (the two are equal), reads agree = 0.
 and 0.0010 FS at -0.3 (`signoff sim signoff/pulmira.toml convert --corner slow --samples 0`,
 extracted first integrator).
 
-The transistor tones of the present design have not been run. On the records of the tones that
-were run on it and its predecessors, the model reads as below. These are model runs by hand on
+Before the present design's 8192-clock tones were run, the model was read on the records of the
+tones that were run on it and its predecessors, as below. These are model runs by hand on
 each bench's parameter file, with the input taken where Cs1 samples it in the fixture (one clock
 after the model bench's tone), seeds 1 to 4, 64 settling clocks dropped, read with
 diagnose.tone_figures (Hann). The 0.4 pF design is the present layout with the Cx capacitors
@@ -581,7 +581,7 @@ earlier design is the commit 17ab719 in a scratch copy, with this model and benc
      - 72.2 to 76.9 dB
      - 68.9 to 74.3 dB
    * - 8192 clocks at 2187.5 Hz, 0.3 pF Cx in p2
-     - not run
+     - 62.5 dB, 68.2 dB (run later, make tone)
      - 71.9 to 74.8 dB
      - 70.8 to 71.4 dB
    * - 8192 clocks at 2187.5 Hz, 0.4 pF Cx in p2
