@@ -124,7 +124,9 @@ def test_tone_short_record_checks_decisions_only(tmp_path, monkeypatch):
 def test_datasheet_reads_the_typical_tone_rows():
     sys.path.insert(0, str(ROOT / "doc"))
     import datasheet
-    found = datasheet.read_tone(ROOT / "doc/records/tone.csv")
-    assert found["transistors"]["sndr_db"] == pytest.approx(76.70) and found["model"]["clocks"] == 8192
+    record = ROOT / "tests/cases/tone_record.csv"
+    found = datasheet.read_tone(record)
+    assert found["transistors"]["sndr_db"] == pytest.approx(76.70) and found["model"]["sndr_db"] == pytest.approx(77.70)
+    assert found["model"]["clocks"] == 8192
     with pytest.raises(datasheet.DatasheetError, match="not run"):
-        datasheet.read_tone(ROOT / "doc/records/tone.csv", "slow")
+        datasheet.read_tone(record, "slow")
