@@ -106,7 +106,7 @@ $(RECORDS)/model_%/done: signoff/pulmira.toml $(NETLISTS) $(wildcard model/*.sv 
 		|| { echo "the model bench printed no sndr_db or left no params.txt or fit.csv under $(RECORDS)/model_$*"; exit 1; }
 	touch $@
 
-# 8192 clocks of a -6 dBFS tone on transistors take about 2.7 hours of one core at tt with the
+# 8192 clocks of a -6 dBFS tone on transistors take about 3.3 hours of one core at each corner with the
 # tone's fine timestep guard. The model half runs even when the transistor half fails, so that
 # the record holds the failure, and then make fails.
 CORNER ?= tt

@@ -97,7 +97,7 @@ Everything is set up and run by two commands on a fresh machine with the tools b
 | `make model` | compiles the real-number model (model/pulmira.sv) with Icarus into build/model |
 | `make amplitude` | runs the model bench at each corner, then the model over input amplitudes, and writes doc/records/sndr_amplitude.csv |
 | `make dcsweep` | convert at typical over DC inputs from -0.5 to +0.5 of full scale, written to doc/records/dcsweep.csv |
-| `make tone CORNER=tt` | 8192 clocks of the -6 dBFS tone on transistors at that corner (tt, slow or fast, about 2.7 CPU hours at tt), then the model over the same record with the model bench's parameters of that corner, written as that corner's rows of doc/records/tone.csv |
+| `make tone CORNER=tt` | 8192 clocks of the -6 dBFS tone on transistors at that corner (tt, slow or fast, about 3.3 CPU hours at each), then the model over the same record with the model bench's parameters of that corner, written as that corner's rows of doc/records/tone.csv |
 | `make inputcm` | convert at din = +0.3 with the inputs centred at 0.55 V and 0.65 V, at typical and slow, written to doc/records/inputcm.csv |
 | `make datasheet` | writes doc/datasheet.rst and its plots from a sign-off run (SIGNOFF_RUN, default build/signoff/pulmira, described by SIGNOFF_LABEL) and the records |
 
