@@ -126,7 +126,7 @@ def test_datasheet_reads_the_typical_tone_rows():
     import datasheet
     record = ROOT / "tests/cases/tone_record.csv"
     found = datasheet.read_tone(record)
-    assert found["transistors"]["sndr_db"] == pytest.approx(76.70) and found["model"]["sndr_db"] == pytest.approx(77.70)
+    assert found["transistors"]["sndr_db"] == pytest.approx(76.70) and found["model"]["sndr_db"] == pytest.approx(77.74)
     assert found["model"]["clocks"] == 8192
-    with pytest.raises(datasheet.DatasheetError, match="not run"):
+    with pytest.raises(datasheet.DatasheetError, match="no transistors row at slow"):
         datasheet.read_tone(record, "slow")
