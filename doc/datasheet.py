@@ -253,6 +253,64 @@ def read_tone(path=RECORDS / "tone.csv", corner="tt"):
                      "run": row["run"]} for source, row in found.items()}
 
 
+def read_tones(path=RECORDS / "tone.csv"):
+    """The transistor half of the tone record at every corner."""
+    rows = read_csv_rows(path, ["source", "netlist", "corner", "clocks", "amplitude_dbfs", "sndr_db", "status"])
+    found = {row["corner"]: row for row in rows if row["source"] == "transistors"}
+    tones = {}
+    for corner in CORNERS:
+        if corner not in found:
+            raise DatasheetError(f"{path} has no transistors row at {corner}, so run make tone CORNER={corner}")
+        row = found[corner]
+        if row["status"] != "done":
+            raise DatasheetError(f"{path}: the transistors row at {corner} is {row['status']!r}, not done")
+        tones[corner] = {"sndr_db": number(row["sndr_db"], path), "clocks": int(number(row["clocks"], path)),
+                         "amplitude_dbfs": number(row["amplitude_dbfs"], path), "netlist": row["netlist"]}
+    for key in ("clocks", "amplitude_dbfs", "netlist"):
+        if len({tone[key] for tone in tones.values()}) > 1:
+            raise DatasheetError(f"{path}: the transistor tones differ in {key} between corners")
+    return tones
+
+
+def read_pending(path=ROOT / "signoff/pending"):
+    """The keys of signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+
+
+def words(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def transistor_tones(entries, tones, pending, key="tones"):
+    """Marks each met model SNDR row whose limit the transistor tones miss, and gives the sentence
+    under the results that states the tones."""
+    row = next((entry["row"] for entry in entries if entry["row"]["name"] == "sndr"), None)
+    if row is None:
+        raise DatasheetError("no row sndr in the specification")
+    missed = [corner for corner in CORNERS if tones[corner]["sndr_db"] < row["min"]]
+    for entry in entries:
+        if entry["row"]["figure"] != "model.sndr_db" or not entry["status"].startswith("met"):
+            continue
+        if any(tone["sndr_db"] < entry["row"]["min"] for tone in tones.values()):
+            if key not in pending:
+                raise DatasheetError(f"the transistor tones miss row {entry['row']['name']}, "
+                                     f"but signoff/pending has no {key} row")
+            entry["status"] = (f"met on the model; transistors unmet (pending: {key})"
+                               + (", stretch" if entry["row"].get("stretch") else ""))
+    first = tones[CORNERS[0]]
+    limit = f"{row['min']:g} dB"
+    readings = words([f"{tones[corner]['sndr_db']:.1f}" for corner in CORNERS])
+    sentence = (f"On transistors the {first['amplitude_dbfs']:.0f} dBFS tone reads {readings} dB at "
+                f"{words(CORNERS)} over {first['clocks']} clocks (make tone, {first['netlist']}), ")
+    if not missed:
+        return sentence + f"at or above {limit} at every corner.\n"
+    where = "every corner" if len(missed) == len(CORNERS) else words(missed)
+    return sentence + f"under {limit} at {where}, so the SNDR row holds on the model alone.\n"
+
+
 def read_amplitude(path=RECORDS / "sndr_amplitude.csv"):
     rows = read_csv_rows(path, ["corner", "amplitude_dbfs", "sndr_db"])
     curves = {}
@@ -507,6 +565,7 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst", label=None):
     run, model_run = Path(run), Path(model_run)
     entries = results(run)
     tone = read_tone()
+    tones_sentence = transistor_tones(entries, read_tones(), read_pending())
     curves = read_amplitude()
     sweep = read_dcsweep()
     power = read_power()
@@ -584,6 +643,7 @@ def write(run, model_run, out=ROOT / "doc/datasheet.rst", label=None):
                   *(value_text(entry["corners"][corner]) if corner in entry["corners"]
                     else ("not measured" if corner in row_corners(entry["row"]) else "n/a") for corner in CORNERS),
                   entry["tag"], entry["status"]) for entry in entries], [34, 10, 6, 8, 8, 8, 12, 14]),
+             tones_sentence,
              section("Curves", "-"),
              f"The spectrum of a -6 dBFS, 2.1875 kHz tone over {tone['transistors']['clocks']} clocks at typical is "
              f"shown for the transistors (extracted first integrator, {tone['transistors']['sndr_db']:.1f} dB) and "

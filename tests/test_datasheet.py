@@ -120,6 +120,83 @@ def test_missing_record_fails(tmp_path):
         datasheet.read_amplitude(path)
 
 
+# transistor tones beside the model's SNDR row
+
+def _entries():
+    stretch = {"name": "sndr_stretch", "figure": "model.sndr_db", "min": 76, "unit": "dB", "stretch": True,
+               "about": "Stretch: SNDR on the model"}
+    return [{"row": ROWS[0], "corners": {"tt": 38.8, "slow": 29.5}, "tag": "extracted", "status": "unmet"},
+            {"row": ROWS[2], "corners": {"tt": 78.1, "slow": 73.3, "fast": 71.5}, "tag": "model", "status": "met"},
+            {"row": stretch, "corners": {"tt": 78.1, "slow": 73.3, "fast": 71.5}, "tag": "model",
+             "status": "unmet, stretch"}]
+
+
+def _tone_record(path, sndr, clocks=None):
+    lines = ["source,netlist,corner,clocks,settle,amplitude_dbfs,frequency_hz,sndr_db,status,run"]
+    for corner, value in sndr.items():
+        length = (clocks or {}).get(corner, 8192)
+        lines.append(f"transistors,extracted,{corner},{length},64,-6.02,2187.5,{value},done,build/records/tone_{corner}")
+        lines.append(f"model,model,{corner},{length},64,-6.02,2187.5,75.00,done,build/records/model_{corner}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_transistor_tones_known_answer():
+    tones = datasheet.read_tones(CASES / "tone_record_corners.csv")
+    assert {corner: tone["sndr_db"] for corner, tone in tones.items()} == {"tt": 71.34, "slow": 66.41, "fast": 72.86}
+    entries = _entries()
+    sentence = datasheet.transistor_tones(entries, tones, ["step_residual", "tones"])
+    assert sentence == ("On transistors the -6 dBFS tone reads 71.3, 66.4 and 72.9 dB at tt, slow and fast over "
+                        "8192 clocks (make tone, extracted), under 70 dB at slow, so the SNDR row holds on the "
+                        "model alone.\n")
+    assert [entry["status"] for entry in entries] == [
+        "unmet", "met on the model; transistors unmet (pending: tones)", "unmet, stretch"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_transistor_tone_missed_at_one_corner(tmp_path, corner):
+    sndr = {name: (69.99 if name == corner else 70.0) for name in ("tt", "slow", "fast")}
+    tones = datasheet.read_tones(_tone_record(tmp_path / "tone.csv", sndr))
+    sentence = datasheet.transistor_tones(_entries(), tones, ["tones"])
+    assert sentence.endswith(f"under 70 dB at {corner}, so the SNDR row holds on the model alone.\n")
+
+
+def test_transistor_tones_missed_at_every_corner(tmp_path):
+    tones = datasheet.read_tones(_tone_record(tmp_path / "tone.csv", {"tt": 64.21, "slow": 62.52, "fast": 68.18}))
+    sentence = datasheet.transistor_tones(_entries(), tones, ["tones"])
+    assert "reads 64.2, 62.5 and 68.2 dB at tt, slow and fast" in sentence
+    assert sentence.endswith("under 70 dB at every corner, so the SNDR row holds on the model alone.\n")
+
+
+def test_transistor_tones_met_leave_the_row_met(tmp_path):
+    tones = datasheet.read_tones(_tone_record(tmp_path / "tone.csv", {"tt": 70.0, "slow": 74.2, "fast": 71.9}))
+    entries = _entries()
+    sentence = datasheet.transistor_tones(entries, tones, [])
+    assert sentence.endswith("(make tone, extracted), at or above 70 dB at every corner.\n")
+    assert [entry["status"] for entry in entries] == ["unmet", "met", "unmet, stretch"]
+
+
+def test_transistor_tones_missed_but_not_pending_fail(tmp_path):
+    tones = datasheet.read_tones(CASES / "tone_record_corners.csv")
+    with pytest.raises(datasheet.DatasheetError, match="no tones row"):
+        datasheet.transistor_tones(_entries(), tones, ["step_residual"])
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_pending(tmp_path / "pending")
+
+
+def test_transistor_tone_records_that_cannot_be_read_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no transistors row at slow"):
+        datasheet.read_tones(CASES / "tone_record.csv")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_tones(CASES / "tone_record_garbled.csv")
+    path = _tone_record(tmp_path / "tone.csv", {"tt": 64.2, "slow": 62.5, "fast": 68.2}, {"fast": 4096})
+    with pytest.raises(datasheet.DatasheetError, match="differ in clocks"):
+        datasheet.read_tones(path)
+    path.write_text(path.read_text().replace("62.5,done", ",not run"))
+    with pytest.raises(datasheet.DatasheetError, match="'not run', not done"):
+        datasheet.read_tones(path)
+
+
 # tone and sweep
 
 def test_tone_deck_drives_sines_through_the_fixture():
