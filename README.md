@@ -74,13 +74,15 @@ in doc/porting.rst.
 
 ![First integrator, drawn](doc/integ1_layout.png)
 
-The whole `.ci/run` on a clean clone of 8d310c3 with an empty HOME and nothing else running took
-7,292 s of user and sys CPU (22 minutes wall on 8 cores), over the 7,000 s that CI may spend
-(signoff/pending, ci_cpu), and ended with SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN
-for signoff/pulmira.toml, whose open rows (model_fit, step_residual, step_nonlinear and
-step_peak_fast) are all in signoff/pending, with both planted faults caught. A clean clone of
-25e6e95, with the same benches and three long transistor tones running beside it, took 6,490 s.
-Spread over 2 cores 7,292 s comes to about 61 minutes, inside CI's 120. The model's parameter
+The whole `.ci/run` on a clean clone of 2a93bf0 with an empty HOME and nothing else running took
+4,032 s of user and sys CPU (12 minutes 51 seconds wall on 8 cores), under the 7,000 s that CI may
+spend, and ended with SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for
+signoff/pulmira.toml, whose open rows (model_fit, step_residual, step_nonlinear and
+step_peak_fast) are all in signoff/pending, with both planted faults caught. Clean clones of
+8d310c3 and 25e6e95, with the same benches, took 7,292 s and 6,490 s, the second with three long
+transistor tones running beside it. What makes the runs differ by that much was not found, so the
+budget holds on the latest run and not with margin on every run recorded. Spread over 2 cores
+7,292 s comes to about 61 minutes, inside CI's 120. The model's parameter
 transient is run once per corner within a sign-off run and shared by convert, model and amp.
 
 ## Getting started
