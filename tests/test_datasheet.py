@@ -176,6 +176,16 @@ def test_transistor_tones_met_leave_the_row_met(tmp_path):
     assert [entry["status"] for entry in entries] == ["unmet", "met", "unmet, stretch"]
 
 
+def test_transistor_tones_under_a_met_stretch_row(tmp_path):
+    tones = datasheet.read_tones(_tone_record(tmp_path / "tone.csv", {"tt": 77.0, "slow": 75.9, "fast": 76.4}))
+    entries = _entries()
+    entries[2]["status"] = "met, stretch"
+    sentence = datasheet.transistor_tones(entries, tones, ["tones"])
+    assert sentence.endswith("at or above 70 dB at every corner.\n")
+    assert [entry["status"] for entry in entries] == [
+        "unmet", "met", "met on the model; transistors unmet (pending: tones), stretch"]
+
+
 def test_transistor_tones_missed_but_not_pending_fail(tmp_path):
     tones = datasheet.read_tones(CASES / "tone_record_corners.csv")
     with pytest.raises(datasheet.DatasheetError, match="no tones row"):
